@@ -1,0 +1,74 @@
+* VASLO power: whole converter at 25 MS/s, DC and toggling input
+* ----------------------------------------------------------------------------
+* power.sp : supply and reference power
+* ----------------------------------------------------------------------------
+
+.include $ROOT/benches/adc_fixture.spice
+
+.csparam vdd={vdd}
+.csparam vrefl={vrefl}
+.csparam vrefh={vrefh}
+
+* input, test mode off
+vin    vin_src 0 pwl(0 {vrefl})
+vtm    tm      0 0
+vsel0  sel0    0 0
+vsel1  sel1    0 0
+vsel2  sel2    0 0
+vsel3  sel3    0 0
+
+.tran 0.1n 1780n 0 0.5n
+
+.control
+* Node vectors of the same names hide the parameters once a run exists.
+let supply = vdd
+let refl   = vrefl
+let refh   = vrefh
+let lsb    = (refh - refl) / 16
+let period = 40n
+
+* stimulus
+* Cycles 0 to 21 hold the code-15 centre, cycles 22 to 43 alternate between
+* the code-0 and code-15 centres, so every latch and the logic toggle.
+let ncycle = 44
+let low    = refl + 0.5 * lsb
+let high   = refl + 15.5 * lsb
+let level  = vector(ncycle)
+let c = 0
+while c < ncycle
+  let level[c] = high
+  if c ge 22
+    let level[c] = low + (high - low) * ((c - 2 * floor(c / 2)) eq 1)
+  end
+  let c = c + 1
+end
+let wave = vector(4 * ncycle)
+let c = 0
+while c < ncycle
+  let wave[4 * c]     = c * period + 100p
+  let wave[4 * c + 1] = level[c]
+  let wave[4 * c + 2] = (c + 1) * period - 100p
+  let wave[4 * c + 3] = level[c]
+  let c = c + 1
+end
+let wave[0] = 0
+alter @vin[pwl] = wave
+
+run
+
+* power over 20 whole cycles each
+* Supply current, IBIAS (drawn from vdd) and the ladder through both references.
+meas tran idc_vdd avg i(vdd) from=80n  to=880n
+meas tran idc_vrh avg i(vrh) from=80n  to=880n
+meas tran idc_vrl avg i(vrl) from=80n  to=880n
+meas tran iac_vdd avg i(vdd) from=960n to=1760n
+meas tran iac_vrh avg i(vrh) from=960n to=1760n
+meas tran iac_vrl avg i(vrl) from=960n to=1760n
+let power_dc_mw = -1000 * (supply * idc_vdd + refh * idc_vrh + refl * idc_vrl)
+let power_mw    = -1000 * (supply * iac_vdd + refh * iac_vrh + refl * iac_vrl)
+let ladder_uw   = -1e6 * (refh * iac_vrh + refl * iac_vrl)
+print ladder_uw
+print power_dc_mw
+print power_mw
+.endc
+.end

@@ -1,0 +1,184 @@
+* regen : regeneration time constant and decision delay of one slice
+* ----------------------------------------------------------------------------
+* regen.sp : slice trip point, decision delays, q glitch
+* ----------------------------------------------------------------------------
+
+.include $ROOT/cells/vaslo_slice.spice
+
+* series source in vin for the bench's own robustness runs (volts)
+.param vseries = 0
+
+* ----------------------------------------------------------------------------
+* Supply, references, bias
+* ----------------------------------------------------------------------------
+vdd     vdd      0        {vdd}
+vrh     vrh_src  0        {vrefh}
+rrh     vrh_src  vrefh    10
+vrl     vrl_src  0        {vrefl}
+rrl     vrl_src  vrefl    10
+ibias   vdd      ibias    dc 10u
+
+xladder vrefh vrefl tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11
++       tap12 tap13 tap14 tap15 0 vaslo_ladder
+xbias   ibias vbn vdd 0 vaslo_bias
+
+* ----------------------------------------------------------------------------
+* Clock
+* ----------------------------------------------------------------------------
+* CK rises at 2 ns and 42 ns. The capacitor stands for the ckl pins and wire
+* of the other 14 slices, the other for the logic's clock pins and wire.
+vck     ck_src   0        pulse(0 {vdd} 2n 200p 200p 19.8n 40n)
+rck     ck_src   ck       50
+xclock  ck ckl ckd vdd 0 vaslo_clkdrv
+cothers ckl      0        350f
+cckd    ckd      0        60f
+
+* ----------------------------------------------------------------------------
+* Input
+* ----------------------------------------------------------------------------
+* Every run decides 0 in its first cycle (50 mV below the window centre) and
+* steps at CK fall to the centre plus vfine. The control section sets vfine
+* by alter, since parameters pass through six-digit text.
+vcentre centre   0        {(vrefl+vrefh)/2}
+vstep   stepped  centre   pwl(0 -0.05 22.1n -0.05 22.3n 0)
+vfine   fine     stepped  dc 0
+vextra  vin_src  fine     dc {vseries}
+rvin    vin_src  vin      1k
+
+* ----------------------------------------------------------------------------
+* Slice and its load
+* ----------------------------------------------------------------------------
+xslice  vin tap8 ckl vbn q vdd 0 vaslo_slice
+xload1  q vdd 0 0 vdd vdd load1 sky130_fd_sc_hd__xnor2_1
+xload2  q vdd 0 0 vdd vdd load2 sky130_fd_sc_hd__nand2_1
+cwire   q        0        2f
+
+.csparam vsupply = {vdd}
+.csparam vcentre = {(vrefl+vrefh)/2}
+
+.control
+set num_threads = 1
+option noinit
+save q ckl tap8
+
+* Tight tolerances for every run, so the trip point and the delay runs see
+* the same numerical offset well below the 0.01 mV point.
+option reltol = 1e-5 vntol = 1e-8 abstol = 1e-14
+
+* ----------------------------------------------------------------------------
+* Tap voltage
+* ----------------------------------------------------------------------------
+op
+let tapshift = v(tap8) - vcentre
+setplot const
+let tapshift = op1.tapshift
+let vhalf = vsupply/2
+set half = "$&vhalf"
+destroy all
+
+* ----------------------------------------------------------------------------
+* Trip point after a 0
+* ----------------------------------------------------------------------------
+* Nineteen halvings of the 80 mV bracket leave 0.00015 mV.
+let low = -0.04
+let high = 0.04
+let step = 0
+set moved_low = 0
+set moved_high = 0
+while step lt 19
+  setplot const
+  let step = step + 1
+  let middle = (low + high)/2
+  alter vfine dc = tapshift + middle
+  tran 10p 50n 0 20p
+  meas tran qfirst find v(q) at=21n
+  meas tran qsecond find v(q) at=50n
+  if qfirst gt const.vhalf
+    echo "Error: the first cycle decided 1, not 0"
+  end
+  if qsecond gt const.vhalf
+    set decided = 1
+  else
+    set decided = 0
+  end
+  setplot const
+  if $decided = 1
+    let high = middle
+    set moved_high = 1
+  else
+    let low = middle
+    set moved_low = 1
+  end
+  destroy all
+end
+if $moved_low = 0
+  echo "Error: the trip lies below the bracket"
+end
+if $moved_high = 0
+  echo "Error: the trip lies above the bracket"
+end
+setplot const
+let trip = (low + high)/2
+let trip_mv = 1000*trip
+print trip_mv
+
+* ----------------------------------------------------------------------------
+* Decision delays
+* ----------------------------------------------------------------------------
+* ckl rise to q rise at 1, 0.1 and 0.01 mV beyond the trip. A missing edge
+* leaves its measure empty and voids the run.
+echo "# overdrive_mv delay_ns" > regen_delays.txt
+
+alter vfine dc = tapshift + trip + 1e-3
+tran 10p 50n 0 20p
+meas tran qbefore1 find v(q) at=41n
+meas tran ckl1 when v(ckl)=$half rise=1 td=30n
+meas tran q1 when v(q)=$half rise=1 td=30n
+let delay1 = (q1 - ckl1)*1e9
+if qbefore1 gt const.vhalf
+  echo "Error: q was high before the 1 mV decision"
+end
+echo "1 $&delay1" >> regen_delays.txt
+echo "delay_ns = $&delay1"
+destroy all
+
+setplot const
+alter vfine dc = tapshift + trip + 1e-4
+tran 10p 50n 0 20p
+meas tran qbefore2 find v(q) at=41n
+meas tran ckl2 when v(ckl)=$half rise=1 td=30n
+meas tran q2 when v(q)=$half rise=1 td=30n
+let delay2 = (q2 - ckl2)*1e9
+if qbefore2 gt const.vhalf
+  echo "Error: q was high before the 0.1 mV decision"
+end
+echo "0.1 $&delay2" >> regen_delays.txt
+echo "delay_100uv_ns = $&delay2"
+destroy all
+
+setplot const
+alter vfine dc = tapshift + trip + 1e-5
+tran 10p 50n 0 20p
+meas tran qbefore3 find v(q) at=41n
+meas tran ckl3 when v(ckl)=$half rise=1 td=30n
+meas tran q3 when v(q)=$half rise=1 td=30n
+let delay3 = (q3 - ckl3)*1e9
+if qbefore3 gt const.vhalf
+  echo "Error: q was high before the 0.01 mV decision"
+end
+echo "0.01 $&delay3" >> regen_delays.txt
+echo "delay_10uv_ns = $&delay3"
+destroy all
+
+* ----------------------------------------------------------------------------
+* Glitch on q
+* ----------------------------------------------------------------------------
+* 0.1 mV below the trip after a 0: q must stay low through the second cycle.
+setplot const
+alter vfine dc = tapshift + trip - 1e-4
+tran 10p 50n 0 20p
+meas tran qglitch max v(q) from=25n to=50n
+echo "q_glitch_v = $&qglitch"
+.endc
+
+.end
