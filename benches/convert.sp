@@ -34,14 +34,14 @@ let half   = supply / 2
 let ncycle = 33
 let level  = vector(ncycle)
 let c = 1
-while c < ncycle
+while c lt ncycle
   let level[c] = refl + (floor((c - 1) / 2) + 0.5) * lsb
   let c = c + 1
 end
 let level[0] = refl + 0.5 * lsb
 let wave = vector(4 * ncycle)
 let c = 0
-while c < ncycle
+while c lt ncycle
   let wave[4 * c]     = c * period + 100p
   let wave[4 * c + 1] = level[c]
   let wave[4 * c + 2] = (c + 1) * period - 100p
@@ -57,10 +57,10 @@ run
 * The code of cycle c is taken on the CK fall at 40(c+1) ns and read 30 ns later.
 let good = 0
 let k = 0
-while k < 16
+while k lt 16
   let hits = 0
   let c = 2 * k + 1
-  while c < 2 * k + 3
+  while c lt 2 * k + 3
     let when = (c + 1) * period + 30n
     meas tran b0 find v(d0) at=$&when
     meas tran b1 find v(d1) at=$&when
@@ -79,7 +79,7 @@ end
 let taperr = vector(ncycle)
 let vinerr = vector(ncycle)
 let c = 1
-while c < ncycle
+while c lt ncycle
   let edge = c + 1
   meas tran tck when v(xadc.ckl)=$&half rise=$&edge
   meas tran vtap find v(xadc.tap8) at=$&tck

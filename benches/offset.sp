@@ -142,7 +142,6 @@ let offset = 1000*(trips[0] + trips[1])/2
 let hysteresis = 1000*(trips[1] - trips[0])
 let tapshift_mv = 1000*tapshift
 print tapshift_mv
-print offset
 echo "offset_mv = $&offset"
 echo "hysteresis_mv = $&hysteresis"
 .endc

@@ -35,7 +35,7 @@ let low    = refl + 0.5 * lsb
 let high   = refl + 15.5 * lsb
 let level  = vector(ncycle)
 let c = 0
-while c < ncycle
+while c lt ncycle
   let level[c] = high
   if c ge 22
     let level[c] = low + (high - low) * ((c - 2 * floor(c / 2)) eq 1)
@@ -44,7 +44,7 @@ while c < ncycle
 end
 let wave = vector(4 * ncycle)
 let c = 0
-while c < ncycle
+while c lt ncycle
   let wave[4 * c]     = c * period + 100p
   let wave[4 * c + 1] = level[c]
   let wave[4 * c + 2] = (c + 1) * period - 100p

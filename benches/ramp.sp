@@ -35,14 +35,14 @@ let nstep  = 128
 let ncycle = nstep + 1
 let level  = vector(ncycle)
 let c = 0
-while c < ncycle
+while c lt ncycle
   let level[c] = refl + lsb / 16 + (c - 1) * lsb / 8
   let c = c + 1
 end
 let level[0] = level[1]
 let wave = vector(4 * ncycle)
 let c = 0
-while c < ncycle
+while c lt ncycle
   let wave[4 * c]     = c * period + 100p
   let wave[4 * c + 1] = level[c]
   let wave[4 * c + 2] = (c + 1) * period - 100p
@@ -58,7 +58,7 @@ run
 * The code of cycle c is taken on the CK fall at 40(c+1) ns and read 30 ns later.
 echo "# vin_volts code" > ramp_codes.txt
 let c = 1
-while c < ncycle
+while c lt ncycle
   let when = (c + 1) * period + 30n
   meas tran b0 find v(d0) at=$&when
   meas tran b1 find v(d1) at=$&when

@@ -33,27 +33,30 @@ let half   = supply / 2
 let step   = 6.25m
 
 * tap voltages
-* A short first run gives each tap's own voltage 1 ns before a CK rise.
+* A short first run gives each tap's own voltage 1 ns before a CK rise. The
+* stimulus is then built in the const plot, which the second run still sees.
+let ncycle = 31
 tran 0.1n 100n 0 0.5n
-let tap = vector(16)
+let tapvals = vector(16)
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   meas tran vt find v(xadc.tap$k) at=99n
-  let tap[$k] = vt
+  let tapvals[$k] = vt
 end
-let tap1_v  = tap[1]
-let tap15_v = tap[15]
+let tap1_v  = tapvals[1]
+let tap15_v = tapvals[15]
 print tap1_v
 print tap15_v
+setplot const
+let tap = tran1.tapvals
 
 * stimulus
 * Cycle 0 reads SEL = 0 with every comparator at 1. Cycles 2k-1 and 2k read
 * comparator k at its tap + 6.25 mV and - 6.25 mV. SEL changes at CK rise and
 * holds through the CK fall that takes the bit; VIN changes at CK fall.
-let ncycle = 31
 let level  = vector(ncycle)
 let pick   = vector(ncycle)
 let c = 1
-while c < ncycle
+while c lt ncycle
   let pick[c]  = floor((c + 1) / 2)
   let level[c] = tap[pick[c]] + step * (1 - 2 * ((c - 2 * floor(c / 2)) eq 0))
   let c = c + 1
@@ -62,7 +65,7 @@ let pick[0]  = 0
 let level[0] = refh
 let wave = vector(4 * ncycle)
 let c = 0
-while c < ncycle
+while c lt ncycle
   let wave[4 * c]     = c * period + 100p
   let wave[4 * c + 1] = level[c]
   let wave[4 * c + 2] = (c + 1) * period - 100p
@@ -72,25 +75,34 @@ end
 let wave[0] = 0
 alter @vin[pwl] = wave
 
-foreach b 0 1 2 3
-  let weight = 1
-  let j = 0
-  while j < $b
-    let weight = 2 * weight
-    let j = j + 1
-  end
+let b = 0
+let weight = 1
+while b lt 4
   let bits = vector(4 * ncycle)
   let c = 0
-  while c < ncycle
+  while c lt ncycle
     let bit = floor(pick[c] / weight) - 2 * floor(pick[c] / (2 * weight))
-    let bits[4 * c]     = c * period + 20n - 100p
+    let bits[4 * c]     = c * period + 20n + 100p
     let bits[4 * c + 1] = supply * bit
     let bits[4 * c + 2] = (c + 1) * period + 20n - 100p
     let bits[4 * c + 3] = supply * bit
     let c = c + 1
   end
   let bits[0] = 0
-  alter @vsel$b[pwl] = bits
+  if b eq 0
+    alter @vsel0[pwl] = bits
+  end
+  if b eq 1
+    alter @vsel1[pwl] = bits
+  end
+  if b eq 2
+    alter @vsel2[pwl] = bits
+  end
+  if b eq 3
+    alter @vsel3[pwl] = bits
+  end
+  let b = b + 1
+  let weight = 2 * weight
 end
 
 tran 0.1n 1280n 0 0.5n
@@ -99,7 +111,7 @@ tran 0.1n 1280n 0 0.5n
 * The bit of cycle c is taken on the CK fall at 40(c+1) ns and read 30 ns later.
 let got = vector(ncycle)
 let c = 0
-while c < ncycle
+while c lt ncycle
   let when = (c + 1) * period + 30n
   meas tran b0 find v(d0) at=$&when
   meas tran b1 find v(d1) at=$&when

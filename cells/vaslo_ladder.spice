@@ -7,24 +7,24 @@
 * ----------------------------------------------------------------------------
 * Segments
 * ----------------------------------------------------------------------------
-* w=1.41 l=7.4 gives 1.99 kOhm at tt (head 221 Ohm, body 1.76 kOhm), so tap8
-* sees 7.9 kOhm. The wider poly keeps each segment near 0.6 % sigma.
-xr1  tap1   vrefl  vss sky130_fd_pr__res_high_po_1p41 l=7.4
-xr2  tap2   tap1   vss sky130_fd_pr__res_high_po_1p41 l=7.4
-xr3  tap3   tap2   vss sky130_fd_pr__res_high_po_1p41 l=7.4
-xr4  tap4   tap3   vss sky130_fd_pr__res_high_po_1p41 l=7.4
-xr5  tap5   tap4   vss sky130_fd_pr__res_high_po_1p41 l=7.4
-xr6  tap6   tap5   vss sky130_fd_pr__res_high_po_1p41 l=7.4
-xr7  tap7   tap6   vss sky130_fd_pr__res_high_po_1p41 l=7.4
-xr8  tap8   tap7   vss sky130_fd_pr__res_high_po_1p41 l=7.4
-xr9  tap9   tap8   vss sky130_fd_pr__res_high_po_1p41 l=7.4
-xr10 tap10  tap9   vss sky130_fd_pr__res_high_po_1p41 l=7.4
-xr11 tap11  tap10  vss sky130_fd_pr__res_high_po_1p41 l=7.4
-xr12 tap12  tap11  vss sky130_fd_pr__res_high_po_1p41 l=7.4
-xr13 tap13  tap12  vss sky130_fd_pr__res_high_po_1p41 l=7.4
-xr14 tap14  tap13  vss sky130_fd_pr__res_high_po_1p41 l=7.4
-xr15 tap15  tap14  vss sky130_fd_pr__res_high_po_1p41 l=7.4
-xr16 vrefh  tap15  vss sky130_fd_pr__res_high_po_1p41 l=7.4
+* Tap8 sees 7.9 kOhm at tt and 9.4 kOhm with high R at 125 C. The 1.41 um
+* width keeps each segment near 0.6 % sigma.
+xr1  tap1   vrefl  vss sky130_fd_pr__res_high_po_1p41 l=7.4  $ 1.99 kOhm at tt
+xr2  tap2   tap1   vss sky130_fd_pr__res_high_po_1p41 l=7.4  $ 1.99 kOhm at tt
+xr3  tap3   tap2   vss sky130_fd_pr__res_high_po_1p41 l=7.4  $ 1.99 kOhm at tt
+xr4  tap4   tap3   vss sky130_fd_pr__res_high_po_1p41 l=7.4  $ 1.99 kOhm at tt
+xr5  tap5   tap4   vss sky130_fd_pr__res_high_po_1p41 l=7.4  $ 1.99 kOhm at tt
+xr6  tap6   tap5   vss sky130_fd_pr__res_high_po_1p41 l=7.4  $ 1.99 kOhm at tt
+xr7  tap7   tap6   vss sky130_fd_pr__res_high_po_1p41 l=7.4  $ 1.99 kOhm at tt
+xr8  tap8   tap7   vss sky130_fd_pr__res_high_po_1p41 l=7.4  $ 1.99 kOhm at tt
+xr9  tap9   tap8   vss sky130_fd_pr__res_high_po_1p41 l=7.4  $ 1.99 kOhm at tt
+xr10 tap10  tap9   vss sky130_fd_pr__res_high_po_1p41 l=7.4  $ 1.99 kOhm at tt
+xr11 tap11  tap10  vss sky130_fd_pr__res_high_po_1p41 l=7.4  $ 1.99 kOhm at tt
+xr12 tap12  tap11  vss sky130_fd_pr__res_high_po_1p41 l=7.4  $ 1.99 kOhm at tt
+xr13 tap13  tap12  vss sky130_fd_pr__res_high_po_1p41 l=7.4  $ 1.99 kOhm at tt
+xr14 tap14  tap13  vss sky130_fd_pr__res_high_po_1p41 l=7.4  $ 1.99 kOhm at tt
+xr15 tap15  tap14  vss sky130_fd_pr__res_high_po_1p41 l=7.4  $ 1.99 kOhm at tt
+xr16 vrefh  tap15  vss sky130_fd_pr__res_high_po_1p41 l=7.4  $ 1.99 kOhm at tt
 
 * ----------------------------------------------------------------------------
 * Wire loads

@@ -1,24 +1,34 @@
 * ----------------------------------------------------------------------------
 * vaslo_preamp.spice : resistively loaded input preamp
 * ----------------------------------------------------------------------------
+
 .subckt vaslo_preamp vin vref outp outn vbn vdd vss
 
-* input pair
-xm1 outn vin  tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  $ gm/ID about 15 hot, 20 um2 for offset
-xm2 outp vref tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  $ gm/ID about 15 hot, 20 um2 for offset
+* ----------------------------------------------------------------------------
+* Input pair
+* ----------------------------------------------------------------------------
+xm1 outn vin  tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8  as=7.25 pd=42.32 ps=52.9  $ gm/ID 17.5 at ff_1v98_125, 20 um2 for offset
+xm2 outp vref tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8  as=7.25 pd=42.32 ps=52.9  $ gm/ID 17.5 at ff_1v98_125, 20 um2 for offset
 
-* loads
-xr1 vdd outn vss sky130_fd_pr__res_high_po_0p69 l=30  $ about 15 kOhm, 0.45 V drop at tt
-xr2 vdd outp vss sky130_fd_pr__res_high_po_0p69 l=30  $ about 15 kOhm, 0.45 V drop at tt
+* ----------------------------------------------------------------------------
+* Loads
+* ----------------------------------------------------------------------------
+xr1 vdd  outn vss      sky130_fd_pr__res_high_po_0p69 l=30.5  $ 14.9 kOhm, longest with 0.45 V drop at tt
+xr2 vdd  outp vss      sky130_fd_pr__res_high_po_0p69 l=30.5  $ 14.9 kOhm, longest with 0.45 V drop at tt
 
-* tail
-xt1 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ bias mirror unit, 10 uA
-xt2 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ bias mirror unit, 10 uA
-xt3 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ bias mirror unit, 10 uA
-xt4 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ bias mirror unit, 10 uA
-xt5 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ bias mirror unit, 10 uA
-xt6 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ bias mirror unit, 10 uA
+* ----------------------------------------------------------------------------
+* Tail
+* ----------------------------------------------------------------------------
+xt1 tail vbn  vss vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ bias mirror unit, 10 uA
+xt2 tail vbn  vss vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ bias mirror unit, 10 uA
+xt3 tail vbn  vss vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ bias mirror unit, 10 uA
+xt4 tail vbn  vss vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ bias mirror unit, 10 uA
+xt5 tail vbn  vss vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ bias mirror unit, 10 uA
+xt6 tail vbn  vss vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ bias mirror unit, 10 uA
 
-* estimated wire loads
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
 ctail tail vss 5f
+
 .ends vaslo_preamp

@@ -1,14 +1,19 @@
 * ----------------------------------------------------------------------------
 * vaslo_slice.spice : one comparator slice
 * ----------------------------------------------------------------------------
+
+* pp rises and the latch pulls sn low when vin > vref, which sets q.
 .subckt vaslo_slice vin vref ckl vbn q vdd vss
 xpre vin vref pp pn vbn vdd vss vaslo_preamp
-xsa  pp pn ckl sp sn vdd vss vaslo_strongarm
-xsr  sp sn q vdd vss vaslo_srlatch
+xsa  pp  pn   ckl sp sn vdd vss vaslo_strongarm
+xsr  sp  sn   q   vdd vss vaslo_srlatch
 
-* estimated wire loads
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
 cpp pp vss 3f
 cpn pn vss 3f
 csp sp vss 2f
 csn sn vss 2f
+
 .ends vaslo_slice

@@ -1,29 +1,43 @@
 * ----------------------------------------------------------------------------
 * vaslo_strongarm.spice : clocked StrongARM latch
 * ----------------------------------------------------------------------------
+
 .subckt vaslo_strongarm inp inn ck outp outn vdd vss
 
-* clocked tail
-xmt  tail ck  vss  vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ fast first discharge
+* ----------------------------------------------------------------------------
+* Clocked tail
+* ----------------------------------------------------------------------------
+xmt  tail ck   vss  vss sky130_fd_pr__nfet_01v8     w=8    l=0.15 nf=4 ad=1.16   as=1.74   pd=9.16 ps=13.74  $ fast common-mode discharge
 
-* input pair
-xmi1 dn   inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ own offset under 15 mV
-xmi2 dp   inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ own offset under 15 mV
+* ----------------------------------------------------------------------------
+* Input pair
+* ----------------------------------------------------------------------------
+xmi1 dn   inp  tail vss sky130_fd_pr__nfet_01v8     w=4    l=0.3  nf=2 ad=0.58   as=1.16   pd=4.58 ps=9.16   $ long, own offset at the 1.57 V common mode
+xmi2 dp   inn  tail vss sky130_fd_pr__nfet_01v8     w=4    l=0.3  nf=2 ad=0.58   as=1.16   pd=4.58 ps=9.16   $ long, own offset at the 1.57 V common mode
 
-* cross-coupled inverters
-xmn1 outn outp dn  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ regeneration gm
-xmn2 outp outn dp  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ regeneration gm
-xmp1 outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ restores the winning side
-xmp2 outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ restores the winning side
+* ----------------------------------------------------------------------------
+* Cross-coupled inverters
+* ----------------------------------------------------------------------------
+* Low-threshold devices keep tau near 30 ps at 1.62 V and -40 C, where the
+* standard pair hangs close to its thresholds.
+xmn1 outn outp dn   vss sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 nf=2 ad=0.435  as=0.87   pd=3.58 ps=7.16   $ least tau of the sized candidates
+xmn2 outp outn dp   vss sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 nf=2 ad=0.435  as=0.87   pd=3.58 ps=7.16   $ least tau of the sized candidates
+xmp1 outn outp vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 nf=2 ad=0.29   as=0.58   pd=2.58 ps=5.16   $ shortest low-vth pfet
+xmp2 outp outn vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 nf=2 ad=0.29   as=0.58   pd=2.58 ps=5.16   $ shortest low-vth pfet
 
-* reset switches
-xrs1 outn ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ precharge within the low phase
-xrs2 outp ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ precharge within the low phase
-xrs3 dn   ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ precharge within the low phase
-xrs4 dp   ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ precharge within the low phase
+* ----------------------------------------------------------------------------
+* Reset switches
+* ----------------------------------------------------------------------------
+xrs1 outn ck   vdd  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15      ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, precharge well within the low phase
+xrs2 outp ck   vdd  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15      ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, precharge well within the low phase
+xrs3 dn   ck   vdd  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15      ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, precharge well within the low phase
+xrs4 dp   ck   vdd  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15      ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, precharge well within the low phase
 
-* estimated wire loads
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
 cdn   dn   vss 1f
 cdp   dp   vss 1f
 ctail tail vss 1f
+
 .ends vaslo_strongarm

@@ -1,0 +1,57 @@
+* noise : input-referred noise of the preamp, an estimate from .noise
+* ----------------------------------------------------------------------------
+* noise.sp : preamp noise over its bandwidth
+* ----------------------------------------------------------------------------
+
+* ----------------------------------------------------------------------------
+* Supply, bias
+* ----------------------------------------------------------------------------
+vdd     vdd      0        {vdd}
+ibias   vdd      ibias    dc 10u
+xbias   ibias vbn vdd 0 vaslo_bias
+
+* ----------------------------------------------------------------------------
+* Inputs at the window centre
+* ----------------------------------------------------------------------------
+vin     vin      0        dc {(vrefl+vrefh)/2} ac 1
+vref    vref     0        dc {(vrefl+vrefh)/2}
+
+* ----------------------------------------------------------------------------
+* Preamp and its load
+* ----------------------------------------------------------------------------
+xpre    vin vref pp pn vbn vdd 0 vaslo_preamp
+xsa     pp pn 0 sp sn vdd 0 vaslo_strongarm
+xsr     sp sn q vdd 0 vaslo_srlatch
+cpp     pp       0        3f
+cpn     pn       0        3f
+
+.control
+set num_threads = 1
+
+* ----------------------------------------------------------------------------
+* Low-frequency gain from vin alone
+* ----------------------------------------------------------------------------
+ac lin 1 1meg 1meg
+let gain = abs(v(pp) - v(pn))
+set low_gain = "$&gain"
+echo "noise_gain = $low_gain"
+
+* ----------------------------------------------------------------------------
+* Output noise, integrated to well past the preamp pole
+* ----------------------------------------------------------------------------
+* The preamp's own pole limits the band. The input-referred figure is the
+* integrated output noise over the low-frequency gain.
+noise v(pp,pn) vin dec 20 1k 100g 1
+setplot noise2
+let noise_uv = onoise_total / $low_gain * 1e6
+echo "noise_uv = $&noise_uv"
+
+* ----------------------------------------------------------------------------
+* Load resistor share
+* ----------------------------------------------------------------------------
+* The poly loads must show thermal noise; a silent model would read zero here.
+let resistor = sqrt(2) * {onoise_total_r.xpre.xr1.x0.rbody_thermal} / $low_gain * 1e6
+echo "resistor_noise_uv = $&resistor"
+.endc
+
+.end

@@ -1,0 +1,115 @@
+===========================
+VASLO design review
+===========================
+
+1. Findings
+===========
+
+The plan was reviewed before any design work by reviewers who had only the
+requirements and the plan, each working concrete cases at the worst corner.
+A second review of the plan added two cases on test-mode timing and on the
+regen testbench. The following table keeps every finding, the fix taken and
+the testbench or run that covers it. The last column says whether that run has
+been made, and where its figures are recorded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 18 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Run
+   * - R1
+     - regen referred its overdrive to VREF. A slice with 0.5 mV of
+       systematic offset never fires at the 0.1 mV point, and one with -1 mV
+       halves the fitted tau.
+     - blocks tau, delay
+     - regen first bisects the slice's own trip point, then times 1, 0.1 and
+       0.01 mV beyond it, each after a cycle decided the other way, and fits
+       tau on the small-signal points.
+     - regen, at ss_1v62_m40, -40 and 125 C, plain and with +1 mV and -1 mV
+       in series with VIN
+     - yes, one-slice records, section 4
+   * - R2
+     - The NAND SR latch loaded the StrongARM outputs directly. Its held
+       state gave hysteresis, and both outputs dipping through the NAND trip
+       point gave a false q edge.
+     - risks offset_sys_tt, testmode, tau
+     - A matched two-inverter buffer on each StrongARM output, the first
+       inverter tripping below the latch's metastable common mode.
+     - offset (hysteresis at typical, at most 0.2 mV); regen (q_glitch_v in
+       the 0.1 mV run that decides 0 after a 0)
+     - yes, one-slice records, section 5
+   * - R3
+     - At ff_1v98_125 the ladder's reference drop moved tap 1 by 2.4 mV, so
+       VIN at the ideal tap plus 6.25 mV left little margin.
+     - risks testmode
+     - The testmode testbench applies plus and minus 6.25 mV about each
+       tap's own voltage, read in the same run. Segments of 2 kOhm and 10 Ohm
+       references keep every other tap shift under 0.1 mV.
+     - testmode at ff_1v98_125, printing v(tap1), v(tap15) and each margin
+     - see the whole-converter records
+   * - R4
+     - Thresholds taken from the ramp are quantised to LSB/16, too coarse
+       for the 0.15 LSB model agreement.
+     - risks model_agreement
+     - The model testbench is to find the 15 thresholds by bisection to
+       0.1 mV through test mode, all 15 searches advancing together.
+     - model testbench
+     - no, the model is not built yet
+   * - R5
+     - A pair sized for offset alone gives a gain of about 4.8 at
+       ff_1v98_125, where the latch term of the offset is largest.
+     - risks offset_sigma
+     - The pair is sized for gain (gm*R at least 6 at ff_1v98_125), which
+       also lowers its own offset term.
+     - preamp testbench (gain) at every corner; offset with 100 samples at
+       ff_1v98_125
+     - see the preamp records
+   * - R6
+     - Headroom was checked cold only, although res_high_po is highest hot.
+       The planned settling times for the larger pair were too short.
+     - minor
+     - Pair and tail saturated for VIN within 2 LSB of the tap at 1.62 V, ss,
+       high R, -40 and 125 C. VIN changes at CK fall.
+     - preamp testbench at ss_1v62_m40, -40 and 125 C; convert prints the
+       tap-8 and VIN errors at each latch clock rise
+     - see the preamp and whole-converter records
+   * - R7
+     - A DC input in the power testbench leaves the SR latches and the logic
+       idle.
+     - minor
+     - VIN alternates between the code-0 and code-15 centres every cycle.
+     - power, with a DC and with the alternating input
+     - yes, whole-converter records
+   * - R8
+     - The CI time budget left out the model testbench and the faults'
+       reruns.
+     - minor
+     - One whole-converter cycle and one offset sample are timed at ss, and
+       every testbench's time is taken from the first whole sign-off run.
+     - report.json of the first whole run
+     - see the whole-converter records
+   * - S1
+     - No timing was given for TM and SEL. A tester changing SEL at CK fall
+       races the output register, whose clock arrives late through the clock
+       driver, so a good comparator can be rejected.
+     - risks testmode in production
+     - TM and SEL change at CK rise and stay stable through the following CK
+       fall. The ports table of the README states it, the testmode testbench
+       drives it, and the logic carries it as a comment at the register.
+     - testmode
+     - yes; the flow's input constraints are to use the same timing when the
+       flow is built
+   * - S2
+     - A trip point found only to 0.01 mV makes the small overdrives of the
+       tau fit uncertain by up to a factor of two, so tau reads 15 to 26 %
+       low.
+     - risks tau
+     - regen bisects the trip to 0.00015 mV with the same preceding decision
+       and solver tolerances as its delay runs.
+     - regen
+     - yes, one-slice records, section 2

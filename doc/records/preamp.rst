@@ -1,0 +1,131 @@
+====================================
+VASLO preamp records
+====================================
+
+The preamp of each slice is an nfet_01v8_lvt pair with res_high_po loads and a
+tail of six bias-mirror units, which carries 60 uA. Its outputs drive the
+StrongARM input pair. Every figure on this page comes from the schematic and
+was printed by the command given with its table.
+
+1. Devices
+==========
+
+The sizes below are those that ``python3 sizing/vaslo_sizing.py`` chooses and
+checks against ``cells/``.
+
+=============  ================================  ==================================
+Device         Size                              Reason
+=============  ================================  ==================================
+xm1, xm2       nfet_01v8_lvt w=40 l=0.5 nf=8     smallest width with gm/ID of 15 or
+                                                 more at ff_1v98_125 and W*L of 20 um2
+xr1, xr2       res_high_po_0p69 l=30.5           longest with a drop of 0.45 V or
+                                                 less at tt (14.9 kOhm)
+xt1 to xt6     nfet_01v8 w=4 l=1                 the bias mirror unit, 10 uA each
+=============  ================================  ==================================
+
+2. Testbenches
+==============
+
+Both testbenches feed the tail from ``vaslo_bias`` with 10 uA and load the
+preamp with ``vaslo_strongarm`` held in reset (ck low), its outputs with
+``vaslo_srlatch``, and each preamp output with 3 fF of estimated wire. The
+``preamp`` testbench drives vin and vref in antiphase for the gain at 1 MHz
+and its -3 dB point, and vin alone at 10 MHz for the input capacitance. It then
+steps VIN to tap 1 and tap 15 plus and minus 2 LSB, with vref on the tap, and
+prints VDS - VDSAT of every pair and tail device. The ``noise`` testbench
+divides the output noise of ``.noise``, integrated from 1 kHz to 100 GHz, by
+the gain at 1 MHz from vin alone. This is an estimate, because the latch's own
+noise during its decision is not included.
+
+3. Gain, bandwidth and input capacitance
+========================================
+
+The following table holds one run at each corner, inputs at 1.1 V. The gain
+must be at least 6 at ff_1v98_125 and the output pole at least 200 MHz.
+
+Commands::
+
+    signoff sim signoff/vaslo.toml preamp --corner tt_1v80_27
+    signoff sim signoff/vaslo.toml preamp --corner ff_1v98_125
+    signoff sim signoff/vaslo.toml preamp --corner ss_1v62_m40 --at temp=-40,125
+
+=============  ====  ======  ==========  ===========
+Corner         Temp  gm*R    Pole (MHz)  Cin on vin
+               (C)                       (fF)
+=============  ====  ======  ==========  ===========
+tt_1v80_27     27    8.32    468         112
+ss_1v62_m40    -40   9.94    413         121
+ss_1v62_m40    125   8.06    363         109
+ff_1v98_125    125   6.52    532         102
+=============  ====  ======  ==========  ===========
+
+The gain is least at ff_1v98_125, where low poly resistance and the hot pair
+(gm/ID 17.5) give 6.52.
+
+4. Headroom
+===========
+
+The following table holds VDS - VDSAT in mV of every pair and tail device at
+1.62 V, ss, high poly resistance, from the same runs at ss_1v62_m40. The six
+tail units share one operating point, so they take one column. Every device
+keeps a positive margin.
+
+Command::
+
+    signoff sim signoff/vaslo.toml preamp --corner ss_1v62_m40 --at temp=-40,125
+
+====  =====  ======  ====  ====  ===========
+Temp  Tap    VIN     xm1   xm2   xt1 to xt6
+(C)          (LSB)
+====  =====  ======  ====  ====  ===========
+-40   1      -2      1073  603   167
+-40   1      +2      555   1028  210
+-40   15     -2      756   270   469
+-40   15     +2      224   710   512
+125   1      -2      864   464   187
+125   1      +2      416   819   229
+125   15     -2      546   138   486
+125   15     +2      94    500   529
+====  =====  ======  ====  ====  ===========
+
+The least pair margin is 94 mV on xm1 at tap 15 plus 2 LSB and 125 C, where
+the poly loads are 1.21 times typical and xm1 carries nearly the whole tail.
+The least tail margin is 167 mV at tap 1 minus 2 LSB and -40 C.
+
+5. Noise
+========
+
+The following table holds the input-referred noise estimate and the part of it
+that the two poly loads make. The loads show thermal noise in ``.noise``
+(their ``rbody_thermal`` terms), so the model is not silent.
+
+Commands::
+
+    signoff sim signoff/vaslo.toml noise --corner tt_1v80_27
+    signoff sim signoff/vaslo.toml noise --corner ff_1v98_125
+    signoff sim signoff/vaslo.toml noise --corner ss_1v62_m40 --at temp=-40,125
+
+=============  ====  ==========  ==============
+Corner         Temp  Noise       Of which loads
+               (C)   (uV rms)    (uV rms)
+=============  ====  ==========  ==============
+tt_1v80_27     27    242         64
+ss_1v62_m40    -40   180         45
+ss_1v62_m40    125   287         72
+ff_1v98_125    125   338         97
+=============  ====  ==========  ==============
+
+6. Sizing run
+=============
+
+``python3 sizing/vaslo_sizing.py`` builds its own copy of the preamp from the
+chosen sizes, with a diode-connected unit in place of ``vaslo_bias`` and the
+latch input pair as the load. It printed gm*R of 8.30, 9.88 and 6.52 at
+tt_1v80_27, ss_1v62_m40 and ff_1v98_125, and least margins of 223 mV (pair)
+and 171 mV (tail) at ss_1v62_m40, -40 C, and 93 mV and 192 mV at 125 C. For
+the StrongARM it printed a latch own offset sigma of 9.8 mV over 10 fixed-seed
+mismatch samples at the 1.57 V input common mode of ff_1v98_125, in 3 mV steps,
+against 15 mV allowed. Its pair offset estimate, from the kit's mismatch
+constant with the size factor of its model, is 2.21 mV sigma for the pair,
+above the 1.7 mV that the offset budget (VASLO architecture, Budgets)
+takes from the constant alone.
