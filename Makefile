@@ -32,8 +32,8 @@ build/logic/vaslo_logic.spice: rtl/vaslo_logic.sv rtl/synth.ys rtl/gates_to_spic
 # ----------------------------------------------------------------------------
 netlist: cells/vaslo_adc.spice
 
-cells/vaslo_adc.spice: scripts/gen_adc.py
-	$(PYTHON) scripts/gen_adc.py $@
+cells/vaslo_adc.spice: cells/vaslo_adc.py
+	$(PYTHON) cells/vaslo_adc.py $@
 
 # ----------------------------------------------------------------------------
 # Design

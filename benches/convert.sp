@@ -75,15 +75,16 @@ while k lt 16
   let k = k + 1
 end
 
-* settling of tap 8 and vin at each latch clock rise
+* settling of tap 8 and vin before each latch decision
+* Read at the bench clock's rise, before the clock driver moves ckl, so that
+* the latch's own kickback is left out.
 let taperr = vector(ncycle)
 let vinerr = vector(ncycle)
 let c = 1
 while c lt ncycle
-  let edge = c + 1
-  meas tran tck when v(xadc.ckl)=$&half rise=$&edge
-  meas tran vtap find v(xadc.tap8) at=$&tck
-  meas tran vnow find v(vin) at=$&tck
+  let when = c * period + 20n
+  meas tran vtap find v(xadc.tap8) at=$&when
+  meas tran vnow find v(vin) at=$&when
   let taperr[c] = abs(vtap - (refl + 8 * lsb))
   let vinerr[c] = abs(vnow - level[c])
   let c = c + 1

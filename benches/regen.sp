@@ -3,35 +3,10 @@
 * regen.sp : slice trip point, decision delays, q glitch
 * ----------------------------------------------------------------------------
 
-.include $ROOT/cells/vaslo_slice.spice
+.include $ROOT/benches/slice_fixture.spice
 
 * series source in vin for the bench's own robustness runs (volts)
 .param vseries = 0
-
-* ----------------------------------------------------------------------------
-* Supply, references, bias
-* ----------------------------------------------------------------------------
-vdd     vdd      0        {vdd}
-vrh     vrh_src  0        {vrefh}
-rrh     vrh_src  vrefh    10
-vrl     vrl_src  0        {vrefl}
-rrl     vrl_src  vrefl    10
-ibias   vdd      ibias    dc 10u
-
-xladder vrefh vrefl tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11
-+       tap12 tap13 tap14 tap15 0 vaslo_ladder
-xbias   ibias vbn vdd 0 vaslo_bias
-
-* ----------------------------------------------------------------------------
-* Clock
-* ----------------------------------------------------------------------------
-* CK rises at 2 ns and 42 ns. The capacitor stands for the ckl pins and wire
-* of the other 14 slices, the other for the logic's clock pins and wire.
-vck     ck_src   0        pulse(0 {vdd} 2n 200p 200p 19.8n 40n)
-rck     ck_src   ck       50
-xclock  ck ckl ckd vdd 0 vaslo_clkdrv
-cothers ckl      0        350f
-cckd    ckd      0        60f
 
 * ----------------------------------------------------------------------------
 * Input
@@ -43,18 +18,6 @@ vcentre centre   0        {(vrefl+vrefh)/2}
 vstep   stepped  centre   pwl(0 -0.05 22.1n -0.05 22.3n 0)
 vfine   fine     stepped  dc 0
 vextra  vin_src  fine     dc {vseries}
-rvin    vin_src  vin      1k
-
-* ----------------------------------------------------------------------------
-* Slice and its load
-* ----------------------------------------------------------------------------
-xslice  vin tap8 ckl vbn q vdd 0 vaslo_slice
-xload1  q vdd 0 0 vdd vdd load1 sky130_fd_sc_hd__xnor2_1
-xload2  q vdd 0 0 vdd vdd load2 sky130_fd_sc_hd__nand2_1
-cwire   q        0        2f
-
-.csparam vsupply = {vdd}
-.csparam vcentre = {(vrefl+vrefh)/2}
 
 .control
 set num_threads = 1
@@ -120,7 +83,9 @@ end
 setplot const
 let trip = (low + high)/2
 let trip_mv = 1000*trip
+let trip_step_uv = 1e6*(high - low)
 print trip_mv
+print trip_step_uv
 
 * ----------------------------------------------------------------------------
 * Decision delays

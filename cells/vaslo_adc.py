@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# gen_adc.py : types out the vaslo_adc top-level netlist
+# vaslo_adc.py : types out the vaslo_adc top-level netlist
 # ----------------------------------------------------------------------------
 """Write cells/vaslo_adc.spice: ladder, bias, clock driver, 15 slices, logic."""
 
@@ -9,11 +9,12 @@ from pathlib import Path
 
 SLICES = 15
 
-# Estimated wire loads of the top-level nets (fF), from a floorplan of 15
-# slices on a 20 um pitch with the ladder alongside and the logic at one end.
+# Estimated wire loads of the top-level nets (fF), assuming the 15 slices on a
+# 20 um pitch with the ladder alongside and the logic at one end. The tap and
+# vbn routes are loaded inside vaslo_ladder and vaslo_bias.
 WIRE_FF = {
     "vin":  60,   # 300 um trunk past every preamp gate
-    "ckl":  80,   # 300 um clock trunk, both edges sharp enough at 150 ps
+    "ckl":  80,   # 300 um clock trunk
     "ckd":  15,   # 60 um to the logic
     "t":    8,    # slice output to the logic, each, 10 to 300 um
 }
@@ -27,9 +28,9 @@ def netlist():
     outs = " ".join(f"t{k}" for k in range(1, SLICES + 1))
     lines = [
         "* " + "-" * 76,
-        "* vaslo_adc.spice : whole converter, typed out by scripts/gen_adc.py",
+        "* vaslo_adc.spice : whole converter, typed out by vaslo_adc.py",
         "* " + "-" * 76,
-        "* Generated file: edit scripts/gen_adc.py and run `make netlist`.",
+        "* Generated file: edit cells/vaslo_adc.py and run `make netlist`.",
         "",
         f".subckt vaslo_adc {PORTS}",
         "",
@@ -49,12 +50,13 @@ def netlist():
         " vaslo_logic",
         "",
         "* estimated wire loads",
+        "* The tap and vbn routes are loaded inside vaslo_ladder and vaslo_bias.",
     ]
 
     for net in ("vin", "ckl", "ckd"):
         lines.append(f"cw_{net:<6s} {net:<6s} vss {WIRE_FF[net]}f")
     for k in range(1, SLICES + 1):
-        lines.append(f"cw_t{k:<5d} t{k:<7d} vss {WIRE_FF['t']}f")
+        lines.append(f"cw_t{k:<5d} t{k:<6d} vss {WIRE_FF['t']}f")
     lines += ["", ".ends vaslo_adc", ""]
     return "\n".join(lines)
 
