@@ -51,7 +51,7 @@ been made, and where its figures are recorded.
        tap's own voltage, read in the same run. Segments of 2 kOhm and 10 Ohm
        references keep every other tap shift under 0.1 mV.
      - testmode at ff_1v98_125, printing v(tap1), v(tap15) and each margin
-     - see the whole-converter records
+     - yes, whole-converter records, section 4
    * - R4
      - Thresholds taken from the ramp are quantised to LSB/16, too coarse
        for the 0.15 LSB model agreement.
@@ -66,33 +66,38 @@ been made, and where its figures are recorded.
      - risks offset_sigma
      - The pair is sized for gain (gm*R at least 6 at ff_1v98_125), which
        also lowers its own offset term.
-     - preamp testbench (gain) at every corner; offset with 100 samples at
+     - own row preamp_gain at every corner; offset with 100 samples at
        ff_1v98_125
-     - see the preamp records
+     - yes, preamp records, section 3; one-slice records, section 3
    * - R6
      - Headroom was checked cold only, although res_high_po is highest hot.
        The planned settling times for the larger pair were too short.
      - minor
      - Pair and tail saturated for VIN within 2 LSB of the tap at 1.62 V, ss,
        high R, -40 and 125 C. VIN changes at CK fall.
-     - preamp testbench at ss_1v62_m40, -40 and 125 C; convert prints the
-       tap-8 and VIN errors at each latch clock rise
-     - see the preamp and whole-converter records
+     - own rows preamp_pair_headroom and preamp_tail_headroom at
+       ss_1v62_m40, -40 and 125 C; convert prints the tap-8 and VIN errors
+       before each latch decision
+     - yes, preamp records, section 4; whole-converter records, section 2.
+       The tap error first missed and led to a faster ladder (note on ladder
+       settling)
    * - R7
      - A DC input in the power testbench leaves the SR latches and the logic
        idle.
      - minor
      - VIN alternates between the code-0 and code-15 centres every cycle.
      - power, with a DC and with the alternating input
-     - yes, whole-converter records
+     - yes, whole-converter records, section 5
    * - R8
      - The CI time budget left out the model testbench and the faults'
        reruns.
      - minor
      - One whole-converter cycle and one offset sample are timed at ss, and
        every testbench's time is taken from the first whole sign-off run.
-     - report.json of the first whole run
-     - see the whole-converter records
+     - the first whole sign-off run
+     - yes, whole-converter records, section 6; one-slice records, section
+       6. report.json gives only the spec check's total (985 s), so each
+       run's time comes from its files
    * - S1
      - No timing was given for TM and SEL. A tester changing SEL at CK fall
        races the output register, whose clock arrives late through the clock
@@ -101,9 +106,9 @@ been made, and where its figures are recorded.
      - TM and SEL change at CK rise and stay stable through the following CK
        fall. The ports table of the README states it, the testmode testbench
        drives it, and the logic carries it as a comment at the register.
-     - testmode
-     - yes; the flow's input constraints are to use the same timing when the
-       flow is built
+     - testmode, and own row testmode_sel_zero
+     - yes, whole-converter records, section 4. The flow's input constraints
+       are to use the same timing when the flow is built
    * - S2
      - A trip point found only to 0.01 mV makes the small overdrives of the
        tau fit uncertain by up to a factor of two, so tau reads 15 to 26 %
@@ -111,5 +116,21 @@ been made, and where its figures are recorded.
      - risks tau
      - regen bisects the trip to 0.00015 mV with the same preceding decision
        and solver tolerances as its delay runs.
-     - regen
+     - regen, and own row regen_trip_step (at most 0.2 uV)
      - yes, one-slice records, section 2
+
+2. Review of the configuration
+==============================
+
+The sign-off configuration is of kind models, which does not itself check that
+the corners are present, that the blocks are transistors or where a figure
+comes from. The following was read for this first landing. The corners are
+those of the locked limits, and every bench runs at the corners its rows name.
+Every block in ``[library]`` is a subcircuit of kit devices (nfet_01v8,
+nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt, pfet_01v8_hvt, res_high_po,
+cap_mim_m3_1) with estimated wire loads as the only ideal elements, and the
+logic is a netlist of kit standard cells typed out from Yosys's output. Every
+figure that a row judges is printed by ngspice from a simulation of those
+transistors, except DNL, INL and tau, which ``vaslo.linearity`` and
+``vaslo.taufit`` compute from the codes and delays that the run wrote. No
+command testbench exists yet.

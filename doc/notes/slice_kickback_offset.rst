@@ -21,3 +21,10 @@ Fix
    ``signoff sim signoff/vaslo.toml offset --corner tt_1v80_27,ff_1v98_125
    --samples 0 -j 1``). A testbench that feeds the two inputs through unequal
    impedances will read this offset.
+
+   With the three-strip ladder segments (see the note on ladder settling)
+   the same testbench reads -0.45 mV at tt_1v80_27 and -1.11 mV at
+   ff_1v98_125 (schematic, whole sign-off run of commit dc3fcd9). The tap
+   impedance fell from 7.9 to 2.6 kOhm and the offset still grew, so what
+   is left of each input's kick when the latch decides sets this offset, not
+   the ratio of the source impedances alone.

@@ -49,7 +49,38 @@ driver. VIN is meant to change at CK fall, 20 ns before the next decision.
 
 ## 3. Results
 
-RESULTS_HERE
+Every figure below comes from the schematic, with every block as
+transistors and estimated wire loads. No block is drawn yet, so no figure
+comes from an extracted layout, and the model is not built. Run A is the
+whole sign-off run of commit dc3fcd9 (`signoff run signoff/vaslo.toml` in a
+clean clone through `.ci/run`). Run B is
+`signoff sim signoff/vaslo.toml preamp`, at every corner and at -40 and 125 C
+at ss_1v62_m40. The following table gives the worst figure of each row over
+the corners it names.
+
+| Row | Limit | Worst | Where | Run |
+|---|---|---|---|---|
+| Codes right at the 16 code centres, typical | at least 16 | 16 | tt_1v80_27 | A |
+| Codes right at the 16 code centres, every corner | at least 16 | 16 | every corner | A |
+| DNL, ramp in LSB/8 steps | at most 0.3 LSB | 0.125 LSB | ff_1v98_125 | A |
+| Endpoint INL, ramp in LSB/8 steps | at most 0.3 LSB | 0.125 LSB | ff_1v98_125 | A |
+| Offset sigma of one slice, 100 samples | at most 5 mV (stretch 3.5 mV) | 2.40 mV | ff_1v98_125 | A |
+| Systematic offset of one slice, typical | within 2 mV | -0.45 mV | tt_1v80_27 | A |
+| Systematic offset of one slice, every corner | within 3 mV | -1.11 mV | ff_1v98_125 | A |
+| Regeneration time constant, hot and cold | at most 100 ps | 48.2 ps | ss_1v62_m40, 125 C | A |
+| Decision delay at 1 mV, hot and cold | at most 4 ns | 0.98 ns | ss_1v62_m40, -40 C | A |
+| Test mode, tap plus and minus 6.25 mV | 15 comparators | 15 | every corner | A |
+| Power at 25 MS/s, alternating input | at most 3 mW | 1.79 mW | tt_1v80_27 | A |
+| Preamp gain gm*R | at least 6 | 6.52 | ff_1v98_125 | B |
+| Preamp pair headroom, VIN within 2 LSB of tap 1 and 15 | VDS - VDSAT above 0 | 94 mV | ss_1v62_m40, 125 C | B |
+| Model threshold agreement, model SNDR | at most 0.15 LSB, at least 24 dB | not built | | |
+| Logic testbench, reset test, flow slack and routing | | not built | | |
+
+The offset and delay rows of the specification hold for the extracted slice.
+Until the slice is drawn they are judged on the schematic, and the layout
+stands in `signoff/pending`. The records of these runs, with every corner,
+are in `doc/records/`, and the design review's findings with the runs that
+cover them are in `doc/design_review.rst`.
 
 ## 4. Use
 
