@@ -4,7 +4,8 @@ Slow first inverter of the buffer
 
 What was seen
    With a pfet_01v8_hvt 0.42/1 pull-up in the first buffer inverter, a
-   scratch transient of the slice took 1.9 ns from latch clock to q at 1 mV
+   scratch transient of the slice (schematic, with an ideal 50 Ohm clock, not
+   kept in the repository) took 1.9 ns from latch clock to q at 1 mV
    overdrive at ss_1v62_m40, -40 C.
 
 Cause

@@ -14,4 +14,5 @@ Cause
 Fix
    The last PMOS was widened to 64 um and the stage before it to 18 um. The
    rise is now 121 ps at ss_1v62_m40 and 113 ps at ss, 125 C, in a scratch
-   testbench with 0.4 pF on ckl and 60 fF on ckd.
+   testbench with 0.4 pF on ckl and 60 fF on ckd (schematic, not kept in the
+   repository).

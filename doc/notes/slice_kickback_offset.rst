@@ -3,9 +3,10 @@ Kickback offset with unequal sources
 =======================================
 
 What was seen
-   A scratch transient of one slice with VIN through 1 kOhm and vref through
-   10 Ohm tripped at -0.9 mV at tt_1v80_27 and -1.9 mV at ff_1v98_125. With
-   10 Ohm on both inputs the trip moved to within 0.25 mV of zero.
+   A scratch transient of one slice (schematic, not kept in the repository)
+   with VIN through 1 kOhm and vref through 10 Ohm tripped at -0.9 mV at
+   tt_1v80_27 and -1.9 mV at ff_1v98_125. With 10 Ohm on both inputs the
+   trip moved to within 0.25 mV of zero.
 
 Cause
    When ckl rises, the StrongARM input pair pulls both preamp outputs down by

@@ -19,8 +19,8 @@ Cause
 Fix
    The cross-coupled devices are now nfet_01v8_lvt (w=3, l=0.15, nf=2) and
    pfet_01v8_lvt (w=2, l=0.35, the kit's least length), and the latch tail was
-   widened to 8 um. The regen testbench now gives tau = 42.4 ps at -40 C and
-   47.4 ps at 125 C at ss_1v62_m40 (schematic,
-   ``signoff sim signoff/vaslo.toml regen --corner ss_1v62_m40 --at temp=-40,125``).
+   widened to 8 um. The regen testbench now gives tau = 42.2 ps at -40 C and
+   48.2 ps at 125 C at ss_1v62_m40 (schematic, whole sign-off run of commit
+   dc3fcd9).
    The metastable level rose to about 0.8 V, which keeps the buffer's first
    inverter, tripping at 0.5 to 0.58 V, below it.
