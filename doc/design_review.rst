@@ -87,7 +87,7 @@ been made, and where its figures are recorded.
      - minor
      - VIN alternates between the code-0 and code-15 centres every cycle.
      - power, with a DC and with the alternating input
-     - yes, whole-converter records, section 5
+     - yes, whole-converter records, section 6
    * - R8
      - The CI time budget left out the model testbench and the faults'
        reruns.
@@ -95,20 +95,23 @@ been made, and where its figures are recorded.
      - One whole-converter cycle and one offset sample are timed at ss, and
        every testbench's time is taken from the first whole sign-off run.
      - the first whole sign-off run
-     - yes, whole-converter records, section 6; one-slice records, section
+     - yes, whole-converter records, section 7; one-slice records, section
        6. report.json gives only the spec check's total (985 s), so each
        run's time comes from its files
    * - S1
      - No timing was given for TM and SEL. A tester changing SEL at CK fall
        races the output register, whose clock arrives late through the clock
-       driver, so a good comparator can be rejected.
+       driver, so a good comparator can be rejected. On the schematic a SEL
+       edge at CK fall still reads right, but SEL may lead CK fall by only
+       200 ps at ff_1v98_125 before the next comparator is taken.
      - risks testmode in production
      - TM and SEL change at CK rise and stay stable through the following CK
        fall. The ports table of the README states it, the testmode testbench
        drives it, and the logic carries it as a comment at the register.
-     - testmode, and own row testmode_sel_zero
-     - yes, whole-converter records, section 4. The flow's input constraints
-       are to use the same timing when the flow is built
+     - testmode; seltiming, and own rows testmode_sel_at_rise and
+       testmode_sel_zero
+     - yes, whole-converter records, sections 4 and 5. The flow's input
+       constraints are to use the same timing when the flow is built
    * - S2
      - A trip point found only to 0.01 mV makes the small overdrives of the
        tau fit uncertain by up to a factor of two, so tau reads 15 to 26 %

@@ -93,7 +93,40 @@ Comparator  + (mV)  - (mV)  Comparator  + (mV)  - (mV)  Comparator  + (mV)  - (m
 5           5.59    -7.33   10          5.95    -6.75   15          6.58    -6.16
 ==========  ======  ======  ==========  ======  ======  ==========  ======  ======
 
-5. Power
+5. SEL timing
+=============
+
+The seltiming testbench holds the clock driver and the logic as kit cells,
+with ideal comparator outputs: comparators 1 to 5 read 1 and 6 to 15 read 0.
+TM is 1 and SEL alternates between 5 and 6 each cycle, so the right reads
+alternate 1 and 0. It runs three ways: SEL changing at CK rise, as the ports
+table of the README asks (9 reads, the own row testmode_sel_at_rise); SEL
+changing at CK fall with the same 200 ps edge as CK, the moment the register
+takes the bit (9 reads, printed, not judged); and a bisection, to 25 ps, of
+the largest lead of SEL before CK fall at which the register still takes the
+old comparator. That lead is the hold slack of SEL against CK at the pins:
+the mux path from SEL to the flip-flop, less the lag of the logic clock ckd
+behind CK, less the flip-flop's hold time.
+
+Command: ``signoff sim signoff/vaslo.toml seltiming --corner
+tt_1v80_27,ff_1v98_125,ss_1v62_m40``, on the commit that added the bench.
+
+===========  ========  ========  ==========  =============
+Corner       At rise   At fall   ckd lag     SEL lead that
+             (of 9)    (of 9)    (ps)        still reads (ps)
+===========  ========  ========  ==========  =============
+tt_1v80_27   9         9         236         300
+ss_1v62_m40  9         9         322         650
+ff_1v98_125  9         9         193         200
+===========  ========  ========  ==========  =============
+
+A SEL that changes at CK fall still reads right at all three corners, but
+only because the mux path is longer than the clock lag: a tester whose SEL
+leads its CK fall by more than 200 ps at ff_1v98_125 takes the next
+comparator's bit and rejects a good comparator. Changing SEL at CK rise
+leaves about 20 ns of slack on both sides.
+
+6. Power
 ========
 
 The power testbench holds VIN at the code-15 centre for 22 cycles, then
@@ -111,7 +144,7 @@ Alternating            1.795
 
 The limit is 3 mW. The ladder takes 15 uW of it.
 
-6. Run time
+7. Run time
 ===========
 
 The following table gives the wall time of each whole-converter run in the

@@ -45,7 +45,9 @@ Comparator k trips when VIN > VREFL + k (VREFH - VREFL) / 16, so code k spans
 one LSB (25 mV) and the code centres lie at 0.9125 V + k 25 mV. TM and SEL must
 change at CK rise and stay stable through the following CK fall, because the
 test mux sits ahead of a register whose clock arrives late through the clock
-driver. VIN is meant to change at CK fall, 20 ns before the next decision.
+driver. A SEL edge at CK fall still reads right on the schematic, but SEL
+may lead CK fall by only 200 ps at ff_1v98_125 (run C). VIN is meant to
+change at CK fall, 20 ns before the next decision.
 
 ## 3. Results
 
@@ -55,7 +57,8 @@ comes from an extracted layout, and the model is not built. Run A is the
 whole sign-off run of commit dc3fcd9 (`signoff run signoff/vaslo.toml` in a
 clean clone through `.ci/run`). Run B is
 `signoff sim signoff/vaslo.toml preamp`, at every corner and at -40 and 125 C
-at ss_1v62_m40. The following table gives the worst figure of each row over
+at ss_1v62_m40. Run C is `signoff sim signoff/vaslo.toml seltiming` at
+tt_1v80_27, ss_1v62_m40 and ff_1v98_125. The following table gives the worst figure of each row over
 the corners it names.
 
 | Row | Limit | Worst | Where | Run |
@@ -70,6 +73,7 @@ the corners it names.
 | Regeneration time constant, hot and cold | at most 100 ps | 48.2 ps | ss_1v62_m40, 125 C | A |
 | Decision delay at 1 mV, hot and cold | at most 4 ns | 0.98 ns | ss_1v62_m40, -40 C | A |
 | Test mode, tap plus and minus 6.25 mV | 15 comparators | 15 | every corner | A |
+| Test mode, SEL changing at CK rise (own row) | 9 reads of 9 | 9 | every corner | C |
 | Power at 25 MS/s, alternating input | at most 3 mW | 1.79 mW | tt_1v80_27 | A |
 | Preamp gain gm*R | at least 6 | 6.52 | ff_1v98_125 | B |
 | Preamp pair headroom, VIN within 2 LSB of tap 1 and 15 | VDS - VDSAT above 0 | 94 mV | ss_1v62_m40, 125 C | B |
