@@ -84,7 +84,9 @@ foreach offset 20n 0
   let wave1[0] = 0
   alter @vsel0[pwl] = wave0
   alter @vsel1[pwl] = wave1
-  tran 0.02n 440n 0 0.05n
+  * 0.2 ns largest step: every SEL and CK corner is a source breakpoint, and
+  * 0.05 ns gave the same reads but outran its time-out in CI.
+  tran 0.05n 440n 0 0.2n
 
   * Cycle 0 starts from reset and is not counted.
   let good = 0
@@ -149,7 +151,7 @@ repeat 7
   let w1b[9] = 0
   alter @vsel0[pwl] = w0b
   alter @vsel1[pwl] = w1b
-  tran 0.02n 160n 0 0.05n
+  tran 0.05n 160n 0 0.2n
   meas tran r1 find v(d0) at=110n
   meas tran r2 find v(d0) at=150n
   let right = (r1 gt half) * (r2 lt half)

@@ -109,14 +109,17 @@ the mux path from SEL to the flip-flop, less the lag of the logic clock ckd
 behind CK, less the flip-flop's hold time.
 
 Command: ``signoff sim signoff/vaslo.toml seltiming --corner
-tt_1v80_27,ff_1v98_125,ss_1v62_m40``, on the commit that added the bench.
+tt_1v80_27`` and ``--corner ss_1v62_m40,ff_1v98_125``, with the testbench's
+largest time step at 0.2 ns (note on the SEL timing testbench's time-out). The
+first version, with a 0.05 ns step, gave the same reads and leads and clock
+lags within 1 ps.
 
 ===========  ========  ========  ==========  =============
 Corner       At rise   At fall   ckd lag     SEL lead that
              (of 9)    (of 9)    (ps)        still reads (ps)
 ===========  ========  ========  ==========  =============
 tt_1v80_27   9         9         236         300
-ss_1v62_m40  9         9         322         650
+ss_1v62_m40  9         9         323         650
 ff_1v98_125  9         9         193         200
 ===========  ========  ========  ==========  =============
 
