@@ -165,6 +165,11 @@ testmode   315          401          305          33
 power      391          .            .            44
 =========  ===========  ===========  ===========  ======
 
+The ``.ci/run`` of a clean clone of commit 49a589f, with the seltiming
+testbench added, took 2212 s for the spec check, as report.json gives it, and
+about 37 minutes in all. Its seltiming runs took 537, 433 and 372 s at
+tt_1v80_27, ss_1v62_m40 and ff_1v98_125, from the time stamps of their files.
+
 One whole-converter cycle costs about 9 s at ss_1v62_m40 (convert, 303 s for
 33 cycles with the kit's load). The one-slice runs are in the one-slice
 records.
