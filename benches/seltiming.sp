@@ -61,8 +61,10 @@ let ncycle = 10
 * Cycle c decides at the CK rise at 40c + 20 ns and its bit is taken on the
 * CK fall at 40(c+1) ns. SEL is 5 in even cycles and 6 in odd ones, so bits 0
 * and 1 of SEL change every cycle: at the CK rise of the cycle in the first
-* run, at the CK fall that ends the cycle before it in the second. The source
-* edges start 100 ps before the nominal instant, as the clock's do.
+* run, at the CK fall that ends the cycle before it in the second. Each SEL
+* edge runs from 100 ps before the nominal instant to 100 ps after it, as
+* the clock's do, so its midpoint is the clock edge's: cycle c's level holds
+* from the end of its own edge to the start of the next one.
 foreach offset 20n 0
   let wave0 = vector(4 * ncycle)
   let wave1 = vector(4 * ncycle)
@@ -70,13 +72,13 @@ foreach offset 20n 0
   while c lt ncycle
     let odd = c - 2 * floor(c / 2)
     let start = c * period + $offset - 100p
-    let wave0[4 * c]     = start
+    let wave0[4 * c]     = start + 200p
     let wave0[4 * c + 1] = supply * (1 - odd)
-    let wave0[4 * c + 2] = start + period - 200p
+    let wave0[4 * c + 2] = start + period
     let wave0[4 * c + 3] = supply * (1 - odd)
-    let wave1[4 * c]     = start
+    let wave1[4 * c]     = start + 200p
     let wave1[4 * c + 1] = supply * odd
-    let wave1[4 * c + 2] = start + period - 200p
+    let wave1[4 * c + 2] = start + period
     let wave1[4 * c + 3] = supply * odd
     let c = c + 1
   end

@@ -109,10 +109,11 @@ the mux path from SEL to the flip-flop, less the lag of the logic clock ckd
 behind CK, less the flip-flop's hold time.
 
 Command: ``signoff sim signoff/vaslo.toml seltiming --corner
-tt_1v80_27`` and ``--corner ss_1v62_m40,ff_1v98_125``, with the testbench's
-largest time step at 0.2 ns (note on the SEL timing testbench's time-out). The
-first version, with a 0.05 ns step, gave the same reads and leads and clock
-lags within 1 ps.
+tt_1v80_27,ss_1v62_m40,ff_1v98_125``, with the testbench's largest time step
+at 0.2 ns (note on the SEL timing testbench's time-out) and its SEL edges
+centred on the clock's (note on the SEL timing testbench's early edges). The
+two earlier versions, with a 0.05 ns step and with SEL edges 200 ps early,
+gave the same reads and leads and clock lags within 1 ps.
 
 ===========  ========  ========  ==========  =============
 Corner       At rise   At fall   ckd lag     SEL lead that
