@@ -21,6 +21,8 @@ rrst    rst_src  rst_n    50
 * clock driver, its latch clock loaded by 15 slices and their wire
 xclk    ck ckl ckd vdd 0 vaslo_clkdrv
 ckl     ckl      0        0.4p
+* the wire from the clock driver to the logic, as in the top
+cckd    ckd      0        15f
 
 * comparator outputs: 1 to 5 high, 6 to 15 low
 vhi     thi      0        {vdd}

@@ -103,7 +103,7 @@ been made, and where its figures are recorded.
        races the output register, whose clock arrives late through the clock
        driver, so a good comparator can be rejected. On the schematic a SEL
        edge at CK fall still reads right, but SEL may lead CK fall by only
-       200 ps at ff_1v98_125 before the next comparator is taken.
+       175 ps at ff_1v98_125 before the next comparator is taken.
      - risks testmode in production
      - TM and SEL change at CK rise and stay stable through the following CK
        fall. The ports table of the README states it, the testmode testbench

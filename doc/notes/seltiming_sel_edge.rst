@@ -18,5 +18,5 @@ Cause
 Fix
    Each level now holds from the end of its own edge to the start of the
    next, as in the testmode testbench. The same reads, SEL leads and clock
-   lags within 1 ps came out at tt_1v80_27, ss_1v62_m40 and ff_1v98_125
-   (whole-converter records, section 5).
+   lags within 1 ps as before came out at tt_1v80_27, ss_1v62_m40 and
+   ff_1v98_125, with ``signoff sim signoff/vaslo.toml seltiming``.

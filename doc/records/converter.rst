@@ -110,23 +110,24 @@ behind CK, less the flip-flop's hold time.
 
 Command: ``signoff sim signoff/vaslo.toml seltiming --corner
 tt_1v80_27,ss_1v62_m40,ff_1v98_125``, with the testbench's largest time step
-at 0.2 ns (note on the SEL timing testbench's time-out) and its SEL edges
-centred on the clock's (note on the SEL timing testbench's early edges). The
-two earlier versions, with a 0.05 ns step and with SEL edges 200 ps early,
-gave the same reads and leads and clock lags within 1 ps.
+at 0.2 ns (note on the SEL timing testbench's time-out), its SEL edges
+centred on the clock's (note on the SEL timing testbench's early edges) and
+the 15 fF wire of ckd that the top carries (note on the SEL timing
+testbench's missing ckd wire). Without that wire the clock lags were 13 to
+16 ps less and the SEL leads 300, 650 and 200 ps.
 
 ===========  ========  ========  ==========  =============
 Corner       At rise   At fall   ckd lag     SEL lead that
              (of 9)    (of 9)    (ps)        still reads (ps)
 ===========  ========  ========  ==========  =============
-tt_1v80_27   9         9         236         300
-ss_1v62_m40  9         9         323         650
-ff_1v98_125  9         9         193         200
+tt_1v80_27   9         9         249         300
+ss_1v62_m40  9         9         338         625
+ff_1v98_125  9         9         205         175
 ===========  ========  ========  ==========  =============
 
 A SEL that changes at CK fall still reads right at all three corners, but
 only because the mux path is longer than the clock lag: a tester whose SEL
-leads its CK fall by more than 200 ps at ff_1v98_125 takes the next
+leads its CK fall by more than 175 ps at ff_1v98_125 takes the next
 comparator's bit and rejects a good comparator. Changing SEL at CK rise
 leaves about 20 ns of slack on both sides.
 

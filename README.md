@@ -46,7 +46,7 @@ one LSB (25 mV) and the code centres lie at 0.9125 V + k 25 mV. TM and SEL must
 change at CK rise and stay stable through the following CK fall, because the
 test mux sits ahead of a register whose clock arrives late through the clock
 driver. A SEL edge at CK fall still reads right on the schematic, but SEL
-may lead CK fall by only 200 ps at ff_1v98_125 (run C). VIN is meant to
+may lead CK fall by only 175 ps at ff_1v98_125 (run C). VIN is meant to
 change at CK fall, 20 ns before the next decision.
 
 ## 3. Results
