@@ -11,9 +11,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export TMPDIR ?= /tmp
 
 .PHONY: all logic netlist sizing sim test pytest signoff clean \
-        layout extract model datasheet
+        layout extract picture model datasheet
 
-all: logic netlist
+all: logic netlist layout
 
 # ----------------------------------------------------------------------------
 # Logic, synthesised to kit cells
@@ -58,9 +58,40 @@ signoff: all
 	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 # ----------------------------------------------------------------------------
+# Slice layout
+# ----------------------------------------------------------------------------
+CELL       ?= vaslo_slice
+SCHEMATICS ?= cells
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT     := build/layout
+
+layout: $(LAYOUT)/vaslo_slice.gds
+
+$(LAYOUT)/vaslo_slice.gds: layout/vaslo_slice.py
+	$(PYTHON) layout/vaslo_slice.py $@
+
+# Magic and netgen exit 0 whatever they find, so their reports are read back.
+extract: $(LAYOUT)/vaslo_slice.gds
+	mkdir -p $(LAYOUT)/ext
+	rm -f $(LAYOUT)/$(CELL).drc_count $(LAYOUT)/$(CELL).lvs.out
+	cd $(LAYOUT) && CELL=$(CELL) magic -dnull -noconsole -rcfile $(MAGICRC) \
+		../../layout/extract.tcl > $(CELL).magic.log 2>&1
+	CELL=$(CELL) SCHEMATICS=$(SCHEMATICS) netgen -batch source layout/lvs.tcl \
+		> $(LAYOUT)/$(CELL).netgen.log 2>&1
+	@errors=$$(cat $(LAYOUT)/$(CELL).drc_count); \
+	echo "DRC errors in $(CELL): $$errors"; \
+	if grep -q "Final result: Circuits match uniquely" $(LAYOUT)/$(CELL).lvs.out \
+	   && ! grep -qi "property error" $(LAYOUT)/$(CELL).lvs.out; then \
+		echo "LVS of $(CELL): netlists match"; lvs=0; \
+	else \
+		echo "LVS of $(CELL): netlists do not match, see $(LAYOUT)/$(CELL).lvs.out"; lvs=1; \
+	fi; \
+	test "$$errors" -eq 0 && test $$lvs -eq 0
+
+# ----------------------------------------------------------------------------
 # Parts not built yet
 # ----------------------------------------------------------------------------
-layout extract model datasheet:
+model datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 1
 

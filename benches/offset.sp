@@ -7,6 +7,9 @@
 
 .param dfirst = -0.05
 
+* series source in vin for the bench's own robustness runs (volts)
+.param vseries = 0
+
 * ----------------------------------------------------------------------------
 * Input
 * ----------------------------------------------------------------------------
@@ -15,7 +18,8 @@
 * since parameters pass through six-digit text and lose the fine steps.
 vcentre centre   0        {(vrefl+vrefh)/2}
 vstep   stepped  centre   pwl(0 {dfirst} 22.1n {dfirst} 22.3n 0)
-vfine   vin_src  stepped  dc 0
+vfine   fine     stepped  dc 0
+vextra  vin_src  fine     dc {vseries}
 
 .control
 set num_threads = 1
@@ -31,25 +35,27 @@ setplot const
 let tapshift = op1.tapshift
 let vhalf = vsupply/2
 let trips = vector(2)
+set valid = 1
 destroy all
 
 * ----------------------------------------------------------------------------
 * Bisection after a 0, then after a 1
 * ----------------------------------------------------------------------------
-* Ten halvings of the 80 mV bracket leave 0.08 mV. The trip after a 1 is
-* sought within 1.25 mV of the trip after a 0 (five halvings). A bound that
-* never moved means that the trip lies outside its bracket.
+* Eleven halvings of the 80 mV bracket leave 0.04 mV. The trip after a 1 is
+* sought within 2.5 mV of the trip after a 0, and seven halvings leave
+* 0.04 mV, so the hysteresis reads to 0.04 mV. A first cycle decided the
+* wrong way or a bound that never moved voids every figure.
 foreach before 0 1
   if $before = 0
     alterparam dfirst = -0.05
     let low = -0.04
     let high = 0.04
-    let steps = 10
+    let steps = 11
   else
     alterparam dfirst = 0.05
-    let low = trips[0] - 0.00125
-    let high = trips[0] + 0.00125
-    let steps = 5
+    let low = trips[0] - 0.0025
+    let high = trips[0] + 0.0025
+    let steps = 7
   end
   reset
   set moved_low = 0
@@ -66,10 +72,12 @@ foreach before 0 1
     if $before = 0
       if qfirst gt const.vhalf
         echo "Error: the first cycle decided 1, not 0"
+        set valid = 0
       end
     else
       if qfirst lt const.vhalf
         echo "Error: the first cycle decided 0, not 1"
+        set valid = 0
       end
     end
     if qsecond gt const.vhalf
@@ -89,9 +97,11 @@ foreach before 0 1
   end
   if $moved_low = 0
     echo "Error: the trip after a $before lies below the bracket"
+    set valid = 0
   end
   if $moved_high = 0
     echo "Error: the trip after a $before lies above the bracket"
+    set valid = 0
   end
   setplot const
   let trips[$before] = (low + high)/2
@@ -105,8 +115,12 @@ let offset = 1000*(trips[0] + trips[1])/2
 let hysteresis = 1000*(trips[1] - trips[0])
 let tapshift_mv = 1000*tapshift
 print tapshift_mv
-echo "offset_mv = $&offset"
-echo "hysteresis_mv = $&hysteresis"
+if $valid = 1
+  echo "offset_mv = $&offset"
+  echo "hysteresis_mv = $&hysteresis"
+else
+  echo "no figure: the bisection met an error"
+end
 .endc
 
 .end

@@ -3,6 +3,12 @@
 * preamp.sp : preamp gain and saturation margins
 * ----------------------------------------------------------------------------
 
+* The preamp is judged on its schematic, with the latch and buffers that load
+* it, so its blocks are included here rather than the drawn slice.
+.include $ROOT/cells/vaslo_preamp.spice
+.include $ROOT/cells/vaslo_strongarm.spice
+.include $ROOT/cells/vaslo_srlatch.spice
+
 * ----------------------------------------------------------------------------
 * Supply, bias
 * ----------------------------------------------------------------------------

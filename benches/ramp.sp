@@ -17,6 +17,9 @@ vsel1  sel1    0 0
 vsel2  sel2    0 0
 vsel3  sel3    0 0
 
+* The codes are read with at least 1.5 mV of overdrive, so ngspice's default
+* tolerance serves. The sign-off options' 1e-4 nearly doubles the run time.
+.options reltol=1e-3
 .tran 0.1n 5240n 0 0.5n
 
 .control

@@ -37,6 +37,7 @@ setplot const
 let tapshift = op1.tapshift
 let vhalf = vsupply/2
 set half = "$&vhalf"
+set valid = 1
 destroy all
 
 * ----------------------------------------------------------------------------
@@ -58,6 +59,7 @@ while step lt 19
   meas tran qsecond find v(q) at=50n
   if qfirst gt const.vhalf
     echo "Error: the first cycle decided 1, not 0"
+    set valid = 0
   end
   if qsecond gt const.vhalf
     set decided = 1
@@ -76,64 +78,47 @@ while step lt 19
 end
 if $moved_low = 0
   echo "Error: the trip lies below the bracket"
+  set valid = 0
 end
 if $moved_high = 0
   echo "Error: the trip lies above the bracket"
+  set valid = 0
 end
 setplot const
 let trip = (low + high)/2
 let trip_mv = 1000*trip
 let trip_step_uv = 1e6*(high - low)
 print trip_mv
-print trip_step_uv
 
 * ----------------------------------------------------------------------------
 * Decision delays
 * ----------------------------------------------------------------------------
-* ckl rise to q rise at 1, 0.1 and 0.01 mV beyond the trip. A missing edge
-* leaves its measure empty and voids the run.
-echo "# overdrive_mv delay_ns" > regen_delays.txt
-
-alter vfine dc = tapshift + trip + 1e-3
-tran 10p 50n 0 20p
-meas tran qbefore1 find v(q) at=41n
-meas tran ckl1 when v(ckl)=$half rise=1 td=30n
-meas tran q1 when v(q)=$half rise=1 td=30n
-let delay1 = (q1 - ckl1)*1e9
-if qbefore1 gt const.vhalf
-  echo "Error: q was high before the 1 mV decision"
+* ckl rise to q rise at 1, 0.1 and 0.01 mV beyond the trip, each after a
+* cycle decided 0. A missing edge leaves its measure empty and voids the run.
+let overdrives = vector(3)
+let overdrives[0] = 1e-3
+let overdrives[1] = 1e-4
+let overdrives[2] = 1e-5
+let delays = vector(3)
+let point = 0
+while point lt 3
+  setplot const
+  alter vfine dc = tapshift + trip + overdrives[point]
+  tran 10p 50n 0 20p
+  meas tran qbefore find v(q) at=41n
+  meas tran cklrise when v(ckl)=$half rise=1 td=30n
+  meas tran qrise when v(q)=$half rise=1 td=30n
+  if qbefore gt const.vhalf
+    echo "Error: q was high before the decision"
+    set valid = 0
+  end
+  let delay = (qrise - cklrise)*1e9
+  set delay = "$&delay"
+  setplot const
+  let delays[point] = $delay
+  let point = point + 1
+  destroy all
 end
-echo "1 $&delay1" >> regen_delays.txt
-echo "delay_ns = $&delay1"
-destroy all
-
-setplot const
-alter vfine dc = tapshift + trip + 1e-4
-tran 10p 50n 0 20p
-meas tran qbefore2 find v(q) at=41n
-meas tran ckl2 when v(ckl)=$half rise=1 td=30n
-meas tran q2 when v(q)=$half rise=1 td=30n
-let delay2 = (q2 - ckl2)*1e9
-if qbefore2 gt const.vhalf
-  echo "Error: q was high before the 0.1 mV decision"
-end
-echo "0.1 $&delay2" >> regen_delays.txt
-echo "delay_100uv_ns = $&delay2"
-destroy all
-
-setplot const
-alter vfine dc = tapshift + trip + 1e-5
-tran 10p 50n 0 20p
-meas tran qbefore3 find v(q) at=41n
-meas tran ckl3 when v(ckl)=$half rise=1 td=30n
-meas tran q3 when v(q)=$half rise=1 td=30n
-let delay3 = (q3 - ckl3)*1e9
-if qbefore3 gt const.vhalf
-  echo "Error: q was high before the 0.01 mV decision"
-end
-echo "0.01 $&delay3" >> regen_delays.txt
-echo "delay_10uv_ns = $&delay3"
-destroy all
 
 * ----------------------------------------------------------------------------
 * Glitch on q
@@ -143,7 +128,33 @@ setplot const
 alter vfine dc = tapshift + trip - 1e-4
 tran 10p 50n 0 20p
 meas tran qglitch max v(q) from=25n to=50n
-echo "q_glitch_v = $&qglitch"
+let glitch = 1000*qglitch
+set glitch = "$&glitch"
+setplot const
+let q_glitch_mv = $glitch
+destroy all
+
+* ----------------------------------------------------------------------------
+* Figures
+* ----------------------------------------------------------------------------
+* The delays go to the tau fit only from a run that met no error.
+setplot const
+let delay_1mv = delays[0]
+let delay_100uv = delays[1]
+let delay_10uv = delays[2]
+if $valid = 1
+  echo "# overdrive_mv delay_ns" > regen_delays.txt
+  echo "1 $&delay_1mv" >> regen_delays.txt
+  echo "0.1 $&delay_100uv" >> regen_delays.txt
+  echo "0.01 $&delay_10uv" >> regen_delays.txt
+  echo "trip_step_uv = $&trip_step_uv"
+  echo "delay_ns = $&delay_1mv"
+  echo "delay_100uv_ns = $&delay_100uv"
+  echo "delay_10uv_ns = $&delay_10uv"
+  echo "q_glitch_mv = $&q_glitch_mv"
+else
+  echo "no figure: the run met an error"
+end
 .endc
 
 .end

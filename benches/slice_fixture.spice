@@ -4,6 +4,9 @@
 * Included by the one-slice testbenches, which add the source of vin_src.
 
 .include $ROOT/cells/vaslo_slice.spice
+.include $ROOT/cells/vaslo_ladder.spice
+.include $ROOT/cells/vaslo_bias.spice
+.include $ROOT/cells/vaslo_clkdrv.spice
 
 * ----------------------------------------------------------------------------
 * Supply, references, bias

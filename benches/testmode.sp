@@ -22,6 +22,10 @@ rsel1  sel1_src sel1 50
 rsel2  sel2_src sel2 50
 rsel3  sel3_src sel3 50
 
+* The codes are read with at least 1.5 mV of overdrive, so ngspice's default
+* tolerance serves. The sign-off options' 1e-4 nearly doubles the run time.
+.options reltol=1e-3
+
 .control
 * Node vectors of the same names hide the parameters once a run exists.
 let supply = vdd

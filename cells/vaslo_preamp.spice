@@ -17,6 +17,15 @@ xr1 vdd  outn vss      sky130_fd_pr__res_high_po_0p69 l=30.5  $ 14.9 kOhm, longe
 xr2 vdd  outp vss      sky130_fd_pr__res_high_po_0p69 l=30.5  $ 14.9 kOhm, longest with 0.45 V drop at tt
 
 * ----------------------------------------------------------------------------
+* Output capacitors
+* ----------------------------------------------------------------------------
+* These divide the latch's kick on the outputs, which the pair carries on to
+* VIN and the tap. With 25 fF each the outputs still settle from a full-scale
+* step well within the 20 ns reset phase.
+xc1 outn vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4  $ 25 fF
+xc2 outp vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4  $ 25 fF
+
+* ----------------------------------------------------------------------------
 * Tail
 * ----------------------------------------------------------------------------
 xt1 tail vbn  vss vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ bias mirror unit, 10 uA
@@ -25,10 +34,5 @@ xt3 tail vbn  vss vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 xt4 tail vbn  vss vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ bias mirror unit, 10 uA
 xt5 tail vbn  vss vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ bias mirror unit, 10 uA
 xt6 tail vbn  vss vss  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ bias mirror unit, 10 uA
-
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-ctail tail vss 5f
 
 .ends vaslo_preamp

@@ -8,12 +8,4 @@ xpre vin vref pp pn vbn vdd vss vaslo_preamp
 xsa  pp  pn   ckl sp sn vdd vss vaslo_strongarm
 xsr  sp  sn   q   vdd vss vaslo_srlatch
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-cpp pp vss 3f
-cpn pn vss 3f
-csp sp vss 2f
-csn sn vss 2f
-
 .ends vaslo_slice

@@ -44,14 +44,4 @@ xd1p qd1 qb vdd vdd sky130_fd_pr__pfet_01v8_hvt  w=1    l=0.15 ad=0.29   as=0.29
 xd2n qd2 qb vss vss sky130_fd_pr__nfet_01v8      w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ one logic input as on q
 xd2p qd2 qb vdd vdd sky130_fd_pr__pfet_01v8_hvt  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ one logic input as on q
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-cap ap vss 1f
-can an vss 1f
-cbp bp vss 1f
-cbn bn vss 1f
-cq  q  vss 2f
-cqb qb vss 2f
-
 .ends vaslo_srlatch

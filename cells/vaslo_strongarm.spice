@@ -12,8 +12,8 @@ xmt  tail ck   vss  vss sky130_fd_pr__nfet_01v8     w=8    l=0.15 nf=4 ad=1.16  
 * ----------------------------------------------------------------------------
 * Input pair
 * ----------------------------------------------------------------------------
-xmi1 dn   inp  tail vss sky130_fd_pr__nfet_01v8     w=4    l=0.3  nf=2 ad=0.58   as=1.16   pd=4.58 ps=9.16   $ long, own offset at the 1.57 V common mode
-xmi2 dp   inn  tail vss sky130_fd_pr__nfet_01v8     w=4    l=0.3  nf=2 ad=0.58   as=1.16   pd=4.58 ps=9.16   $ long, own offset at the 1.57 V common mode
+xmi1 dn   inp  tail vss sky130_fd_pr__nfet_01v8     w=2    l=0.15      ad=0.58   as=0.58   pd=4.58 ps=4.58   $ small gate, small kick into the preamp; 15 mV own sigma
+xmi2 dp   inn  tail vss sky130_fd_pr__nfet_01v8     w=2    l=0.15      ad=0.58   as=0.58   pd=4.58 ps=4.58   $ small gate, small kick into the preamp; 15 mV own sigma
 
 * ----------------------------------------------------------------------------
 * Cross-coupled inverters
@@ -32,12 +32,5 @@ xrs1 outn ck   vdd  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15      ad=0.1218
 xrs2 outp ck   vdd  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15      ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, precharge well within the low phase
 xrs3 dn   ck   vdd  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15      ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, precharge well within the low phase
 xrs4 dp   ck   vdd  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15      ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, precharge well within the low phase
-
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-cdn   dn   vss 1f
-cdp   dp   vss 1f
-ctail tail vss 1f
 
 .ends vaslo_strongarm

@@ -8,7 +8,9 @@ VASLO design review
 The plan was reviewed before any design work by reviewers who had only the
 requirements and the plan, each working concrete cases at the worst corner.
 A second review of the plan added two cases on test-mode timing and on the
-regen testbench. The following table keeps every finding, the fix taken and
+regen testbench, and a review of the first build added V1 to V5, the first
+of them confirmed by a simulation of all 15 slices on the shared VIN. The
+following table keeps every finding, the fix taken and
 the testbench or run that covers it. The last column says whether that run has
 been made, and where its figures are recorded.
 
@@ -121,6 +123,57 @@ been made, and where its figures are recorded.
        and solver tolerances as its delay runs.
      - regen, and own row regen_trip_step (at most 0.2 uV)
      - yes, one-slice records, section 2
+   * - V1
+     - The systematic offset was measured at tap 8 with one slice on VIN.
+       With all 15 slices on the shared VIN, comparator 1 tripped at
+       -1.93 mV at tt_1v80_27 and -3.42 mV at ff_1v98_125.
+     - fails offset_sys at ff in place; risks offset_sys_tt, testmode,
+       model_agreement
+     - A smaller StrongARM input pair, a 25 fF MIM capacitor on each preamp
+       output and a ladder of half the resistance (note on the kickback
+       offset in place). Every tap then holds within 0.49 mV on the
+       schematic and the in-place hysteresis within 0.04 mV.
+     - inplace, own rows offset_inplace_tt and offset_inplace at taps 1, 8
+       and 15, every corner, on the extracted slice; testmode margins of
+       comparator 1
+     - yes, slice records, section 7
+   * - V2
+     - A model-agreement figure computed from the parameter file's V_k and
+       V_os,k would pass a model that never runs.
+     - model_agreement can pass a broken model
+     - The model's thresholds are to be found by the same test-mode
+       bisection through the model's own TM/SEL path and register.
+     - model testbench
+     - no, the model is not built yet
+   * - V3
+     - Hysteresis and the q glitch gated nothing, the trip after a 1 was
+       sought within only 1.25 mV, and a testbench that met an error still
+       printed its figures.
+     - risks offset_sys, tau, delay
+     - Own rows hysteresis (at most 0.2 mV, read to 0.04 mV within a 5 mV
+       bracket) and q_glitch (below VDD/10 at the lowest supply). offset,
+       inplace and regen print no figure after an error.
+     - offset, regen; a run of each with the first cycle forced the wrong
+       way (vseries = 0.1 V)
+     - yes, slice records, sections 5 and 8
+   * - V4
+     - The CI budget was spent before the model, the extraction and the
+       faults landed.
+     - the 30-minute aim
+     - At most 200 CPU-minutes (user plus system time of .ci/run). The
+       whole-converter testbenches that read codes run at ngspice's default
+       tolerance, the in-place testbench brackets 10 mV, and the faults aim
+       at short rows.
+     - the timed .ci/run on a clean clone
+     - yes, converter records, section 7
+   * - V5
+     - The metastable window used VDD/A where the tau fit's t0 implies 1 V
+       at VIN, so P_E read low by A/VDD.
+     - minor
+     - The window at VIN is 1 V exp(-(T/2 - t0)/tau), in the model and the
+       datasheet.
+     - the datasheet's P_E from the regen figures of the same run
+     - no, the model and the datasheet are not built yet
 
 2. Review of the configuration
 ==============================
