@@ -88,6 +88,11 @@ extract: $(LAYOUT)/vaslo_slice.gds
 	fi; \
 	test "$$errors" -eq 0 && test $$lvs -eq 0
 
+picture: doc/slice_layout.png
+
+doc/slice_layout.png: layout/picture.py $(LAYOUT)/vaslo_slice.gds
+	$(PYTHON_EXE) layout/picture.py
+
 # ----------------------------------------------------------------------------
 # Parts not built yet
 # ----------------------------------------------------------------------------

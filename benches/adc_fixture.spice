@@ -6,6 +6,7 @@
 
 .include $ROOT/cells/vaslo_slice.spice
 .include $ROOT/cells/vaslo_adc.spice
+.include $ROOT/build/logic/vaslo_logic.spice
 
 * supply and references
 vdd     vdd      0        {vdd}

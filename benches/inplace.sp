@@ -27,6 +27,11 @@ vsel1   sel1     0        0
 vsel2   sel2     0        0
 vsel3   sel3     0        0
 
+* ngspice's default tolerance moved no trip by more than 0.04 mV, half a
+* bisection step, against the sign-off options' 1e-4 (taps 1 and 8 at
+* tt_1v80_27 and ff_1v98_125), and saves a third of the run time.
+.options reltol=1e-3
+
 .control
 set num_threads = 1
 option noinit

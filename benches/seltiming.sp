@@ -9,6 +9,8 @@
 * the register takes the bit. The second run is printed, not judged: it shows
 * why SEL must not change there.
 
+.include $ROOT/build/logic/vaslo_logic.spice
+
 .csparam vdd={vdd}
 
 * supply, clock, reset as in the whole-converter fixture

@@ -22,6 +22,10 @@ xladder vrefh vrefl tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11
 +       tap12 tap13 tap14 tap15 0 vaslo_ladder
 xbias   ibias vbn vdd 0 vaslo_bias
 
+* the top's estimated routes of tap 8 and vbn
+cwtap   tap8     0        20f
+cwvbn   vbn      0        100f
+
 * ----------------------------------------------------------------------------
 * Clock
 * ----------------------------------------------------------------------------

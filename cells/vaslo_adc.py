@@ -10,12 +10,13 @@ from pathlib import Path
 SLICES = 15
 
 # Estimated wire loads of the top-level nets (fF), assuming the 15 slices on a
-# 20 um pitch with the ladder alongside and the logic at one end. The tap and
-# vbn routes are loaded inside vaslo_ladder and vaslo_bias.
+# 20 um pitch with the ladder alongside and the logic at one end.
 WIRE_FF = {
     "vin":  60,   # 300 um trunk past every preamp gate
     "ckl":  80,   # 300 um clock trunk
     "ckd":  15,   # 60 um to the logic
+    "vbn":  100,  # 600 um of met2 past every preamp tail
+    "tap":  20,   # ladder tap to its slice, each, about 100 um of met2
     "t":    8,    # slice output to the logic, each, 10 to 300 um
 }
 
@@ -50,11 +51,12 @@ def netlist():
         " vaslo_logic",
         "",
         "* estimated wire loads",
-        "* The tap and vbn routes are loaded inside vaslo_ladder and vaslo_bias.",
     ]
 
-    for net in ("vin", "ckl", "ckd"):
+    for net in ("vin", "ckl", "ckd", "vbn"):
         lines.append(f"cw_{net:<6s} {net:<6s} vss {WIRE_FF[net]}f")
+    for k in range(1, SLICES + 1):
+        lines.append(f"cw_tap{k:<3d} tap{k:<4d} vss {WIRE_FF['tap']}f")
     for k in range(1, SLICES + 1):
         lines.append(f"cw_t{k:<5d} t{k:<6d} vss {WIRE_FF['t']}f")
     lines += ["", ".ends vaslo_adc", ""]

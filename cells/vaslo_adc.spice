@@ -31,10 +31,25 @@ xs15 vin tap15 ckl vbn t15 vdd vss vaslo_slice
 xlogic t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tm sel0 sel1 sel2 sel3 ckd rst_n d0 d1 d2 d3 vdd vss vaslo_logic
 
 * estimated wire loads
-* The tap and vbn routes are loaded inside vaslo_ladder and vaslo_bias.
 cw_vin    vin    vss 60f
 cw_ckl    ckl    vss 80f
 cw_ckd    ckd    vss 15f
+cw_vbn    vbn    vss 100f
+cw_tap1   tap1    vss 20f
+cw_tap2   tap2    vss 20f
+cw_tap3   tap3    vss 20f
+cw_tap4   tap4    vss 20f
+cw_tap5   tap5    vss 20f
+cw_tap6   tap6    vss 20f
+cw_tap7   tap7    vss 20f
+cw_tap8   tap8    vss 20f
+cw_tap9   tap9    vss 20f
+cw_tap10  tap10   vss 20f
+cw_tap11  tap11   vss 20f
+cw_tap12  tap12   vss 20f
+cw_tap13  tap13   vss 20f
+cw_tap14  tap14   vss 20f
+cw_tap15  tap15   vss 20f
 cw_t1     t1      vss 8f
 cw_t2     t2      vss 8f
 cw_t3     t3      vss 8f

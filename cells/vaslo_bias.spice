@@ -17,10 +17,4 @@ xdiode   ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=
 xrfilter ibias vbn vss sky130_fd_pr__res_high_po_1p41 l=85  $ about 20 kOhm, 36 ns with the capacitor
 xcfilter vbn   vss     sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ about 1.8 pF, near the 90 tail gates' own
 
-* ----------------------------------------------------------------------------
-* Wire load
-* ----------------------------------------------------------------------------
-* Estimated vbn route past 15 slices (about 600 um of met2), ideal until drawn.
-cwire    vbn   vss 100f
-
 .ends vaslo_bias

@@ -62,25 +62,4 @@ xr16a vrefh  tap15  vss sky130_fd_pr__res_high_po_1p41 l=3.7  $ three in paralle
 xr16b vrefh  tap15  vss sky130_fd_pr__res_high_po_1p41 l=3.7  $ three in parallel, 0.33 kOhm at tt
 xr16c vrefh  tap15  vss sky130_fd_pr__res_high_po_1p41 l=3.7  $ three in parallel, 0.33 kOhm at tt
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-* Estimated route from each tap to its slice (about 100 um of met2), ideal
-* capacitors until the top level is drawn.
-cw1  tap1   vss 20f
-cw2  tap2   vss 20f
-cw3  tap3   vss 20f
-cw4  tap4   vss 20f
-cw5  tap5   vss 20f
-cw6  tap6   vss 20f
-cw7  tap7   vss 20f
-cw8  tap8   vss 20f
-cw9  tap9   vss 20f
-cw10 tap10  vss 20f
-cw11 tap11  vss 20f
-cw12 tap12  vss 20f
-cw13 tap13  vss 20f
-cw14 tap14  vss 20f
-cw15 tap15  vss 20f
-
 .ends vaslo_ladder

@@ -50,9 +50,10 @@ PAIR_FINGER      = 5.0
 PAIR_WIDTHS      = (20, 30, 40, 50, 60)
 GMID_MIN_FF      = 15.0
 RES_GRID         = 0.5
-SA_INPUT_WIDTH   = 4
+SA_INPUT_WIDTH   = 2
+SA_INPUT_FINGERS = 1
 SA_INPUT_LENGTHS = (0.15, 0.25, 0.3)
-SA_INPUT_SIGMA   = 6e-3
+SA_INPUT_SIGMA   = 15e-3
 SA_COMMON_MODE   = 1.57
 SA_TAIL          = (8, 0.15, 4)
 RESET_WIDTH      = 0.42
@@ -229,8 +230,8 @@ def preamp_netlist(sizes):
         lines.append(mos(f"xt{k + 1}", "tail", "vbn", "vss", "vss", "nfet_01v8", 4, 1))
     lines.append(".ends")
     # the latch input pair as the load, source on its reset-phase tail node
-    lines.append(mos("xl1", "vdd", "outp", "latchtail", "0", "nfet_01v8", SA_INPUT_WIDTH, sizes["sa_input_l"], 2))
-    lines.append(mos("xl2", "vdd", "outn", "latchtail", "0", "nfet_01v8", SA_INPUT_WIDTH, sizes["sa_input_l"], 2))
+    lines.append(mos("xl1", "vdd", "outp", "latchtail", "0", "nfet_01v8", SA_INPUT_WIDTH, sizes["sa_input_l"], SA_INPUT_FINGERS))
+    lines.append(mos("xl2", "vdd", "outn", "latchtail", "0", "nfet_01v8", SA_INPUT_WIDTH, sizes["sa_input_l"], SA_INPUT_FINGERS))
     lines.append("vlt latchtail 0 0.6")
     return "\n".join(lines)
 
@@ -300,8 +301,8 @@ def strongarm_netlist(sizes, latch):
     return "\n".join([
         ".subckt sa inp inn ck outp outn vdd vss",
         mos("xmt", "tail", "ck", "vss", "vss", "nfet_01v8", width, length, fingers),
-        mos("xmi1", "dn", "inp", "tail", "vss", "nfet_01v8", SA_INPUT_WIDTH, sizes["sa_input_l"], 2),
-        mos("xmi2", "dp", "inn", "tail", "vss", "nfet_01v8", SA_INPUT_WIDTH, sizes["sa_input_l"], 2),
+        mos("xmi1", "dn", "inp", "tail", "vss", "nfet_01v8", SA_INPUT_WIDTH, sizes["sa_input_l"], SA_INPUT_FINGERS),
+        mos("xmi2", "dp", "inn", "tail", "vss", "nfet_01v8", SA_INPUT_WIDTH, sizes["sa_input_l"], SA_INPUT_FINGERS),
         mos("xmn1", "outn", "outp", "dn", "vss", nmodel, nw, nl, 2),
         mos("xmn2", "outp", "outn", "dp", "vss", nmodel, nw, nl, 2),
         mos("xmp1", "outn", "outp", "vdd", "vdd", pmodel, pw, pl, 2),
@@ -393,6 +394,8 @@ def main():
     print(f"   chosen L = {length:g} um (drop at most {DROP_MAX_TT} V at tt with {BRANCH_CURRENT * 1e6:g} uA)")
 
     # latch input pair
+    # The shortest pair within the latch's own budget has the least gate, and
+    # so the least kick through the preamp onto VIN and the taps.
     print(f"\n4. Latch input pair, nfet_01v8 W = {SA_INPUT_WIDTH} um, own sigma of the pair")
     sa_l = None
     for l in SA_INPUT_LENGTHS:
@@ -446,7 +449,7 @@ def main():
         ("preamp pair",      f"nfet_01v8_lvt w={pair_w} l={PAIR_LENGTH} nf={sizes['pair_nf']}"),
         ("preamp load",      f"res_high_po_0p69 l={length:g}"),
         ("preamp tail",      f"{TAIL_UNITS} x nfet_01v8 w=4 l=1"),
-        ("latch input pair", f"nfet_01v8 w={SA_INPUT_WIDTH} l={sa_l:g} nf=2"),
+        ("latch input pair", f"nfet_01v8 w={SA_INPUT_WIDTH} l={sa_l:g} nf={SA_INPUT_FINGERS}"),
         ("latch nmos",       f"{chosen_latch[1]} w={chosen_latch[2]} l={chosen_latch[3]} nf=2"),
         ("latch pmos",       f"{chosen_latch[4]} w={chosen_latch[5]} l={chosen_latch[6]} nf=2"),
     ]

@@ -1,0 +1,87 @@
+====================================
+VASLO slice layout records
+====================================
+
+The slice is drawn by ``layout/vaslo_slice.py`` with gdstk as one cell,
+``vaslo_slice``, 20.0 um wide and 55.6 um tall, with the preamp at the bottom,
+the StrongARM above it and the buffers with the SR latch at the top. Slices
+abut side by side on a 20 um pitch, and each edge carries vdd inside and vss
+outside on met3, so the vss straps of neighbouring slices merge. vin, vbn and
+ckl cross the slice on met2 at the left edge, vref enters on met3 at the
+bottom, and q and the supplies leave on met3 at the top.
+
+.. image:: ../slice_layout.png
+   :width: 200
+
+1. Matching
+===========
+
+The following table lists how each matched group is drawn.
+
+=====================  ==========================================================
+Group                  Drawing
+=====================  ==========================================================
+preamp pair            16 fingers of 5/0.5 um in two-finger units ABBABAAB, one
+                       dummy finger at each end tied to the tail; both gate bars
+                       below the pair, every output wire above it
+load resistors         six 0.69 um strips of 15.25 um, dummy, outp, outp, outn,
+                       outn, dummy; each load is two strips in series
+output capacitors      two 3.4 x 3.4 um MIM capacitors, mirror images beside the
+                       loads, bottom plates on vss
+StrongARM              mirror-symmetric about the vertical axis; the two
+                       cross-coupling wires cross at the axis
+buffers and SR latch   the two buffer paths mirror each other; one qb dummy in
+                       each half
+=====================  ==========================================================
+
+2. Checks
+=========
+
+The following table gives the checks of the drawn slice from ``signoff run
+signoff/slice.toml`` on commit 08c8bad and from ``make layout extract``.
+
+=========================================  ========================================
+Check                                      Result
+=========================================  ========================================
+KLayout sky130 deck and Magic full DRC     no violation
+signoff LVS (Magic extraction, netgen)     43 devices and 7 ports match
+``make extract``, Magic full DRC           0 errors
+``make extract``, netgen LVS               netlists match
+C-only extraction                          127.5 fF of wiring
+=========================================  ========================================
+
+``make extract CELL=vaslo_preamp``, ``vaslo_strongarm`` and ``vaslo_srlatch``
+each give 0 DRC errors and a netgen match. The first cut was clean in Magic
+but showed eight merged via cuts to KLayout (note on merged via cuts).
+
+3. Extracted capacitance of matched nets
+========================================
+
+The following table sums the C-only netlist that ``signoff run
+signoff/slice.toml --only drc,lvs,pex`` wrote, per net and per pair of nets,
+for the first cut and for the drawing kept. pp and pn are the preamp outputs,
+sp and sn the StrongARM outputs, dn and dp its input pair's drains, and ap,
+an, bp and bn the buffer nodes.
+
+===========================  ===============  ===============
+Nets (fF)                    First cut        Kept
+===========================  ===============  ===============
+pp / pn, total               12.78 / 12.38    10.59 / 10.68
+pp-vref / pn-vin             2.77 / 1.54      1.13 / 1.14
+pp-vin / pn-vref             0.15 / 0.40      0.07 / 0.09
+pp-vdd / pn-vdd              1.23 / 1.52      1.44 / 1.47
+pp-vss / pn-vss              2.46 / 2.60      4.08 / 4.12
+load junctions, total        1.48 / 2.30      1.42 / 1.42
+sp / sn, total               6.16 / 6.13      6.29 / 6.23
+sp-ckl / sn-ckl              0.30 / 0.47      0.31 / 0.30
+dn / dp, total               2.67 / 2.68      2.24 / 2.24
+ap / an, total               2.16 / 2.03      2.17 / 2.17
+bp / bn, total               2.03 / 1.89      2.03 / 2.08
+q / qb, total                2.97 / 4.00      3.07 / 5.22
+===========================  ===============  ===============
+
+Two wires that swap sides must cross on the axis, so one jumps the other on
+met3. That leaves pn 0.1 fF above pp and sn-vss 0.06 fF above sp-vss. qb
+carries about 2.2 fF more wire than q inside the cell, close to the 2 fF of
+wire that q drives outside it. The first cut's couplings moved the extracted
+offset to +0.85 mV at tt_1v80_27 (note on the extracted slice offset).

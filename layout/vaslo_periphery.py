@@ -1,0 +1,294 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# vaslo_periphery.py : draws the ladder, bias and clock driver layouts
+# ----------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import gdstk
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from vaslo_slice import IMPLANT, MCON, VIA2, Block, cuts, snap  # noqa: E402
+
+SUPPLY = 1.0                                  # rail width
+RAIL_Y = 0.5                                  # vss rail centre
+
+
+# ----------------------------------------------------------------------------
+# Shared pieces
+# ----------------------------------------------------------------------------
+def supply_rail(b, kind, x1, x2, y):
+    """Tap rail widened to SUPPLY on met1, with a met2 strap over it."""
+    b.tap_rail(kind, x1, x2, y)
+    b.hwire("met1", x1, x2, y, width=SUPPLY)
+    b.hwire("met2", x1, x2, y, width=SUPPLY)
+    for x in cuts(x1 + 0.3, x2 - 0.3, 0.26, 0.8):
+        for offset in (-0.25, 0.25):
+            b.via(x, y + offset)
+
+
+def via2_array(b, x1, x2, y1, y2):
+    """via2 cuts over a box, under one met2 and one met3 plate.
+
+    Pads drawn cut by cut would leave met2 and met3 slivers between them.
+    """
+    xs = cuts(x1 + 0.085, x2 - 0.085, VIA2, 0.5)
+    ys = cuts(y1 + 0.085, y2 - 0.085, VIA2, 0.5)
+    h = VIA2 / 2
+    for x in xs:
+        for y in ys:
+            b.rect("via2", x - h, y - h, x + h, y + h)
+    box = (min(x1, xs[0] - h - 0.085), min(y1, ys[0] - h - 0.085),
+           max(x2, xs[-1] + h + 0.085), max(y2, ys[-1] + h + 0.085))
+    b.rect("met2", *box)
+    b.rect("met3", *box)
+
+
+def gate_contact(b, x, y):
+    """mcon on a gate bar, kept to the bar's own li height."""
+    h = MCON / 2
+    b.rect("li", x - 0.165, y - 0.085, x + 0.165, y + 0.085)
+    b.rect("mcon", x - h, y - h, x + h, y + h)
+    b.rect("met1", x - 0.145, y - 0.115, x + 0.145, y + 0.115)
+
+
+def resistor_array(b, xs, y, length, width):
+    """Strips of one length on xs, under one implant and one rpm."""
+    for x in xs:
+        heads = b.resistor(x, y, length, width=width)
+    h = width / 2
+    b.rect("rpm", xs[0] - h - 0.2, y - 2.28, xs[-1] + h + 0.2, y + length + 2.28)
+    b.rect("psdm", xs[0] - h - 0.11, y - 2.19, xs[-1] + h + 0.11, y + length + 2.19)
+    return heads
+
+
+# ----------------------------------------------------------------------------
+# Clock driver
+# ----------------------------------------------------------------------------
+CLK_N_TOP    = 6.2                            # nfet row, tops aligned
+CLK_P_BOTTOM = 8.6                            # pfet row, bottoms aligned
+CLK_NWELL    = 7.4
+CLK_TRACK    = {"a": 7.1, "b": 7.7}           # met2 between the gate bars
+CLK_VDD      = 18.4
+CLK_TOP      = 18.9
+CLK_PITCH    = 0.6                            # space between stages
+
+# input, output, input track, nfet and pfet (finger width, fingers), out wire
+CLK_STAGES = [
+    ("ck",   "ckb1", "b", (0.65, 1), (1.5, 1), 0.4),
+    ("ckb1", "ck2",  "b", (2.0, 1),  (4.5, 1), 0.4),
+    ("ck2",  "ckdb", "a", (1.0, 1),  (2.5, 1), 0.4),
+    ("ckdb", "ckd",  "b", (3.0, 1),  (7.5, 1), 0.4),
+    ("ck2",  "cklb", "a", (4.0, 2),  (9.0, 2), 0.4),
+    ("cklb", "ckl",  "b", (5.0, 4),  (8.0, 8), 2.0),
+]
+
+
+def drain_strap(b, columns, x_end, y1, y2):
+    b.rect("met2", columns[0] - 0.16, y1, x_end, y2)
+    for x in columns:
+        for y in cuts(y1, y2, 0.3, 0.6):
+            b.via(x, y)
+
+
+def clock_stage(b, x, nfet_size, pfet_size, out_width):
+    """Inverter with gate bars facing the gap; returns gate x, output x, straps."""
+    (n_w, n_nf), (p_w, p_nf) = nfet_size, pfet_size
+    nfet = b.mos("n", x, CLK_N_TOP - n_w, n_w, 0.15, n_nf, bar="top")
+    pfet = b.mos("p", x, CLK_P_BOTTOM, p_w, 0.15, p_nf, bar="bottom")
+
+    # gates
+    gate_x = nfet.gates[0]
+    for bar_y in (nfet.bar_y, pfet.bar_y):
+        gate_contact(b, gate_x, bar_y)
+    b.vwire("met1", gate_x, nfet.bar_y, pfet.bar_y)
+
+    # sources to the rails
+    for index in range(0, n_nf + 1, 2):
+        nfet.column_wire(b, index, RAIL_Y)
+    for index in range(0, p_nf + 1, 2):
+        pfet.column_wire(b, index, CLK_VDD)
+
+    # drains on met2 straps, joined on met3
+    out_x = snap(max(nfet.x2, pfet.x2) + 0.3 + out_width / 2)
+    right = out_x + out_width / 2
+    spans = []
+    for device in (nfet, pfet):
+        middle = (device.y1 + device.y2) / 2
+        half = max(0.15, (device.y2 - device.y1) / 2 - 0.4) if out_width > 1 else 0.15
+        y1, y2 = snap(middle - half), snap(middle + half)
+        drain_strap(b, device.columns[1::2], right, y1, y2)
+        via2_array(b, out_x - out_width / 2, right, y1, y2)
+        spans.append((y1, y2))
+    b.rect("met3", out_x - out_width / 2, spans[0][0], right, spans[1][1])
+    return gate_x, out_x, right
+
+
+def clkdrv():
+    b = Block("vaslo_clkdrv")
+
+    # stages, left to right
+    x = 1.0
+    sources, sinks, rights = {"ck": 0.0}, {}, {}
+    for net_in, net_out, track, nfet_size, pfet_size, out_width in CLK_STAGES:
+        gate_x, out_x, right = clock_stage(b, x, nfet_size, pfet_size, out_width)
+        sinks.setdefault(net_in, []).append((gate_x, track))
+        sources[net_out] = out_x
+        rights[net_out] = (out_x, right)
+        x = right + CLK_PITCH
+    width = snap(x + 0.4)
+
+    # links on the met2 tracks
+    for net, gates in sinks.items():
+        track = CLK_TRACK[gates[0][1]]
+        start = sources[net]
+        b.hwire("met2", start, max(gate_x for gate_x, _ in gates), track)
+        if net != "ck":
+            b.via2(start, track)
+        for gate_x, _ in gates:
+            b.via(gate_x, track)
+
+    # rails, wells and implants
+    supply_rail(b, "p", 0, width, RAIL_Y)
+    supply_rail(b, "n", 0, width, CLK_VDD)
+    b.rect("nwell", 0, CLK_NWELL, width, CLK_TOP)
+    b.rect("nsdm", 0, RAIL_Y + 0.33, width, CLK_N_TOP + IMPLANT)
+    b.rect("psdm", 0, CLK_P_BOTTOM - IMPLANT, width, CLK_VDD - 0.33)
+
+    # ports
+    b.pin("met2", "ck", 0, CLK_TRACK["b"] - 0.15, 0.6, CLK_TRACK["b"] + 0.15)
+    for net in ("ckd", "ckl"):
+        out_x, right = rights[net]
+        b.pin("met3", net, 2 * out_x - right, CLK_N_TOP, right, CLK_P_BOTTOM)
+    b.pin("met1", "vss", 0, 0, 1, SUPPLY)
+    b.pin("met1", "vdd", 0, CLK_VDD - SUPPLY / 2, 1, CLK_VDD + SUPPLY / 2)
+    return b
+
+
+# ----------------------------------------------------------------------------
+# Bias
+# ----------------------------------------------------------------------------
+BIAS_RES_Y     = 9.0                          # foot of the strip bodies
+BIAS_RES_L     = 17.0                         # five in series make 85 um
+BIAS_RES_PITCH = 2.0
+BIAS_CAP       = (13.0, 1.5, 30.0)            # capm corner and side
+BIAS_VDD       = 33.0
+WIDE           = 1.41
+
+
+def bias():
+    b = Block("vaslo_bias")
+    cap_x, cap_y, cap_side = BIAS_CAP
+    width = snap(cap_x + cap_side + 0.14 + 0.6)
+
+    # reference diode, drain and gate on ibias
+    diode = b.mos("n", 1.0, 1.6, 4.0, 1.0, 1, bar="top")
+    gate_x, source_x, drain_x = diode.gates[0], diode.columns[0], diode.columns[1]
+    diode.column_wire(b, 0, RAIL_Y)
+    gate_contact(b, gate_x, diode.bar_y)
+    b.hwire("met1", 0, drain_x + 0.13, diode.bar_y)
+
+    # filter resistor, five strips in series from ibias to vbn
+    xs = [snap(drain_x + k * BIAS_RES_PITCH) for k in range(5)]
+    bottom, top = resistor_array(b, xs, BIAS_RES_Y, BIAS_RES_L, WIDE)
+    b.vwire("met1", drain_x, diode.y2, bottom)
+    for k in range(4):
+        b.hwire("met1", xs[k], xs[k + 1], top if k % 2 == 0 else bottom, width=1.0)
+
+    # filter capacitor, vbn on the met4 top plate
+    x1, y1, x2, y2 = cap_x, cap_y, cap_x + cap_side, cap_y + cap_side
+    b.rect("capm", x1, y1, x2, y2)
+    b.rect("met4", x1, y1, x2, y2)
+    for cx in cuts(x1 + 0.4, x2 - 0.4, 0.2, 1.0):
+        for cy in cuts(y1 + 0.4, y2 - 0.4, 0.2, 1.0):
+            b.rect("via3", cx - 0.1, cy - 0.1, cx + 0.1, cy + 0.1)
+    # The riser keeps the 1.34 um that capm asks of any other met3.
+    riser_x = x1 - 2.0
+    b.hwire("met1", xs[-1], riser_x + 0.3, top, width=1.0)
+    b.via(riser_x, top)
+    b.via2(riser_x, top)
+    b.via3(riser_x, top)
+    b.rect("met3", riser_x - 0.3, top - 0.3, riser_x + 0.3, top + 0.3)
+    b.hwire("met4", riser_x, x1, top, width=0.6)
+
+    # bottom plate down to the vss rail
+    b.rect("met3", x1 - 0.14, 0, x2 + 0.14, y2 + 0.14)
+    for x in cuts(x1, x2, 0.2, 1.0):
+        b.via2(x, RAIL_Y)
+
+    # rails
+    supply_rail(b, "p", 0, width, RAIL_Y)
+    b.hwire("met1", 0, width, BIAS_VDD, width=0.48)
+
+    # ports
+    b.pin("met1", "ibias", 0, diode.bar_y - 0.13, 0.6, diode.bar_y + 0.13)
+    b.pin("met1", "vbn", riser_x - 0.3, top - 0.5, riser_x + 0.3, top + 0.5)
+    b.pin("met1", "vss", 0, 0, 1, SUPPLY)
+    b.pin("met1", "vdd", 0, BIAS_VDD - 0.24, 1, BIAS_VDD + 0.24)
+    return b
+
+
+# ----------------------------------------------------------------------------
+# Ladder
+# ----------------------------------------------------------------------------
+LADDER_Y     = 3.5                            # foot of the strip bodies
+LADDER_L     = 3.7
+LADDER_PITCH = 2.0
+LADDER_TOP   = 10.2                           # upper vss rail centre
+SEGMENTS     = 16
+
+
+def ladder_node(index):
+    return {0: "vrefl", SEGMENTS: "vrefh"}.get(index, f"tap{index}")
+
+
+def ladder():
+    b = Block("vaslo_ladder")
+    strips = 3 * SEGMENTS + 2
+    xs = [snap(1.5 + k * LADDER_PITCH) for k in range(strips)]
+    width = snap(xs[-1] + 1.5)
+    bottom, top = resistor_array(b, xs, LADDER_Y, LADDER_L, WIDE)
+
+    # Segments alternate in direction, so each tap joins two neighbouring
+    # segments through one head strap and no wire crosses the array.
+    groups = {}
+    for segment in range(1, SEGMENTS + 1):
+        low, high = ladder_node(segment - 1), ladder_node(segment)
+        if segment % 2 == 0:
+            low, high = high, low
+        for strip in range(3 * segment - 2, 3 * segment + 1):
+            groups.setdefault((low, bottom), []).append(xs[strip])
+            groups.setdefault((high, top), []).append(xs[strip])
+    h = WIDE / 2 - 0.05
+    for (net, y), group in groups.items():
+        b.hwire("met1", group[0] - h, group[-1] + h, y, width=1.0)
+        middle = (group[0] + group[-1]) / 2
+        b.pin("met1", net, middle - 0.5, y - 0.5, middle + 0.5, y + 0.5)
+
+    # dummies tied to vss at both ends
+    for x in (xs[0], xs[-1]):
+        b.vwire("met1", x, RAIL_Y, LADDER_TOP, width=2 * h)
+
+    # rails
+    supply_rail(b, "p", 0, width, RAIL_Y)
+    supply_rail(b, "p", 0, width, LADDER_TOP)
+    b.pin("met1", "vss", 0, 0, 1, SUPPLY)
+    return b
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+def main():
+    output = Path(sys.argv[1] if len(sys.argv) > 1
+                  else "build/layout/vaslo_periphery.gds")
+    output.parent.mkdir(parents=True, exist_ok=True)
+    library = gdstk.Library("vaslo", unit=1e-6, precision=1e-9)
+    for block in (ladder(), bias(), clkdrv()):
+        library.add(block.cell)
+    library.write_gds(output)
+
+
+if __name__ == "__main__":
+    main()

@@ -104,8 +104,16 @@ from ngspice sweeps and the sizes chosen from them. `make logic` synthesises
 the logic with Yosys and types it out as a SPICE netlist of kit cells, and
 `make netlist` types out the top level.
 
+`make layout extract` draws the slice with `layout/vaslo_slice.py` into
+`build/layout/vaslo_slice.gds`, then runs Magic's full DRC, a C-only
+extraction and a netgen LVS against `cells/`, and prints the DRC count and
+the LVS result (`CELL=vaslo_preamp`, `vaslo_strongarm` or `vaslo_srlatch`
+checks one block). `make picture` renders `doc/slice_layout.png` with
+KLayout.
+
 The project needs these tools on the PATH: ngspice 45, Yosys with read_slang,
-Python 3 with numpy, scipy, gdstk and pytest, and `signoff`, the project's
+Magic, netgen, Python 3 with numpy, scipy, gdstk and pytest, KLayout's Python
+module in `$PYTHON_EXE` for the layout picture, and `signoff`, the project's
 sign-off command, with the sky130A kit under `$PDK_ROOT`. `signoff` judges
 every row of the specification at the typical, slow and fast corners. Only a
 last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
@@ -120,9 +128,10 @@ The following table lists where each part lives.
 |---|---|
 | cells/ | one SPICE subcircuit a block; `vaslo_adc.spice` is typed out by `cells/vaslo_adc.py` |
 | rtl/ | the logic in SystemVerilog, its Yosys script and the gate-to-SPICE converter |
-| benches/ | ngspice testbenches that `signoff` runs |
+| layout/ | the slice's gdstk script, the Magic and netgen scripts, the layout picture |
+| benches/ | ngspice testbenches that `signoff` runs, and the corners of the crossing runs |
 | sizing/ | the sizing sweeps behind the device sizes |
 | vaslo/ | measurement scripts that testbenches call (linearity, tau fit) |
-| tests/ | pytest tests of the measurement scripts |
-| signoff/ | the locked limits, the configuration and the pending list |
+| tests/ | pytest tests of the measurement scripts, and the planted faults (tests/faults/) |
+| signoff/ | the locked limits, the converter's and the drawn slice's configurations, the pending list |
 | doc/ | design review, records of the runs, notes on design failures |
