@@ -2,8 +2,9 @@
 # Makefile : VASLO build, simulation and test targets
 # ----------------------------------------------------------------------------
 
-CORNER  ?= tt_1v80_27
-PYTHON  ?= python3
+CORNER     ?= tt_1v80_27
+PYTHON     ?= python3
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -65,16 +66,22 @@ SCHEMATICS ?= cells
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT     := build/layout
 
-layout: $(LAYOUT)/vaslo_slice.gds
+layout: $(LAYOUT)/vaslo_slice.gds $(LAYOUT)/vaslo_periphery.gds
 
 $(LAYOUT)/vaslo_slice.gds: layout/vaslo_slice.py
 	$(PYTHON) layout/vaslo_slice.py $@
 
+$(LAYOUT)/vaslo_periphery.gds: layout/vaslo_periphery.py layout/vaslo_slice.py
+	$(PYTHON) layout/vaslo_periphery.py $@
+
+# The ladder, bias and clock driver are drawn in vaslo_periphery.gds.
+GDS = $(if $(filter vaslo_ladder vaslo_bias vaslo_clkdrv,$(CELL)),vaslo_periphery.gds,vaslo_slice.gds)
+
 # Magic and netgen exit 0 whatever they find, so their reports are read back.
-extract: $(LAYOUT)/vaslo_slice.gds
+extract: layout
 	mkdir -p $(LAYOUT)/ext
 	rm -f $(LAYOUT)/$(CELL).drc_count $(LAYOUT)/$(CELL).lvs.out
-	cd $(LAYOUT) && CELL=$(CELL) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	cd $(LAYOUT) && CELL=$(CELL) GDS=$(GDS) magic -dnull -noconsole -rcfile $(MAGICRC) \
 		../../layout/extract.tcl > $(CELL).magic.log 2>&1
 	CELL=$(CELL) SCHEMATICS=$(SCHEMATICS) netgen -batch source layout/lvs.tcl \
 		> $(LAYOUT)/$(CELL).netgen.log 2>&1

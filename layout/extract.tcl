@@ -1,14 +1,14 @@
 # ----------------------------------------------------------------------------
 # extract.tcl : Magic extraction and full DRC of one drawn cell
 # ----------------------------------------------------------------------------
-# Run from build/layout with CELL set.
+# Run from build/layout with CELL and GDS set.
 
 set cell $env(CELL)
 
 # ----------------------------------------------------------------------------
 # Read
 # ----------------------------------------------------------------------------
-gds read vaslo_slice.gds
+gds read $env(GDS)
 load $cell
 select top cell
 

@@ -43,7 +43,11 @@ puts "Dropped $dropped shorted dummies"
 # ----------------------------------------------------------------------------
 set circuit1 [readnet spice $filtered]
 set circuit2 ""
-foreach part {vaslo_preamp vaslo_strongarm vaslo_srlatch vaslo_slice} {
+set parts $cell
+if {$cell eq "vaslo_slice"} {
+    set parts {vaslo_preamp vaslo_strongarm vaslo_srlatch vaslo_slice}
+}
+foreach part $parts {
     set path $env(SCHEMATICS)/$part.spice
     if {$circuit2 eq ""} {
         set circuit2 [readnet spice $path]

@@ -9,10 +9,11 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from vaslo_slice import IMPLANT, MCON, VIA2, Block, cuts, snap  # noqa: E402
+from vaslo_slice import IMPLANT, LICON, MCON, VIA2, Block, cuts, snap  # noqa: E402
 
-SUPPLY = 1.0                                  # rail width
-RAIL_Y = 0.5                                  # vss rail centre
+SUPPLY       = 1.0                            # rail width
+RAIL_Y       = 0.5                            # vss rail centre
+STRIP_WIDTH  = 1.41                           # res_high_po_1p41
 
 
 # ----------------------------------------------------------------------------
@@ -45,18 +46,28 @@ def via2_array(b, x1, x2, y1, y2):
     b.rect("met3", *box)
 
 
-def gate_contact(b, x, y):
-    """mcon on a gate bar, kept to the bar's own li height."""
+def gate_strap(b, device, l, x):
+    """met1 along a gate bar from x, with mcons all along the bar.
+
+    The mcons keep to the bar's own li height, because a taller li pad would
+    come within 0.17 um of the end columns' li.
+    """
+    y = device.bar_y
+    contacts = cuts(device.gates[0] - l / 2 + 0.05, device.gates[-1] + l / 2 - 0.05,
+                    LICON, 0.34)
+    if len(device.gates) == 1 and l < 0.33:
+        contacts = [device.gates[0]]
     h = MCON / 2
-    b.rect("li", x - 0.165, y - 0.085, x + 0.165, y + 0.085)
-    b.rect("mcon", x - h, y - h, x + h, y + h)
-    b.rect("met1", x - 0.145, y - 0.115, x + 0.145, y + 0.115)
+    mcons = cuts(contacts[0] - h, contacts[-1] + h, MCON, 0.36)
+    for cx in mcons:
+        b.rect("mcon", cx - h, y - h, cx + h, y + h)
+    b.rect("met1", min(x, mcons[0]) - 0.145, y - 0.115,
+           max(x, mcons[-1]) + 0.145, y + 0.115)
 
 
 def resistor_array(b, xs, y, length, width):
     """Strips of one length on xs, under one implant and one rpm."""
-    for x in xs:
-        heads = b.resistor(x, y, length, width=width)
+    heads = [b.resistor(x, y, length, width=width) for x in xs][0]
     h = width / 2
     b.rect("rpm", xs[0] - h - 0.2, y - 2.28, xs[-1] + h + 0.2, y + length + 2.28)
     b.rect("psdm", xs[0] - h - 0.11, y - 2.19, xs[-1] + h + 0.11, y + length + 2.19)
@@ -72,7 +83,7 @@ CLK_NWELL    = 7.4
 CLK_TRACK    = {"a": 7.1, "b": 7.7}           # met2 between the gate bars
 CLK_VDD      = 18.4
 CLK_TOP      = 18.9
-CLK_PITCH    = 0.6                            # space between stages
+CLK_SPACE    = 0.6                            # between stages
 
 # input, output, input track, nfet and pfet (finger width, fingers), out wire
 CLK_STAGES = [
@@ -93,15 +104,18 @@ def drain_strap(b, columns, x_end, y1, y2):
 
 
 def clock_stage(b, x, nfet_size, pfet_size, out_width):
-    """Inverter with gate bars facing the gap; returns gate x, output x, straps."""
+    """Inverter with its gate bars facing the gap between the rows.
+
+    Returns the gate wire's x and the output wire's centre and right edge.
+    """
     (n_w, n_nf), (p_w, p_nf) = nfet_size, pfet_size
     nfet = b.mos("n", x, CLK_N_TOP - n_w, n_w, 0.15, n_nf, bar="top")
     pfet = b.mos("p", x, CLK_P_BOTTOM, p_w, 0.15, p_nf, bar="bottom")
 
     # gates
     gate_x = nfet.gates[0]
-    for bar_y in (nfet.bar_y, pfet.bar_y):
-        gate_contact(b, gate_x, bar_y)
+    for device in (nfet, pfet):
+        gate_strap(b, device, 0.15, gate_x)
     b.vwire("met1", gate_x, nfet.bar_y, pfet.bar_y)
 
     # sources to the rails
@@ -111,12 +125,16 @@ def clock_stage(b, x, nfet_size, pfet_size, out_width):
         pfet.column_wire(b, index, CLK_VDD)
 
     # drains on met2 straps, joined on met3
+    # A wide output wire gets straps over the whole finger, less 0.4 um at
+    # each end, to keep the drain resistance down.
     out_x = snap(max(nfet.x2, pfet.x2) + 0.3 + out_width / 2)
     right = out_x + out_width / 2
     spans = []
     for device in (nfet, pfet):
         middle = (device.y1 + device.y2) / 2
-        half = max(0.15, (device.y2 - device.y1) / 2 - 0.4) if out_width > 1 else 0.15
+        half = 0.15
+        if out_width > 1:
+            half = max(half, (device.y2 - device.y1) / 2 - 0.4)
         y1, y2 = snap(middle - half), snap(middle + half)
         drain_strap(b, device.columns[1::2], right, y1, y2)
         via2_array(b, out_x - out_width / 2, right, y1, y2)
@@ -136,7 +154,7 @@ def clkdrv():
         sinks.setdefault(net_in, []).append((gate_x, track))
         sources[net_out] = out_x
         rights[net_out] = (out_x, right)
-        x = right + CLK_PITCH
+        x = right + CLK_SPACE
     width = snap(x + 0.4)
 
     # links on the met2 tracks
@@ -174,7 +192,6 @@ BIAS_RES_L     = 17.0                         # five in series make 85 um
 BIAS_RES_PITCH = 2.0
 BIAS_CAP       = (13.0, 1.5, 30.0)            # capm corner and side
 BIAS_VDD       = 33.0
-WIDE           = 1.41
 
 
 def bias():
@@ -184,14 +201,14 @@ def bias():
 
     # reference diode, drain and gate on ibias
     diode = b.mos("n", 1.0, 1.6, 4.0, 1.0, 1, bar="top")
-    gate_x, source_x, drain_x = diode.gates[0], diode.columns[0], diode.columns[1]
+    gate_x, drain_x = diode.gates[0], diode.columns[1]
     diode.column_wire(b, 0, RAIL_Y)
-    gate_contact(b, gate_x, diode.bar_y)
+    gate_strap(b, diode, 1.0, gate_x)
     b.hwire("met1", 0, drain_x + 0.13, diode.bar_y)
 
     # filter resistor, five strips in series from ibias to vbn
     xs = [snap(drain_x + k * BIAS_RES_PITCH) for k in range(5)]
-    bottom, top = resistor_array(b, xs, BIAS_RES_Y, BIAS_RES_L, WIDE)
+    bottom, top = resistor_array(b, xs, BIAS_RES_Y, BIAS_RES_L, STRIP_WIDTH)
     b.vwire("met1", drain_x, diode.y2, bottom)
     for k in range(4):
         b.hwire("met1", xs[k], xs[k + 1], top if k % 2 == 0 else bottom, width=1.0)
@@ -203,6 +220,7 @@ def bias():
     for cx in cuts(x1 + 0.4, x2 - 0.4, 0.2, 1.0):
         for cy in cuts(y1 + 0.4, y2 - 0.4, 0.2, 1.0):
             b.rect("via3", cx - 0.1, cy - 0.1, cx + 0.1, cy + 0.1)
+
     # The riser keeps the 1.34 um that capm asks of any other met3.
     riser_x = x1 - 2.0
     b.hwire("met1", xs[-1], riser_x + 0.3, top, width=1.0)
@@ -218,6 +236,7 @@ def bias():
         b.via2(x, RAIL_Y)
 
     # rails
+    # No device here uses vdd, which only crosses the cell on a met1 strap.
     supply_rail(b, "p", 0, width, RAIL_Y)
     b.hwire("met1", 0, width, BIAS_VDD, width=0.48)
 
@@ -248,7 +267,7 @@ def ladder():
     strips = 3 * SEGMENTS + 2
     xs = [snap(1.5 + k * LADDER_PITCH) for k in range(strips)]
     width = snap(xs[-1] + 1.5)
-    bottom, top = resistor_array(b, xs, LADDER_Y, LADDER_L, WIDE)
+    bottom, top = resistor_array(b, xs, LADDER_Y, LADDER_L, STRIP_WIDTH)
 
     # Segments alternate in direction, so each tap joins two neighbouring
     # segments through one head strap and no wire crosses the array.
@@ -260,7 +279,7 @@ def ladder():
         for strip in range(3 * segment - 2, 3 * segment + 1):
             groups.setdefault((low, bottom), []).append(xs[strip])
             groups.setdefault((high, top), []).append(xs[strip])
-    h = WIDE / 2 - 0.05
+    h = STRIP_WIDTH / 2 - 0.05
     for (net, y), group in groups.items():
         b.hwire("met1", group[0] - h, group[-1] + h, y, width=1.0)
         middle = (group[0] + group[-1]) / 2
