@@ -132,11 +132,11 @@ been made, and where its figures are recorded.
      - A smaller StrongARM input pair, a 25 fF MIM capacitor on each preamp
        output and a ladder of half the resistance (note on the kickback
        offset in place). Every tap then holds within 0.49 mV on the
-       schematic and the in-place hysteresis within 0.04 mV.
+       schematic, 0.45 mV extracted.
      - inplace, own rows offset_inplace_tt and offset_inplace at taps 1, 8
        and 15, every corner, on the extracted slice; testmode margins of
        comparator 1
-     - yes, slice records, section 7
+     - yes, slice records, section 6; whole-converter records, section 4
    * - V2
      - A model-agreement figure computed from the parameter file's V_k and
        V_os,k would pass a model that never runs.
@@ -155,7 +155,7 @@ been made, and where its figures are recorded.
        inplace and regen print no figure after an error.
      - offset, regen; a run of each with the first cycle forced the wrong
        way (vseries = 0.1 V)
-     - yes, slice records, sections 5 and 8
+     - yes, slice records, sections 5 and 7
    * - V4
      - The CI budget was spent before the model, the extraction and the
        faults landed.
@@ -165,7 +165,7 @@ been made, and where its figures are recorded.
        tolerance, the in-place testbench brackets 10 mV, and the faults aim
        at short rows.
      - the timed .ci/run on a clean clone
-     - yes, converter records, section 7
+     - yes, CI records
    * - V5
      - The metastable window used VDD/A where the tau fit's t0 implies 1 V
        at VIN, so P_E read low by A/VDD.
@@ -178,15 +178,25 @@ been made, and where its figures are recorded.
 2. Review of the configuration
 ==============================
 
-The sign-off configuration is of kind models, which does not itself check that
-the corners are present, that the blocks are transistors or where a figure
-comes from. The following was read for this first landing. The corners are
-those of the locked limits, and every bench runs at the corners its rows name.
-Every block in ``[library]`` is a subcircuit of kit devices (nfet_01v8,
-nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt, pfet_01v8_hvt, res_high_po,
-cap_mim_m3_1) with estimated wire loads as the only ideal elements, and the
-logic is a netlist of kit standard cells typed out from Yosys's output. Every
-figure that a row judges is printed by ngspice from a simulation of those
-transistors, except DNL, INL and tau, which ``vaslo.linearity`` and
-``vaslo.taufit`` compute from the codes and delays that the run wrote. No
-command testbench exists yet.
+The converter's sign-off configuration is of kind models, which does not
+itself check that the corners are present, that the blocks are transistors
+or where a figure comes from. The following was read for the landing of the
+drawn blocks. The corners are those of the locked limits, and every bench
+runs at the corners its rows name. The slice, the ladder, the bias and the
+clock driver are listed with their layouts, so every testbench that holds
+them simulates their C-only extractions, and the kit cells of the logic and
+of the testbench loads are listed with the kit's own layouts, extracted. The
+logic's gate netlist (typed out from Yosys's output) and the top level
+(typed out by ``cells/vaslo_adc.py``) are included by the testbenches, and
+the top level's estimated wire capacitances are the only ideal elements
+between the blocks. The preamp's own testbench includes the preamp, latch
+and buffer schematics, so its rows (preamp_gain and the two headroom rows)
+judge the schematic although the table reads "met". Every figure that a row
+judges is printed by ngspice from a simulation of those transistors, except
+DNL, INL and tau, which ``vaslo.linearity`` and ``vaslo.taufit`` compute from
+the codes and delays that the run wrote. No command testbench exists yet.
+
+The drawn blocks are judged in configurations of kind analog:
+``signoff/slice.toml`` (DRC, LVS, extraction and the slice's offset at every
+corner) and ``signoff/periphery.toml`` (DRC, LVS, extraction and the ckl
+edges of the clock driver).

@@ -20,3 +20,7 @@ Fix
    ``refl`` and ``refh`` before any run, builds its stimulus in the const plot
    and names each source in full. The testmode testbench then read all 15
    comparators at tt_1v80_27.
+
+   The clkedge testbench of the clock driver met the same hazard when it
+   took 10 and 90 % of ``vdd`` after its run, and every measure failed. It
+   now takes both levels before the run.

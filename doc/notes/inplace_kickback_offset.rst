@@ -1,6 +1,6 @@
-=====================================
+======================================
 Kickback offset of the slices in place
-=====================================
+======================================
 
 What was seen
    With all 15 slices on the ladder and the shared VIN (1 kOhm into about
@@ -31,8 +31,9 @@ Fix
    at the next decision. The ladder's strips were shortened from 7.4 to
    3.7 um, which halves every segment and left 0.045 mV. The offset sigma
    at ff_1v98_125 rose from 2.40 to 3.26 mV, as the smaller latch pair
-   carries more of its own offset. tau at ss_1v62_m40 and 125 C moved from
-   48.2 to 50.0 ps.
+   carries more of its own offset. tau at ss_1v62_m40 and 125 C read 44.8 ps
+   on the schematic without wire loads (48.2 ps on the first build), and
+   69.6 ps on the extracted slice (one-slice records).
 
 Trials
    The following table gives the in-place offsets of the trials on the
@@ -59,4 +60,6 @@ Trials
    The last row was kept. The smaller latch pair alone costs tau, since it
    degenerates the cross-coupled pair, and the capacitors alone cost
    hysteresis. The first build's row comes from the design review's
-   simulation and the one-slice records.
+   simulation and the one-slice records. The tau of the last three rows was
+   measured with the same latch in the w=2 l=0.15 trial, whose cells still
+   held their estimated wire loads.

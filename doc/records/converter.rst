@@ -2,12 +2,15 @@
 VASLO whole-converter records
 ====================================
 
-Every figure on this page comes from the schematic: the ladder, the bias, the
-clock driver, 15 slices and the logic as kit standard cells, all transistors,
-with their estimated wire loads. Unless a table names another command, the
-figures come from the whole sign-off run of commit dc3fcd9, ``signoff run
-signoff/vaslo.toml`` in a clean clone through ``.ci/run``, whose runs are kept
-in ``build/signoff/vaslo/spec/``.
+Unless a table names another command, every figure on this page comes from
+the whole sign-off run of commit 3987006, ``signoff run signoff/vaslo.toml``
+in a clean clone through ``.ci/run`` (run A of the README), whose runs are
+kept in ``build/signoff/vaslo/spec/``. The 15 slices, the ladder, the bias and
+the clock driver are their C-only extracted layouts, the logic is the kit's
+standard cells extracted from the kit's own layouts, and the top-level wiring
+is the estimated capacitance that ``cells/vaslo_adc.py`` writes. The figures
+of the first build, all from the schematic, are kept in the git history of
+this page.
 
 1. Testbench fixture
 ====================
@@ -32,14 +35,16 @@ clock's rise before each decision, the design review's settling check.
 Corner       Codes     Tap-8 error  VIN error
              right     (mV)         (mV)
 ===========  ========  ===========  ===========
-tt_1v80_27   16 of 16  0.023        0.015
-ss_1v62_m40  16 of 16  0.045        0.035
-ff_1v98_125  16 of 16  0.013        0.014
+tt_1v80_27   16 of 16  0.011        0.022
+ss_1v62_m40  16 of 16  0.020        0.045
+ff_1v98_125  16 of 16  0.007        0.019
 ===========  ========  ===========  ===========
 
 The plan allows 0.1 mV of tap error. The first ladder, single 2 kOhm
 segments, left 0.99 mV at tt_1v80_27 and 1.45 mV at ss_1v62_m40 (note on
-ladder settling).
+ladder settling), and the ladder of three 2 kOhm strips a segment 0.045 mV
+at ss_1v62_m40. The strips are now 1 kOhm (note on the kickback offset in
+place).
 
 3. Static linearity
 ===================
@@ -54,13 +59,16 @@ units of the mean step.
 ===========  =========  =========  ==================================
 Corner       DNL (LSB)  INL (LSB)  Transitions off the ideal grid
 ===========  =========  =========  ==================================
-tt_1v80_27   0.115      0.115      1, one step early
+tt_1v80_27   0.000      0.000      none
 ss_1v62_m40  0.000      0.000      none
-ff_1v98_125  0.125      0.125      1, 2 and 15, each one step early
+ff_1v98_125  0.000      0.000      none
 ===========  =========  =========  ==================================
 
-The limit is 0.3 LSB at every corner. The ramp's grid alone limits what these
-runs can resolve.
+The limit is 0.3 LSB at every corner. Every transition lies midway between
+the two ramp steps about its ideal threshold, so the ramp's grid alone
+limits what these runs can resolve (INL prints 0.0001 LSB from the rounding
+of the ramp's levels). The ramp runs at ngspice's default tolerance, since
+its closest step to a threshold leaves at least 1.5 mV of overdrive.
 
 4. Test mode
 ============
@@ -75,23 +83,38 @@ clock's rise of each read, so it includes the kick of the latch clock edge.
 Corner       Read      v(tap1)     v(tap15)     Least margin  Least margin
              right     (V)         (V)          at + (mV)     at - (mV)
 ===========  ========  ==========  ===========  ============  ============
-tt_1v80_27   15 of 15  0.925330    1.274669     6.14          -5.84
-ss_1v62_m40  15 of 15  0.925301    1.274699     6.20          -5.46
-ff_1v98_125  15 of 15  0.925363    1.274636     4.98          -6.16
+tt_1v80_27   15 of 15  0.925579    1.274421     5.16          -6.16
+ss_1v62_m40  15 of 15  0.925526    1.274474     6.26          -5.79
+ff_1v98_125  15 of 15  0.925639    1.274361     5.10          -6.20
 ===========  ========  ==========  ===========  ============  ============
 
-The following table holds every margin at ff_1v98_125, where the ladder
-current and the reference drop are largest.
+The taps sit 0.5 to 0.6 mV from their ideal voltages, because the ladder of
+1 kOhm strips draws 76 uA through the 10 Ohm reference sources. The
+testbench reads each tap's own voltage, so this drop does not enter the
+margins. The following table holds comparator 1's margins, the comparator
+whose in-place offset was largest on the first build (-1.93 mV at
+tt_1v80_27), and every margin at ff_1v98_125.
+
+===========  ======  ======
+Corner       + (mV)  - (mV)
+===========  ======  ======
+tt_1v80_27   5.16    -7.46
+ss_1v62_m40  6.59    -5.95
+ff_1v98_125  5.10    -7.34
+===========  ======  ======
 
 ==========  ======  ======  ==========  ======  ======  ==========  ======  ======
 Comparator  + (mV)  - (mV)  Comparator  + (mV)  - (mV)  Comparator  + (mV)  - (mV)
 ==========  ======  ======  ==========  ======  ======  ==========  ======  ======
-1           4.98    -7.60   6           5.51    -7.21   11          6.07    -6.65
-2           5.14    -7.67   7           5.62    -7.09   12          6.13    -6.56
-3           5.12    -7.60   8           5.75    -6.97   13          6.23    -6.47
-4           5.54    -7.48   9           5.86    -6.87   14          6.30    -6.34
-5           5.59    -7.33   10          5.95    -6.75   15          6.58    -6.16
+1           5.10    -7.34   6           5.87    -6.73   11          6.24    -6.39
+2           5.52    -7.06   7           5.96    -6.66   12          6.29    -6.33
+3           5.58    -6.95   8           5.97    -6.59   13          6.37    -6.25
+4           5.47    -6.88   9           6.11    -6.52   14          6.35    -6.20
+5           5.64    -6.80   10          6.17    -6.46   15          6.35    -6.25
 ==========  ======  ======  ==========  ======  ======  ==========  ======  ======
+
+The first build gave 4.98 and -7.60 mV for comparator 1 at ff_1v98_125 on
+the schematic.
 
 5. SEL timing
 =============
@@ -108,28 +131,28 @@ old comparator. That lead is the hold slack of SEL against CK at the pins:
 the mux path from SEL to the flip-flop, less the lag of the logic clock ckd
 behind CK, less the flip-flop's hold time.
 
-Command: ``signoff sim signoff/vaslo.toml seltiming --corner
-tt_1v80_27,ss_1v62_m40,ff_1v98_125``, with the testbench's largest time step
-at 0.2 ns (note on the SEL timing testbench's time-out), its SEL edges
-centred on the clock's (note on the SEL timing testbench's early edges) and
-the 15 fF wire of ckd that the top carries (note on the SEL timing
-testbench's missing ckd wire). Without that wire the clock lags were 13 to
-16 ps less and the SEL leads 300, 650 and 200 ps.
+The testbench's largest time step is 0.2 ns (note on the SEL timing
+testbench's time-out), its SEL edges are centred on the clock's (note on the
+SEL timing testbench's early edges) and ckd carries the 15 fF wire of the
+top (note on the SEL timing testbench's missing ckd wire). The figures are
+those of run A.
 
 ===========  ========  ========  ==========  =============
 Corner       At rise   At fall   ckd lag     SEL lead that
              (of 9)    (of 9)    (ps)        still reads (ps)
 ===========  ========  ========  ==========  =============
-tt_1v80_27   9         9         249         300
-ss_1v62_m40  9         9         338         625
-ff_1v98_125  9         9         205         175
+tt_1v80_27   9         9         292         400
+ss_1v62_m40  9         9         401         850
+ff_1v98_125  9         9         240         225
 ===========  ========  ========  ==========  =============
 
-A SEL that changes at CK fall still reads right at all three corners, but
-only because the mux path is longer than the clock lag: a tester whose SEL
-leads its CK fall by more than 175 ps at ff_1v98_125 takes the next
-comparator's bit and rejects a good comparator. Changing SEL at CK rise
-leaves about 20 ns of slack on both sides.
+The drawn clock driver and the extracted kit cells lag ckd by 35 to 63 ps
+more than the schematics did (249, 338 and 205 ps), which widens the SEL
+leads from 300, 625 and 175 ps. A SEL that changes at CK fall still reads
+right at all three corners, but only because the mux path is longer than the
+clock lag: a tester whose SEL leads its CK fall by more than 225 ps at
+ff_1v98_125 takes the next comparator's bit and rejects a good comparator.
+Changing SEL at CK rise leaves about 20 ns of slack on both sides.
 
 6. Power
 ========
@@ -143,35 +166,34 @@ over 20 whole cycles at tt_1v80_27.
 =====================  ==========
 Input                  Power (mW)
 =====================  ==========
-DC, code-15 centre     1.753
-Alternating            1.795
+DC, code-15 centre     1.782
+Alternating            1.843
 =====================  ==========
 
-The limit is 3 mW. The ladder takes 15 uW of it.
+The limit is 3 mW. The ladder takes 30 uW of it, twice the first build's,
+because its strips are half as long.
 
 7. Run time
 ===========
 
-The following table gives the wall time of each whole-converter run in the
-sign-off run, from the time stamps of its files, with eight runs sharing the
-eight cores. The spec check took 985 s in all, as report.json gives it, and
-the whole ``.ci/run`` about 18 minutes.
+The following table gives the wall time of each whole-converter run in
+run A, from the time stamps of its files, with eight runs sharing the eight
+cores. Every run is one ngspice thread, so its CPU time is close to its wall
+time. The time of every ``.ci/run`` is in the CI records.
 
 =========  ===========  ===========  ===========  ======
 Testbench  tt_1v80_27   ss_1v62_m40  ff_1v98_125  Cycles
            (s)          (s)          (s)
 =========  ===========  ===========  ===========  ======
-convert    281          303          258          33
-ramp       949          984          851          129
-testmode   315          401          305          33
-power      391          .            .            44
+convert    269          274          250          33
+ramp       840          875          810          129
+testmode   272          307          280          33
+power      323          .            .            44
+seltiming  184          263          240          .
 =========  ===========  ===========  ===========  ======
 
-The ``.ci/run`` of a clean clone of commit 49a589f, with the seltiming
-testbench added, took 2212 s for the spec check, as report.json gives it, and
-about 37 minutes in all. Its seltiming runs took 537, 433 and 372 s at
-tt_1v80_27, ss_1v62_m40 and ff_1v98_125, from the time stamps of their files.
-
-One whole-converter cycle costs about 9 s at ss_1v62_m40 (convert, 303 s for
-33 cycles with the kit's load). The one-slice runs are in the one-slice
-records.
+The in-place offset testbench, which holds the whole converter, is in the
+one-slice records. The codes testbenches run at ngspice's default
+tolerance, which halved their time against the sign-off options' 1e-4 (a
+scratch convert run at tt_1v80_27 took 134 s of CPU against 241 s, with the
+same codes).

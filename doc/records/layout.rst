@@ -85,3 +85,34 @@ met3. That leaves pn 0.1 fF above pp and sn-vss 0.06 fF above sp-vss. qb
 carries about 2.2 fF more wire than q inside the cell, close to the 2 fF of
 wire that q drives outside it. The first cut's couplings moved the extracted
 offset to +0.85 mV at tt_1v80_27 (note on the extracted slice offset).
+
+4. Ladder, bias and clock driver
+================================
+
+``layout/vaslo_periphery.py`` draws the three other analog blocks with the
+slice script's helpers into ``build/layout/vaslo_periphery.gds``, so that
+every testbench simulates them extracted too. ``signoff run
+signoff/periphery.toml`` judges them, and its own rows hold the ckl edges of
+the clock driver. The following table gives each cell and its checks in
+run A of the README (commit 3987006).
+
+==============  ==============  ==============================  ===========  =========
+Cell            Size (um)       Drawing                         LVS          Wiring
+                                                                             (fF)
+==============  ==============  ==============================  ===========  =========
+vaslo_ladder    101.0 x 10.7    48 strips of 1.41 x 3.7 um in    48 devices   56.7
+                                one row with a dummy at each     match
+                                end, segments alternating so
+                                taps share head straps
+vaslo_bias      43.7 x 33.2     diode, five 17 um strips in      3 devices    95.2
+                                series, 30 x 30 um MIM           match
+vaslo_clkdrv    19.0 x 18.9     two rows of fingers, ckl on a    12 devices   72.1
+                                2 um met3 bus                    match
+==============  ==============  ==============================  ===========  =========
+
+All three have no violation in KLayout's sky130 deck and Magic's full DRC,
+and ``make extract CELL=...`` gives 0 errors and a netgen match for each.
+The ckl rise and fall into 0.4 pF are 128 ps at worst (ss_1v62_m40, -40 C
+for the rise and 125 C for the fall) against the 150 ps of their own rows.
+The top level is not drawn, and its routes stay estimated capacitances in
+``cells/vaslo_adc.py``.

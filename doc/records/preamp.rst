@@ -103,7 +103,9 @@ The least tail margin is 167 mV at tap 1 minus 2 LSB and -40 C.
 ========
 
 The following table holds the input-referred noise estimate and the part of it
-that the two poly loads make. The loads show thermal noise in ``.noise``
+that the two poly loads make, on the first build's preamp, before its output
+capacitors. It has not been run on the present preamp, whose capacitors
+narrow its noise bandwidth. The loads show thermal noise in ``.noise``
 (their ``rbody_thermal`` terms), so the model is not silent.
 
 Commands::

@@ -2,10 +2,13 @@
 VASLO one-slice records
 ====================================
 
-Every figure on this page comes from the schematic (slice, ladder, bias and
-clock driver as transistors, with their estimated wire loads) and was printed
-by the command given with its table. The slice cells are those in ``cells/``
-at the time of the run.
+Unless a table names another command, every figure on this page comes from
+the whole sign-off run of commit 3987006, ``signoff run signoff/vaslo.toml``
+in a clean clone through ``.ci/run`` (run A of the README). The slice, the
+ladder, the bias and the clock driver are their C-only extracted layouts and
+the kit cells are extracted from the kit's own layouts. The figures of the
+first build, all from the schematic, are kept in the git history of this
+page.
 
 1. Testbench fixture
 ====================
@@ -15,74 +18,81 @@ The ladder runs from the bench references through 10 Ohm each and the slice
 compares with tap 8 (1.1 V). VIN comes through 1 kOhm, the preamp tail from
 ``vaslo_bias`` fed with 10 uA, and the latch clock from ``vaslo_clkdrv``,
 driven through 50 Ohm with 200 ps edges and a 40 ns period. A 350 fF
-capacitor stands for the latch clock pins and wire of the other 14 slices
-and 60 fF for the logic's clock. Output q drives the A inputs of a kit
-``xnor2_1`` and ``nand2_1`` plus 2 fF of wire.
+capacitor stands for the latch clock pins and wire of the other 14 slices,
+60 fF for the logic's clock, and 20 fF and 100 fF for the top's estimated
+routes of tap 8 and vbn. Output q drives the A inputs of a kit ``xnor2_1``
+and ``nand2_1`` plus 2 fF of wire.
 
 Every run starts with a cycle decided by a 50 mV input, and VIN moves to the
 test level at CK fall, 20 ns before the decision. The offset testbench refers
 VIN to the tap's own voltage, read from the operating point of the same run.
-Offset and hysteresis come from bisection to 0.08 mV, so hysteresis reads in
-steps of 0.04 mV. The regen testbench bisects the trip point after a 0 to
-0.00015 mV with the same solver tolerances as its delay runs, then times
-ckl rise at the slice pin (50 %) to q at VDD/2 for 1, 0.1 and 0.01 mV beyond
-the trip. tau and t0 are the slope and intercept of delay against
-ln(1 V / overdrive) on the 0.1 and 0.01 mV points (``python3 -m vaslo.taufit``),
-so t0 is the delay extrapolated to a 1 V overdrive. A missing q edge voids
-the run.
+It bisects the trip after a 0 over 80 mV and the trip after a 1 over 5 mV
+about it, each to 0.04 mV, and prints their mean as the offset and their
+difference as the hysteresis. The regen testbench bisects the trip point
+after a 0 to 0.00015 mV with the same solver tolerances as its delay runs,
+then times ckl rise at the slice pin (50 %) to q at VDD/2 for 1, 0.1 and
+0.01 mV beyond the trip. tau and t0 are the slope and intercept of delay
+against ln(1 V / overdrive) on the 0.1 and 0.01 mV points (``python3 -m
+vaslo.taufit``), so t0 is the delay extrapolated to a 1 V overdrive. A first
+cycle decided the wrong way, a bracket that never moved or a missing q edge
+leaves the run without figures.
 
 2. Results at each corner
 =========================
 
-The following table holds the nominal runs of both testbenches at each corner
-from the whole sign-off run of commit dc3fcd9 (``signoff run
-signoff/vaslo.toml`` in a clean clone, through ``.ci/run``). Offset is the
-mean of the trips after a 0 and after a 1. The regen testbench runs at -40
-and 125 C at every corner.
+The following table holds the nominal runs of both testbenches at each
+corner. The regen testbench runs at -40 and 125 C at every corner, and a dot
+marks a figure that the run does not make.
 
 ===========  ======  ==========  ====  =====  =====  ==========  ========
 Corner       Offset  Hysteresis  Temp  tau    t0     Delay at    q glitch
              (mV)    (mV)        (C)   (ps)   (ps)   1 mV (ns)   (mV)
 ===========  ======  ==========  ====  =====  =====  ==========  ========
-tt_1v80_27   -0.449  -0.039      -40   23.5   424    0.586       0.45
-tt_1v80_27   .       .           125   31.6   400    0.619       0.49
-ss_1v62_m40  -0.020  0.039       -40   42.2   688    0.984       0.40
-ss_1v62_m40  .       .           125   48.2   591    0.927       0.38
-ff_1v98_125  -1.113  0.039       -40   17.2   289    0.407       0.52
-ff_1v98_125  .       .           125   24.3   296    0.463       1.17
+tt_1v80_27   -0.205  0.020       -40   33.2   507    0.737       0.74
+tt_1v80_27   .       .           125   44.1   457    0.761       0.65
+ss_1v62_m40  -0.068  -0.020      -40   63.1   826    1.266       0.62
+ss_1v62_m40  .       .           125   69.6   674    1.155       0.47
+ff_1v98_125  -0.439  0.020       -40   23.4   348    0.509       0.89
+ff_1v98_125  .       .           125   33.5   336    0.568       1.37
 ===========  ======  ==========  ====  =====  =====  ==========  ========
 
-The offset and hysteresis columns are at each corner's own temperature, and a
-dot marks a figure that the run does not make. The specification's limits are
-a systematic offset within 2 mV at typical and 3 mV at every corner, tau at
-most 100 ps at the slow corner, hot and cold, and a 1 mV delay of at most
-4 ns. Every figure meets its limit on the schematic. The extracted slice is
-not drawn yet, so these rows stand for the schematic only.
+The specification's limits are a systematic offset within 2 mV at typical and
+3 mV at every corner, tau at most 100 ps at the slow corner, hot and cold,
+and a 1 mV delay of at most 4 ns. The own rows hold the hysteresis within
+0.2 mV and the q glitch below VDD/10 at the lowest supply (162 mV). Every
+figure meets its limit on the extracted slice.
 
-The first StrongARM read tau = 240 ps at ss_1v62_m40, -40 C, before its
-cross-coupled devices were changed to low-threshold types (see the note on
-StrongARM regeneration). With the first ladder of single 2 kOhm segments the
-offset read -0.14 mV at typical and -0.49 mV at ff_1v98_125. The three-strip
-segments lower the tap impedance and move more of the latch's kickback onto
-the comparison (see the note on kickback offset), which gives the -1.11 mV
-above.
+On the schematic of the same cells (``signoff sim signoff/vaslo.toml regen
+--schematic`` and ``offset --schematic --samples 0`` at the three corners,
+before the ladder, bias and clock driver were drawn) the offset read -0.107,
+-0.029 and -0.244 mV and tau 21.6 to 44.8 ps, 44.8 ps at ss_1v62_m40 and
+125 C. Extraction adds about 6 fF of wiring to each StrongARM output, which
+raises tau by about half at the slow corner. The first build read tau
+48.2 ps at ss_1v62_m40 and 125 C on its schematic.
 
 3. Offset spread
 ================
 
 The offset testbench ran with the row's 100 fixed-seed mismatch samples at
-each corner in the same sign-off run. The sigma is the specification's figure
-(at most 5 mV, stretch 3.5 mV).
+each corner. The sigma is the specification's figure (at most 5 mV, stretch
+3.5 mV). The largest hysteresis of any sample is given too, although only
+the nominal run is held to 0.2 mV.
 
-===========  =======  ==========  =========  ===============
-Corner       Samples  Sigma (mV)  Mean (mV)  Range (mV)
-===========  =======  ==========  =========  ===============
-tt_1v80_27   100      2.11        -0.53      -6.11 to 4.04
-ss_1v62_m40  100      1.97        -0.11      -5.02 to 4.00
-ff_1v98_125  100      2.40        -1.24      -7.83 to 4.08
-===========  =======  ==========  =========  ===============
+===========  =======  ==========  =========  ===============  ==============
+Corner       Samples  Sigma (mV)  Mean (mV)  Range (mV)       Largest hyst.
+                                                              (mV)
+===========  =======  ==========  =========  ===============  ==============
+tt_1v80_27   100      2.80        0.10       -7.69 to 7.00    0.059
+ss_1v62_m40  100      2.49        0.15       -6.24 to 6.26    0.020
+ff_1v98_125  100      3.43        -0.07      -10.69 to 8.47   0.176
+===========  =======  ==========  =========  ===============  ==============
 
-Every sample's hysteresis read one bisection step (0.039 mV) or less.
+The first build gave 2.11, 1.97 and 2.40 mV on its schematic. The smaller
+StrongARM input pair (0.3 instead of 1.2 um2 of gate, note on the kickback
+offset in place) carries more of its own offset, which the preamp divides
+least at ff_1v98_125. The schematic of the same cells gave 3.26 mV there
+(``signoff sim signoff/vaslo.toml offset --schematic --corner ff_1v98_125
+--samples 100``), so the stretch limit of 3.5 mV is met with little room.
 
 4. Regen with a series offset
 =============================
@@ -90,52 +100,120 @@ Every sample's hysteresis read one bisection step (0.039 mV) or less.
 A source of +1 mV or -1 mV in series with VIN (deck parameter ``vseries``,
 0 by default) moves the trip point by the same amount. tau and the 1 mV delay
 must stay within 5 % of the plain run, and every q edge must be present. The
-following table compares the runs at ss_1v62_m40. The plain runs are those of
-section 2.
+following table compares the runs at ss_1v62_m40 on commit 3987006.
 
 Command::
 
-    signoff sim signoff/vaslo.toml regen --corner ss_1v62_m40 --at temp=-40,125 --at vseries=0.001,-0.001 -j 4
+    signoff sim signoff/vaslo.toml regen --corner ss_1v62_m40 --at temp=-40,125 --at vseries=0,0.001,-0.001 -j 6
 
 ======  ========  =========  ========  ========  ============  ===========
 Temp    vseries   Trip       tau       Change    Delay at      Change
 (C)     (mV)      (mV)       (ps)      (%)       1 mV (ns)     (%)
 ======  ========  =========  ========  ========  ============  ===========
--40     0         -0.008     42.19     ref       0.98440       ref
--40     +1        -1.008     42.30     +0.3      0.98440       0.0
--40     -1        0.992      42.35     +0.4      0.98441       0.0
-125     0         0.080      48.19     ref       0.92721       ref
-125     +1        -0.920     48.02     -0.4      0.92721       0.0
-125     -1        1.080      48.08     -0.2      0.92721       0.0
+-40     0         -0.074     63.11     ref       1.2656        ref
+-40     +1        -1.074     62.89     -0.3      1.2656        0.0
+-40     -1        0.926      62.97     -0.2      1.2656        0.0
+125     0         -0.090     69.63     ref       1.1550        ref
+125     +1        -1.090     69.38     -0.4      1.1550        0.0
+125     -1        0.910      69.46     -0.2      1.1550        0.0
 ======  ========  =========  ========  ========  ============  ===========
 
-Every run found all its q edges. The changes stay within 0.5 %.
-
+Every run found all its q edges. The changes stay within 0.5 %, as they did
+on the first build's schematic.
 5. Hysteresis and q glitch
 ==========================
 
-The hysteresis (trip after a 1 less the trip after a 0) is -0.039 mV at
-tt_1v80_27, one bisection step, against the 0.2 mV allowed. In the regen
-run where an input 0.1 mV below the trip decides 0 after a 0, q peaks at
-0.40 mV at ss_1v62_m40, -40 C, and 0.38 mV at 125 C, far below VDD/2
-(0.81 V). Both come from the sign-off run of section 2.
+The hysteresis (trip after a 1 less the trip after a 0) reads 0.020 mV or
+less at every corner, half a bisection step, against the 0.2 mV of its own
+row. The trip after a 1 is sought within 2.5 mV of the trip after a 0, so a
+hysteresis up to 2.5 mV would be read, and a larger one voids the run. In the
+regen run where an input 0.1 mV below the trip decides 0 after a 0, q peaks
+at 1.37 mV at worst (ff_1v98_125, 125 C), against the 162 mV of its own row.
 
-6. Run time
+6. Offset in place
+==================
+
+The inplace testbench holds the whole converter of the other testbenches
+(``benches/adc_fixture.spice``): the ladder, 15 slices on the shared VIN
+through 1 kOhm with the top's 60 fF of wire, the bias, the clock driver and
+the logic. Comparator k's output is read while VIN is bisected about tap k's
+own voltage, after a 0 over 10 mV to 0.08 mV and after a 1 over 2.5 mV about
+that trip, each step a fresh two-cycle run whose first cycle decides the
+other way. The offset is the mean of the two trips. The run is held at
+ngspice's default tolerance, which moved no trip by more than 0.04 mV
+against 1e-4 in a comparison at taps 1 and 8 of tt_1v80_27 and ff_1v98_125.
+
+The following table gives the offsets of run A. The own rows hold them within
+2 mV at tt_1v80_27 and 3 mV at every corner.
+
+===========  ==========  ==========  ==========  ===============
+Corner       Tap 1       Tap 8       Tap 15      Largest hyst.
+             (mV)        (mV)        (mV)        (mV)
+===========  ==========  ==========  ==========  ===============
+tt_1v80_27   -0.293      -0.137      -0.176      0.117
+ss_1v62_m40  -0.137      -0.098      -0.098      0.117
+ff_1v98_125  -0.449      -0.332      -0.332      0.039
+===========  ==========  ==========  ==========  ===============
+
+The hysteresis here reads in steps of 0.08 mV. The schematic of the same
+cells, before any was drawn, gave the following with the testbench's
+earlier brackets (80 mV after a 0, 2.5 mV after a 1, both to 0.08 mV, and
+80 ns runs), from ``signoff sim signoff/vaslo.toml inplace --schematic
+--corner tt_1v80_27,ss_1v62_m40,ff_1v98_125 --at tap=1,8,15 -j 5``.
+
+===========  ==========  ==========  ==========
+Corner       Tap 1       Tap 8       Tap 15
+             (mV)        (mV)        (mV)
+===========  ==========  ==========  ==========
+tt_1v80_27   -0.254      -0.059      -0.098
+ss_1v62_m40  -0.137      0.020       -0.020
+ff_1v98_125  -0.488      -0.137      -0.215
+===========  ==========  ==========  ==========
+
+Every tap holds within 0.49 mV on the schematic and 0.45 mV extracted. The
+first build read -1.93 mV at tap 1 at tt_1v80_27 and -3.42 mV at
+ff_1v98_125 on its schematic (note on the kickback offset in place).
+
+7. Runs that meet an error
+==========================
+
+With 0.1 V in series with VIN (``vseries``), the first cycle of every step
+decides 1 where it must decide 0. Both runs below printed "no figure", and
+every row on them read "not measured", on commit 08c8bad's testbenches with
+the cells' schematics. These runs are not part of CI.
+
+Commands::
+
+    signoff sim signoff/vaslo.toml offset --schematic --corner tt_1v80_27 --at vseries=0.1
+    signoff sim signoff/vaslo.toml regen --schematic --corner tt_1v80_27 --at vseries=0.1 -j 2
+
+============  ===============================================================
+Testbench     What the run printed
+============  ===============================================================
+offset        11 "the first cycle decided 1, not 0" errors, both trips below
+              their brackets, "no figure: the bisection met an error"
+regen         the same first-cycle errors, the trip below its bracket, no q
+              edge in the delay runs, "no figure: the run met an error"
+============  ===============================================================
+
+8. Run time
 ===========
 
-The following table gives the wall time of each run in the sign-off run of
-section 2, from the time stamps of its files. Eight runs shared the eight
-cores, one thread each.
+The following table gives the wall time of each run in run A, from the time
+stamps of its files. Eight runs shared the eight cores, one thread each.
 
 ====================================  ==============
 Run                                   Time (s)
 ====================================  ==============
-offset, one sample, any corner        4.3 to 4.4
-offset, 101 runs a corner             430 to 447
-regen, one run                        27 to 36
+offset, one sample, any corner        4 to 8
+offset, 303 runs                      1610 in all
+regen, one run                        32 to 37
+inplace, one run                      190 to 276
+inplace, 9 runs                       2013 in all
 ====================================  ==============
 
-An offset sample is an operating point and 15 transient runs of 50 ns (ten
-halvings after a 0 and five after a 1). A regen run is an operating point and
-23 transient runs (19 halvings, three delays and the glitch run) with tighter
-tolerances and a 20 ps step limit.
+An offset sample is an operating point and 18 transient runs of 50 ns
+(eleven halvings after a 0 and seven after a 1). A regen run is an operating
+point and 23 transient runs (19 halvings, three delays and the glitch run)
+with tighter tolerances and a 20 ps step limit. An inplace run is an
+operating point and 12 transient runs of the whole converter, 66 ns each.

@@ -1,0 +1,66 @@
+====================================
+VASLO CI records
+====================================
+
+CI runs ``.ci/run`` in a clean clone, which builds the logic, the top-level
+netlist and the layouts, runs pytest and then ``signoff run`` on each
+configuration in ``signoff/`` (periphery, slice, vaslo). The budget is
+200 CPU-minutes, user plus system time of ``.ci/run`` and everything it
+starts, with an aim of 30 minutes of wall time on eight cores. Since commit
+08c8bad ``.ci/run`` prints its own CPU time at the end (bash ``times``).
+
+1. Runs
+=======
+
+The following table lists every timed run of ``.ci/run`` on a clean clone in
+a fresh folder with an empty HOME, on this eight-core machine. The first
+three rows come from the earlier records and closing notes.
+
+=========  ==========  ==========  =========  ===================================
+Commit     CPU (min)   Wall (min)  Exit       Verdicts
+=========  ==========  ==========  =========  ===================================
+first      107         15          0          first build, schematic only
+49a589f    .           37          0          spec check 2212 s, loaded machine
+6e2ed8c    .           32          0          spec check 1901 s
+08c8bad    155.6       22.2        2          q_glitch read as a missing unit
+                                              prefix; fixed by the bench's
+                                              as_printed in 5749f25
+3987006    149.3       20.8        0          periphery PASS, slice PASS,
+                                              vaslo OPEN (only pending rows)
+=========  ==========  ==========  =========  ===================================
+
+The CPU minutes of 3987006 are 8864 s of user and 92 s of system time.
+
+2. Where the time goes
+======================
+
+The following table sums the wall time of each testbench's runs in the run
+of 3987006, from the time stamps of its files. Every run is one ngspice
+thread, so the sum is close to its CPU time.
+
+==============================  ======  ===========
+Testbench                       Runs    Time (s)
+==============================  ======  ===========
+ramp                            3       2525
+inplace                         9       2013
+offset (100 samples a corner)   303     1610
+testmode                        3       859
+convert                         3       793
+seltiming                       3       687
+power                           1       323
+regen                           6       205
+preamp                          5       1
+==============================  ======  ===========
+
+The rest (synthesis, the layouts, DRC, LVS, the extractions, the slice's and
+the periphery's own rows, the two faults and pytest) takes about 3 minutes.
+
+3. Room left
+============
+
+About 51 CPU-minutes are left for the model's threshold search. A
+whole-converter cycle costs about 8 s (convert, 33 cycles in 250 to 274 s),
+so the planned search of about 110 cycles a corner costs about 15 minutes a
+corner and 45 at three corners, which would leave about 6 CPU-minutes. The
+search will need its cycles counted against this before it lands, or
+another testbench made cheaper.

@@ -1,0 +1,92 @@
+====================================
+VASLO crossing records
+====================================
+
+The specification's ranges cross where slow transistors meet fast passives,
+fast transistors meet slow passives, and the fast corner runs at the lowest
+supply. Each block's shortest testbench ran once at those crossings, outside
+CI, on commit 3987006 (run B of the README), with every drawn block
+extracted. ``benches/crossings.toml`` includes the sign-off configuration and
+adds two corners, so CI never runs them.
+
+1. Corners
+==========
+
+The following table lists the crossings. The references stay at 0.9 and
+1.3 V.
+
+==============  =======  ======  ===========  ======================
+Crossing        Process  VDD     Temp (C)     Poly R and MIM C
+==============  =======  ======  ===========  ======================
+ss_lowrc        ss       1.62    -40, 125     low
+ff_highrc       ff       1.98    -40, 125     high
+ff at 1.62 V    ff       1.62    125 (-40)    low (ff_1v98_125 with
+                                              ``--at vdd=1.62``)
+==============  =======  ======  ===========  ======================
+
+Slow and cold (ss_1v62_m40) is a sign-off corner, and its figures are in the
+other records.
+
+Commands, each from a copy of the tree so that no two runs share a build
+folder::
+
+    signoff sim benches/crossings.toml preamp  --corner ss_lowrc,ff_highrc --at temp=-40,125 -j 4
+    signoff sim benches/crossings.toml preamp  --corner ff_1v98_125 --at vdd=1.62
+    signoff sim benches/crossings.toml offset  --corner ss_lowrc,ff_highrc --at temp=-40,125 --samples 0 -j 4
+    signoff sim benches/crossings.toml offset  --corner ff_1v98_125 --at vdd=1.62 --samples 0
+    signoff sim benches/crossings.toml regen   --corner ss_lowrc,ff_highrc --at temp=-40,125 -j 2
+    signoff sim benches/crossings.toml regen   --corner ff_1v98_125 --at vdd=1.62 --at temp=-40,125 -j 2
+    signoff sim benches/crossings.toml convert --corner ss_lowrc,ff_highrc -j 2
+    signoff sim benches/crossings.toml convert --corner ff_1v98_125 --at vdd=1.62
+    signoff sim benches/crossings.toml inplace --corner ss_lowrc,ff_highrc --at tap=1,8,15 -j 3
+    signoff sim benches/crossings.toml inplace --corner ff_1v98_125 --at vdd=1.62 --at tap=1,8,15 -j 3
+
+2. One slice and its preamp
+===========================
+
+The following table holds the preamp (schematic), offset and regen runs.
+Every figure meets its row.
+
+==============  ====  ======  ======  ======  ======  =====  ======  ======
+Crossing        Temp  Gain    Pair    Tail    Offset  tau    Delay   q
+                (C)   gm*R    margin  margin  (mV)    (ps)   1 mV    glitch
+                              (mV)    (mV)                   (ns)    (mV)
+==============  ====  ======  ======  ======  ======  =====  ======  ======
+ss_lowrc        -40   7.70    396     169     -0.146  59.2   1.236   0.62
+ss_lowrc        125   6.23    267     188     -0.186  62.9   1.110   0.48
+ff_highrc       -40   10.45   507     214     -0.225  24.1   0.509   0.88
+ff_highrc       125   8.48    375     236     -0.244  34.8   0.569   1.34
+ff at 1.62 V    -40   8.04    332     212     .       34.6   0.849   0.62
+ff at 1.62 V    125   6.48    204     234     -0.225  46.6   0.803   0.94
+==============  ====  ======  ======  ======  ======  =====  ======  ======
+
+The offset runs at each corner's temperatures only where the command names
+them, so a dot marks a run that was not made. The hysteresis of every offset
+run read 0.020 mV. The least gain is 6.23 at ss_lowrc and 125 C, where low
+poly resistance and hot, slow devices meet, against 6 required: the
+narrowest margin of these runs. The preamp pole falls to 185 MHz at
+ff_highrc and 125 C.
+
+3. Whole converter
+==================
+
+The following table holds the convert and inplace runs, each at its
+corner's own temperature. Every code centre reads right and every in-place
+offset meets its row.
+
+==============  ====  ========  ==========  ==========  ==========  =============
+Crossing        Temp  Codes     Tap 1 (mV)  Tap 8 (mV)  Tap 15      Largest
+                (C)   right                             (mV)        hyst. (mV)
+==============  ====  ========  ==========  ==========  ==========  =============
+ss_lowrc        -40   16 of 16  -0.293      -0.137      -0.176      0.039
+ff_highrc       125   16 of 16  -0.293      -0.176      -0.215      0.273
+ff at 1.62 V    125   16 of 16  -0.332      -0.176      -0.254      0.117
+==============  ====  ========  ==========  ==========  ==========  =============
+
+Comparator 8 in place shows 0.27 mV of hysteresis at ff_highrc, in steps of
+0.08 mV, above the 0.2 mV that the plan sets for the one-slice hysteresis
+row, which read 0.020 mV at the same crossing. Tap 8 is the ladder's slowest
+node, and high poly resistance at 125 C slows it further, so the kick of the
+preceding 100 mV VIN step has not died at the next decision (note on the
+kickback offset in place). No row judges the in-place hysteresis. The case
+is listed in ``signoff/pending`` and was not mended.

@@ -10,8 +10,13 @@ counts the ones of the thermometer code and registers the 4-bit code on the
 falling clock edge. A test mode reads each comparator alone.
 
 The preamp divides the latch offset by its gain and shields the ladder and VIN
-from the latch's kickback. The converter's worth is its static linearity and
-offset over corners and mismatch.
+from the latch's kickback, helped by a 25 fF capacitor on each preamp output
+and a small latch input pair. The converter's worth is its static linearity
+and offset over corners and mismatch. The slice, the ladder, the bias and the
+clock driver are drawn by short gdstk scripts and every testbench simulates
+their extracted netlists. The logic is simulated as the kit's standard cells,
+extracted from the kit's own layouts, and the top-level wiring as estimated
+capacitances.
 
 ## 1. Block diagram
 
@@ -45,46 +50,55 @@ Comparator k trips when VIN > VREFL + k (VREFH - VREFL) / 16, so code k spans
 one LSB (25 mV) and the code centres lie at 0.9125 V + k 25 mV. TM and SEL must
 change at CK rise and stay stable through the following CK fall, because the
 test mux sits ahead of a register whose clock arrives late through the clock
-driver. A SEL edge at CK fall still reads right on the schematic, but SEL
-may lead CK fall by only 175 ps at ff_1v98_125 (run C). VIN is meant to
-change at CK fall, 20 ns before the next decision.
+driver. A SEL edge at CK fall still reads right, but SEL may lead CK fall by
+only 225 ps at ff_1v98_125 (run A). VIN is meant to change at CK fall, 20 ns
+before the next decision.
 
 ## 3. Results
 
-Every figure below comes from the schematic, with every block as
-transistors and estimated wire loads. No block is drawn yet, so no figure
-comes from an extracted layout, and the model is not built. Run A is the
-whole sign-off run of commit dc3fcd9 (`signoff run signoff/vaslo.toml` in a
-clean clone through `.ci/run`). Run B is
-`signoff sim signoff/vaslo.toml preamp`, at every corner and at -40 and 125 C
-at ss_1v62_m40. Run C is `signoff sim signoff/vaslo.toml seltiming` at
-tt_1v80_27, ss_1v62_m40 and ff_1v98_125. The following table gives the worst figure of each row over
-the corners it names.
+Run A is the whole sign-off run of commit 3987006, `signoff run` on the
+three configurations in `signoff/` in a clean clone through `.ci/run`. In it
+the slice, the ladder, the bias and the clock driver are their C-only
+extracted layouts, the logic and the testbench loads are kit cells extracted
+from the kit's layouts, and the top-level wiring is estimated capacitance.
+The preamp rows alone come from the preamp's schematic, held by its own
+testbench. Run B is the same commit's crossing runs
+(`benches/crossings.toml`, crossing records). The model is not built. The following
+table gives the worst figure of each row over the corners it names.
 
-| Row | Limit | Worst | Where | Run |
-|---|---|---|---|---|
-| Codes right at the 16 code centres, typical | at least 16 | 16 | tt_1v80_27 | A |
-| Codes right at the 16 code centres, every corner | at least 16 | 16 | every corner | A |
-| DNL, ramp in LSB/8 steps | at most 0.3 LSB | 0.125 LSB | ff_1v98_125 | A |
-| Endpoint INL, ramp in LSB/8 steps | at most 0.3 LSB | 0.125 LSB | ff_1v98_125 | A |
-| Offset sigma of one slice, 100 samples | at most 5 mV (stretch 3.5 mV) | 2.40 mV | ff_1v98_125 | A |
-| Systematic offset of one slice, typical | within 2 mV | -0.45 mV | tt_1v80_27 | A |
-| Systematic offset of one slice, every corner | within 3 mV | -1.11 mV | ff_1v98_125 | A |
-| Regeneration time constant, hot and cold | at most 100 ps | 48.2 ps | ss_1v62_m40, 125 C | A |
-| Decision delay at 1 mV, hot and cold | at most 4 ns | 0.98 ns | ss_1v62_m40, -40 C | A |
-| Test mode, tap plus and minus 6.25 mV | 15 comparators | 15 | every corner | A |
-| Test mode, SEL changing at CK rise (own row) | 9 reads of 9 | 9 | every corner | C |
-| Power at 25 MS/s, alternating input | at most 3 mW | 1.79 mW | tt_1v80_27 | A |
-| Preamp gain gm*R | at least 6 | 6.52 | ff_1v98_125 | B |
-| Preamp pair headroom, VIN within 2 LSB of tap 1 and 15 | VDS - VDSAT above 0 | 94 mV | ss_1v62_m40, 125 C | B |
-| Model threshold agreement, model SNDR | at most 0.15 LSB, at least 24 dB | not built | | |
-| Logic testbench, reset test, flow slack and routing | | not built | | |
+| Row | Limit | Worst | Where | From | Run |
+|---|---|---|---|---|---|
+| Codes right at the 16 code centres, typical | at least 16 | 16 | tt_1v80_27 | extracted | A |
+| Codes right at the 16 code centres, every corner | at least 16 | 16 | every corner | extracted | A |
+| DNL, ramp in LSB/8 steps | at most 0.3 LSB | 0.000 LSB | every corner | extracted | A |
+| Endpoint INL, ramp in LSB/8 steps | at most 0.3 LSB | 0.000 LSB | every corner | extracted | A |
+| Offset sigma of one slice, 100 samples | at most 5 mV (stretch 3.5 mV) | 3.43 mV | ff_1v98_125 | extracted | A |
+| Systematic offset of one slice, typical | within 2 mV | -0.21 mV | tt_1v80_27 | extracted | A |
+| Systematic offset of one slice, every corner | within 3 mV | -0.44 mV | ff_1v98_125 | extracted | A |
+| Systematic offset in place, comparators 1, 8, 15, typical (own row) | within 2 mV | -0.29 mV | tap 1 | extracted | A |
+| Systematic offset in place, comparators 1, 8, 15, every corner (own row) | within 3 mV | -0.45 mV | ff_1v98_125, tap 1 | extracted | A |
+| Hysteresis of one slice (own row) | within 0.2 mV | 0.02 mV | every corner | extracted | A |
+| q glitch, 0.1 mV below the trip (own row) | below 162 mV | 1.37 mV | ff_1v98_125, 125 C | extracted | A |
+| Regeneration time constant, hot and cold | at most 100 ps | 69.6 ps | ss_1v62_m40, 125 C | extracted | A |
+| Decision delay at 1 mV, hot and cold | at most 4 ns | 1.27 ns | ss_1v62_m40, -40 C | extracted | A |
+| Test mode, tap plus and minus 6.25 mV | 15 comparators | 15 | every corner | extracted | A |
+| Test mode, SEL changing at CK rise (own row) | 9 reads of 9 | 9 | every corner | extracted | A |
+| Power at 25 MS/s, alternating input | at most 3 mW | 1.84 mW | tt_1v80_27 | extracted | A |
+| Preamp gain gm*R (own row) | at least 6 | 6.52 | ff_1v98_125 | schematic | A |
+| Preamp pair headroom, VIN within 2 LSB of tap 1 and 15 (own row) | VDS - VDSAT above 0 | 94 mV | ss_1v62_m40, 125 C | schematic | A |
+| ckl edges into the latches' load (own rows) | at most 150 ps | 128 ps | ss_1v62_m40 | extracted | A |
+| Slice and periphery DRC, LVS | no error, match | no error, match | | layout | A |
+| Every row above at the crossings | as above | all met | ss low RC, ff high RC, ff at 1.62 V | extracted | B |
+| Model threshold agreement, model SNDR | at most 0.15 LSB, at least 24 dB | not built | | | |
+| Logic testbench, reset test, flow slack and routing | | not built | | | |
 
-The offset and delay rows of the specification hold for the extracted slice.
-Until the slice is drawn they are judged on the schematic, and the layout
-stands in `signoff/pending`. The records of these runs, with every corner,
-are in `doc/records/`, and the design review's findings with the runs that
-cover them are in `doc/design_review.rst`.
+In `build/signoff/vaslo/spec/table.md` every row whose testbench holds only
+drawn blocks and kit cells reads "met", and none reads "met on the
+schematic". The offset sigma meets the stretch limit with little room,
+because the small StrongARM input pair that cuts the kickback carries more
+of its own offset. The records of these runs, with every corner, are in
+`doc/records/`, the timing of every CI run in its CI records, and the design
+review's findings with the runs that cover them in `doc/design_review.rst`.
 
 ## 4. Use
 
@@ -105,11 +119,13 @@ the logic with Yosys and types it out as a SPICE netlist of kit cells, and
 `make netlist` types out the top level.
 
 `make layout extract` draws the slice with `layout/vaslo_slice.py` into
-`build/layout/vaslo_slice.gds`, then runs Magic's full DRC, a C-only
-extraction and a netgen LVS against `cells/`, and prints the DRC count and
-the LVS result (`CELL=vaslo_preamp`, `vaslo_strongarm` or `vaslo_srlatch`
-checks one block). `make picture` renders `doc/slice_layout.png` with
-KLayout.
+`build/layout/vaslo_slice.gds` and the ladder, bias and clock driver with
+`layout/vaslo_periphery.py` into `build/layout/vaslo_periphery.gds`, then
+runs Magic's full DRC, a C-only extraction and a netgen LVS against `cells/`,
+and prints the DRC count and the LVS result. `CELL=` picks the cell
+(`vaslo_slice` by default, or `vaslo_preamp`, `vaslo_strongarm`,
+`vaslo_srlatch`, `vaslo_ladder`, `vaslo_bias`, `vaslo_clkdrv`). `make
+picture` renders `doc/slice_layout.png` with KLayout.
 
 The project needs these tools on the PATH: ngspice 45, Yosys with read_slang,
 Magic, netgen, Python 3 with numpy, scipy, gdstk and pytest, KLayout's Python
@@ -128,10 +144,10 @@ The following table lists where each part lives.
 |---|---|
 | cells/ | one SPICE subcircuit a block; `vaslo_adc.spice` is typed out by `cells/vaslo_adc.py` |
 | rtl/ | the logic in SystemVerilog, its Yosys script and the gate-to-SPICE converter |
-| layout/ | the slice's gdstk script, the Magic and netgen scripts, the layout picture |
+| layout/ | the gdstk scripts of the slice and of the ladder, bias and clock driver, the Magic and netgen scripts, the layout picture |
 | benches/ | ngspice testbenches that `signoff` runs, and the corners of the crossing runs |
 | sizing/ | the sizing sweeps behind the device sizes |
 | vaslo/ | measurement scripts that testbenches call (linearity, tau fit) |
 | tests/ | pytest tests of the measurement scripts, and the planted faults (tests/faults/) |
-| signoff/ | the locked limits, the converter's and the drawn slice's configurations, the pending list |
+| signoff/ | the locked limits, the configurations of the converter, the drawn slice and the drawn periphery, the pending list |
 | doc/ | design review, records of the runs, notes on design failures |
