@@ -252,7 +252,7 @@ def bias():
 # Ladder
 # ----------------------------------------------------------------------------
 LADDER_Y     = 3.5                            # foot of the strip bodies
-LADDER_L     = 3.7
+LADDER_L     = 2.5
 LADDER_PITCH = 2.0
 LADDER_TOP   = 10.2                           # upper vss rail centre
 SEGMENTS     = 16
