@@ -132,11 +132,17 @@ been made, and where its figures are recorded.
      - A smaller StrongARM input pair, a 25 fF MIM capacitor on each preamp
        output and a ladder of half the resistance (note on the kickback
        offset in place). Every tap then holds within 0.49 mV on the
-       schematic, 0.45 mV extracted.
+       schematic and extracted. The latch's own offset sigma rises to
+       18.7 mV, over the plan's 15 mV budget, while the slice's stays
+       3.43 mV against 5 mV (listed in signoff/pending). The crossings then
+       showed 0.27 mV of in-place hysteresis at tap 8 with fast devices,
+       high poly resistance and 125 C, and the ladder strips were shortened
+       again.
      - inplace, own rows offset_inplace_tt and offset_inplace at taps 1, 8
        and 15, every corner, on the extracted slice; testmode margins of
-       comparator 1
-     - yes, slice records, section 6; whole-converter records, section 4
+       comparator 1; the crossing runs
+     - yes, slice records, section 6; whole-converter records, section 4;
+       crossing records
    * - V2
      - A model-agreement figure computed from the parameter file's V_k and
        V_os,k would pass a model that never runs.

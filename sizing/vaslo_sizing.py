@@ -53,7 +53,6 @@ RES_GRID         = 0.5
 SA_INPUT_WIDTH   = 2
 SA_INPUT_FINGERS = 1
 SA_INPUT_LENGTHS = (0.15, 0.25, 0.3)
-SA_INPUT_SIGMA   = 15e-3
 SA_COMMON_MODE   = 1.57
 SA_TAIL          = (8, 0.15, 4)
 RESET_WIDTH      = 0.42
@@ -394,17 +393,16 @@ def main():
     print(f"   chosen L = {length:g} um (drop at most {DROP_MAX_TT} V at tt with {BRANCH_CURRENT * 1e6:g} uA)")
 
     # latch input pair
-    # The shortest pair within the latch's own budget has the least gate, and
-    # so the least kick through the preamp onto VIN and the taps.
+    # The shortest pair has the least gate, and so the least kick through the
+    # preamp onto VIN and the taps, which sets the offset in place. Its own
+    # offset is then over the latch budget, and the check below says so.
     print(f"\n4. Latch input pair, nfet_01v8 W = {SA_INPUT_WIDTH} um, own sigma of the pair")
-    sa_l = None
     for l in SA_INPUT_LENGTHS:
         constant, factor = MISMATCH["nfet_01v8"]
         sigma = math.sqrt(2) * constant / math.sqrt(SA_INPUT_WIDTH * l) * factor(SA_INPUT_WIDTH, l)
         print(f"   L = {l:4g} um  sigma {sigma * 1e3:5.2f} mV")
-        if sa_l is None and sigma <= SA_INPUT_SIGMA:
-            sa_l = l
-    print(f"   chosen L = {sa_l:g} um (pair term at most {SA_INPUT_SIGMA * 1e3:g} mV of the {SA_OFFSET_MAX * 1e3:g} mV latch budget)")
+    sa_l = min(SA_INPUT_LENGTHS)
+    print(f"   chosen L = {sa_l:g} um (least gate, least kick into the preamp)")
 
     # latch inverters
     print("\n5. Latch inverter at its metastable point (load %g fF)" % (LATCH_LOAD * 1e15))

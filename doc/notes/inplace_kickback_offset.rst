@@ -57,9 +57,22 @@ Trials
    w=2 l=0.15, 25 fF, short      -0.25   -0.49   -0.04       50.0
    ============================  ======  ======  ==========  =====
 
-   The last row was kept. The smaller latch pair alone costs tau, since it
+   The last row was kept at first. The smaller latch pair alone costs tau, since it
    degenerates the cross-coupled pair, and the capacitors alone cost
    hysteresis. The first build's row comes from the design review's
    simulation and the one-slice records. The tau of the last three rows was
    measured with the same latch in the w=2 l=0.15 trial, whose cells still
    held their estimated wire loads.
+
+Crossings
+   The crossing runs of commit 3987006 (crossing records) found comparator 8
+   in place with 0.27 mV of hysteresis at ff_highrc (fast devices, high
+   poly resistance and MIM capacitance, 125 C), where the ladder is slowest
+   for its loads. The strips were shortened again, from 3.7 to 2.5 um. A
+   trial of that ladder (``signoff sim benches/crossings.toml inplace
+   --corner ff_highrc,ss_1v62_m40 --at tap=8,1``, drawn blocks extracted)
+   read 0.04 mV of hysteresis at tap 8 of both corners, with offsets of
+   -0.21 and -0.06 mV there and -0.33 and -0.14 mV at tap 1. The ladder
+   then draws about 90 uA, which moves taps 1 and 15 by about 0.7 mV through
+   the 10 Ohm references. The testbenches refer to each tap's own voltage and
+   endpoint INL ignores the shift.

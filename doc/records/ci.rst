@@ -27,29 +27,31 @@ first      107         15          0          first build, schematic only
                                               as_printed in 5749f25
 3987006    149.3       20.8        0          periphery PASS, slice PASS,
                                               vaslo OPEN (only pending rows)
+9c14844    147.4       20.8        0          the same verdicts
 =========  ==========  ==========  =========  ===================================
 
-The CPU minutes of 3987006 are 8864 s of user and 92 s of system time.
+The CPU minutes are 8864 s of user and 92 s of system time for 3987006,
+and 8750 s and 95 s for 9c14844.
 
 2. Where the time goes
 ======================
 
 The following table sums the wall time of each testbench's runs in the run
-of 3987006, from the time stamps of its files. Every run is one ngspice
+of 9c14844, from the time stamps of its files. Every run is one ngspice
 thread, so the sum is close to its CPU time.
 
 ==============================  ======  ===========
 Testbench                       Runs    Time (s)
 ==============================  ======  ===========
-ramp                            3       2525
-inplace                         9       2013
-offset (100 samples a corner)   303     1610
-testmode                        3       859
-convert                         3       793
-seltiming                       3       687
-power                           1       323
-regen                           6       205
-preamp                          5       1
+ramp                            3       2486
+inplace                         9       1951
+offset (100 samples a corner)   303     1542
+testmode                        3       917
+convert                         3       727
+seltiming                       3       654
+power                           1       335
+regen                           6       226
+preamp                          5       2
 ==============================  ======  ===========
 
 The rest (synthesis, the layouts, DRC, LVS, the extractions, the slice's and
@@ -58,9 +60,9 @@ the periphery's own rows, the two faults and pytest) takes about 3 minutes.
 3. Room left
 ============
 
-About 51 CPU-minutes are left for the model's threshold search. A
-whole-converter cycle costs about 8 s (convert, 33 cycles in 250 to 274 s),
-so the planned search of about 110 cycles a corner costs about 15 minutes a
-corner and 45 at three corners, which would leave about 6 CPU-minutes. The
+About 52 CPU-minutes are left for the model's threshold search. A
+whole-converter cycle costs about 7.4 s (convert, 33 cycles in 238 to 246 s),
+so the planned search of about 110 cycles a corner costs about 14 minutes a
+corner and 41 at three corners, which would leave about 11 CPU-minutes. The
 search will need its cycles counted against this before it lands, or
 another testbench made cheaper.

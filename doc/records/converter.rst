@@ -3,7 +3,7 @@ VASLO whole-converter records
 ====================================
 
 Unless a table names another command, every figure on this page comes from
-the whole sign-off run of commit 3987006, ``signoff run signoff/vaslo.toml``
+the whole sign-off run of commit 9c14844, ``signoff run signoff/vaslo.toml``
 in a clean clone through ``.ci/run`` (run A of the README), whose runs are
 kept in ``build/signoff/vaslo/spec/``. The 15 slices, the ladder, the bias and
 the clock driver are their C-only extracted layouts, the logic is the kit's
@@ -35,16 +35,16 @@ clock's rise before each decision, the design review's settling check.
 Corner       Codes     Tap-8 error  VIN error
              right     (mV)         (mV)
 ===========  ========  ===========  ===========
-tt_1v80_27   16 of 16  0.011        0.022
-ss_1v62_m40  16 of 16  0.020        0.045
-ff_1v98_125  16 of 16  0.007        0.019
+tt_1v80_27   16 of 16  0.006        0.022
+ss_1v62_m40  16 of 16  0.012        0.046
+ff_1v98_125  16 of 16  0.004        0.019
 ===========  ========  ===========  ===========
 
 The plan allows 0.1 mV of tap error. The first ladder, single 2 kOhm
 segments, left 0.99 mV at tt_1v80_27 and 1.45 mV at ss_1v62_m40 (note on
 ladder settling), and the ladder of three 2 kOhm strips a segment 0.045 mV
-at ss_1v62_m40. The strips are now 1 kOhm (note on the kickback offset in
-place).
+at ss_1v62_m40. The strips are now 2.5 um long (note on the kickback
+offset in place).
 
 3. Static linearity
 ===================
@@ -83,13 +83,14 @@ clock's rise of each read, so it includes the kick of the latch clock edge.
 Corner       Read      v(tap1)     v(tap15)     Least margin  Least margin
              right     (V)         (V)          at + (mV)     at - (mV)
 ===========  ========  ==========  ===========  ============  ============
-tt_1v80_27   15 of 15  0.925579    1.274421     5.16          -6.16
-ss_1v62_m40  15 of 15  0.925526    1.274474     6.26          -5.79
-ff_1v98_125  15 of 15  0.925639    1.274361     5.10          -6.20
+tt_1v80_27   15 of 15  0.925765    1.274235     5.08          -6.16
+ss_1v62_m40  15 of 15  0.925694    1.274305     6.28          -5.76
+ff_1v98_125  15 of 15  0.925846    1.274154     5.28          -6.19
 ===========  ========  ==========  ===========  ============  ============
 
-The taps sit 0.5 to 0.6 mV from their ideal voltages, because the ladder of
-1 kOhm strips draws 76 uA through the 10 Ohm reference sources. The
+The taps sit 0.7 to 0.85 mV from their ideal voltages, because the ladder of
+2.5 um strips draws about 87 uA at tt_1v80_27 through the 10 Ohm reference
+sources. The
 testbench reads each tap's own voltage, so this drop does not enter the
 margins. The following table holds comparator 1's margins, the comparator
 whose in-place offset was largest on the first build (-1.93 mV at
@@ -98,19 +99,19 @@ tt_1v80_27), and every margin at ff_1v98_125.
 ===========  ======  ======
 Corner       + (mV)  - (mV)
 ===========  ======  ======
-tt_1v80_27   5.16    -7.46
-ss_1v62_m40  6.59    -5.95
-ff_1v98_125  5.10    -7.34
+tt_1v80_27   5.08    -7.52
+ss_1v62_m40  6.59    -5.93
+ff_1v98_125  5.28    -7.40
 ===========  ======  ======
 
 ==========  ======  ======  ==========  ======  ======  ==========  ======  ======
 Comparator  + (mV)  - (mV)  Comparator  + (mV)  - (mV)  Comparator  + (mV)  - (mV)
 ==========  ======  ======  ==========  ======  ======  ==========  ======  ======
-1           5.10    -7.34   6           5.87    -6.73   11          6.24    -6.39
-2           5.52    -7.06   7           5.96    -6.66   12          6.29    -6.33
-3           5.58    -6.95   8           5.97    -6.59   13          6.37    -6.25
-4           5.47    -6.88   9           6.11    -6.52   14          6.35    -6.20
-5           5.64    -6.80   10          6.17    -6.46   15          6.35    -6.25
+1           5.28    -7.40   6           5.88    -6.72   11          6.25    -6.38
+2           5.51    -7.07   7           5.98    -6.64   12          6.31    -6.32
+3           5.59    -6.94   8           5.99    -6.58   13          6.38    -6.24
+4           5.48    -6.87   9           6.12    -6.51   14          6.34    -6.19
+5           5.66    -6.79   10          6.18    -6.45   15          6.20    -6.27
 ==========  ======  ======  ==========  ======  ======  ==========  ======  ======
 
 The first build gave 4.98 and -7.60 mV for comparator 1 at ff_1v98_125 on
@@ -166,12 +167,12 @@ over 20 whole cycles at tt_1v80_27.
 =====================  ==========
 Input                  Power (mW)
 =====================  ==========
-DC, code-15 centre     1.782
-Alternating            1.843
+DC, code-15 centre     1.791
+Alternating            1.851
 =====================  ==========
 
-The limit is 3 mW. The ladder takes 30 uW of it, twice the first build's,
-because its strips are half as long.
+The limit is 3 mW. The ladder takes 35 uW of it, more than twice the first
+build's, because its strips are a third as long.
 
 7. Run time
 ===========
@@ -185,11 +186,11 @@ time. The time of every ``.ci/run`` is in the CI records.
 Testbench  tt_1v80_27   ss_1v62_m40  ff_1v98_125  Cycles
            (s)          (s)          (s)
 =========  ===========  ===========  ===========  ======
-convert    269          274          250          33
-ramp       840          875          810          129
-testmode   272          307          280          33
-power      323          .            .            44
-seltiming  184          263          240          .
+convert    246          243          238          33
+ramp       830          869          787          129
+testmode   294          317          306          33
+power      335          .            .            44
+seltiming  247          213          194          .
 =========  ===========  ===========  ===========  ======
 
 The in-place offset testbench, which holds the whole converter, is in the

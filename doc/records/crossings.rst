@@ -5,7 +5,7 @@ VASLO crossing records
 The specification's ranges cross where slow transistors meet fast passives,
 fast transistors meet slow passives, and the fast corner runs at the lowest
 supply. Each block's shortest testbench ran once at those crossings, outside
-CI, on commit 3987006 (run B of the README), with every drawn block
+CI, on commit 9c14844 (run B of the README), with every drawn block
 extracted. ``benches/crossings.toml`` includes the sign-off configuration and
 adds two corners, so CI never runs them.
 
@@ -52,12 +52,12 @@ Crossing        Temp  Gain    Pair    Tail    Offset  tau    Delay   q
                 (C)   gm*R    margin  margin  (mV)    (ps)   1 mV    glitch
                               (mV)    (mV)                   (ns)    (mV)
 ==============  ====  ======  ======  ======  ======  =====  ======  ======
-ss_lowrc        -40   7.70    396     169     -0.146  59.2   1.236   0.62
-ss_lowrc        125   6.23    267     188     -0.186  62.9   1.110   0.48
-ff_highrc       -40   10.45   507     214     -0.225  24.1   0.509   0.88
+ss_lowrc        -40   7.70    396     169     -0.166  59.1   1.236   0.62
+ss_lowrc        125   6.23    267     188     -0.186  63.0   1.110   0.48
+ff_highrc       -40   10.45   507     214     -0.225  24.2   0.509   0.88
 ff_highrc       125   8.48    375     236     -0.244  34.8   0.569   1.34
-ff at 1.62 V    -40   8.04    332     212     .       34.6   0.849   0.62
-ff at 1.62 V    125   6.48    204     234     -0.225  46.6   0.803   0.94
+ff at 1.62 V    -40   8.04    332     212     .       34.6   0.849   0.63
+ff at 1.62 V    125   6.48    204     234     -0.225  46.7   0.803   0.95
 ==============  ====  ======  ======  ======  ======  =====  ======  ======
 
 The offset runs at each corner's temperatures only where the command names
@@ -78,15 +78,17 @@ offset meets its row.
 Crossing        Temp  Codes     Tap 1 (mV)  Tap 8 (mV)  Tap 15      Largest
                 (C)   right                             (mV)        hyst. (mV)
 ==============  ====  ========  ==========  ==========  ==========  =============
-ss_lowrc        -40   16 of 16  -0.293      -0.137      -0.176      0.039
-ff_highrc       125   16 of 16  -0.293      -0.176      -0.215      0.273
-ff at 1.62 V    125   16 of 16  -0.332      -0.176      -0.254      0.117
+ss_lowrc        -40   16 of 16  -0.254      -0.137      -0.176      0.039
+ff_highrc       125   16 of 16  -0.332      -0.215      -0.254      0.039
+ff at 1.62 V    125   16 of 16  -0.293      -0.137      -0.254      0.039
 ==============  ====  ========  ==========  ==========  ==========  =============
 
-Comparator 8 in place shows 0.27 mV of hysteresis at ff_highrc, in steps of
-0.08 mV, above the 0.2 mV that the plan sets for the one-slice hysteresis
-row, which read 0.020 mV at the same crossing. Tap 8 is the ladder's slowest
-node, and high poly resistance at 125 C slows it further, so the kick of the
-preceding 100 mV VIN step has not died at the next decision (note on the
-kickback offset in place). No row judges the in-place hysteresis. The case
-is listed in ``signoff/pending`` and was not mended.
+The in-place hysteresis reads in steps of 0.08 mV. The same runs on commit
+3987006, whose ladder had 3.7 um strips, met every row too, but comparator 8
+in place showed 0.27 mV of hysteresis at ff_highrc, above the 0.2 mV that the
+plan sets for the one-slice hysteresis row (0.020 mV at the same crossing).
+Tap 8 is the ladder's slowest node, and high poly resistance at 125 C slows
+it further, so the kick of the preceding 100 mV VIN step had not died at the
+next decision. The strips were shortened to 2.5 um (note on the kickback
+offset in place), which gives the table above. No row judges the in-place
+hysteresis.

@@ -38,7 +38,7 @@ buffers and SR latch   the two buffer paths mirror each other; one qb dummy in
 =========
 
 The following table gives the checks of the drawn slice from ``signoff run
-signoff/slice.toml`` on commit 08c8bad and from ``make layout extract``.
+signoff/slice.toml`` on commit 9c14844 and from ``make layout extract``.
 
 =========================================  ========================================
 Check                                      Result
@@ -50,8 +50,12 @@ signoff LVS (Magic extraction, netgen)     43 devices and 7 ports match
 C-only extraction                          127.5 fF of wiring
 =========================================  ========================================
 
-``make extract CELL=vaslo_preamp``, ``vaslo_strongarm`` and ``vaslo_srlatch``
-each give 0 DRC errors and a netgen match. The first cut was clean in Magic
+The configuration's own row, the slice's offset at tap 8 with the
+testbench's ladder, bias and clock driver included as schematics, read
+-0.42 mV at worst (ff_1v98_125) against 3 mV, and its planted layout fault
+(a tail column left open) was caught by LVS. ``make extract
+CELL=vaslo_preamp``, ``vaslo_strongarm`` and ``vaslo_srlatch`` each give 0
+DRC errors and a netgen match. The first cut was clean in Magic
 but showed eight merged via cuts to KLayout (note on merged via cuts).
 
 3. Extracted capacitance of matched nets
@@ -94,13 +98,13 @@ slice script's helpers into ``build/layout/vaslo_periphery.gds``, so that
 every testbench simulates them extracted too. ``signoff run
 signoff/periphery.toml`` judges them, and its own rows hold the ckl edges of
 the clock driver. The following table gives each cell and its checks in
-run A of the README (commit 3987006).
+run A of the README (commit 9c14844).
 
 ==============  ==============  ==============================  ===========  =========
 Cell            Size (um)       Drawing                         LVS          Wiring
                                                                              (fF)
 ==============  ==============  ==============================  ===========  =========
-vaslo_ladder    101.0 x 10.7    48 strips of 1.41 x 3.7 um in    48 devices   56.7
+vaslo_ladder    101.0 x 10.7    48 strips of 1.41 x 2.5 um in    48 devices   52.2
                                 one row with a dummy at each     match
                                 end, segments alternating so
                                 taps share head straps

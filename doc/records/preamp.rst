@@ -127,14 +127,18 @@ ff_1v98_125    125   338         97
 6. Sizing run
 =============
 
-``python3 sizing/vaslo_sizing.py`` builds its own copy of the preamp from the
-chosen sizes, with a diode-connected unit in place of ``vaslo_bias`` and the
-latch input pair as the load. It printed gm*R of 8.30, 9.88 and 6.52 at
-tt_1v80_27, ss_1v62_m40 and ff_1v98_125, and least margins of 223 mV (pair)
-and 171 mV (tail) at ss_1v62_m40, -40 C, and 93 mV and 192 mV at 125 C. For
-the StrongARM it printed a latch own offset sigma of 9.8 mV over 10 fixed-seed
-mismatch samples at the 1.57 V input common mode of ff_1v98_125, in 3 mV steps,
-against 15 mV allowed. Its pair offset estimate, from the kit's mismatch
-constant with the size factor of its model, is 2.21 mV sigma for the pair,
-above the 1.7 mV that the offset budget (VASLO architecture, Budgets)
-takes from the constant alone.
+``make sizing`` (``python3 sizing/vaslo_sizing.py``) builds its own copy of
+the preamp from the chosen sizes, with a diode-connected unit in place of
+``vaslo_bias`` and the latch input pair as the load, and without the output
+capacitors. On commit 9c14844's cells it printed gm*R of 8.30, 9.88 and 6.52
+at tt_1v80_27, ss_1v62_m40 and ff_1v98_125, and least margins of 223 mV
+(pair) and 171 mV (tail) at ss_1v62_m40, -40 C, and 93 mV and 192 mV at
+125 C. Every size agrees with ``cells/``. It fails on one check: the
+StrongARM's own offset sigma, over 10 fixed-seed mismatch samples at the
+1.57 V input common mode of ff_1v98_125 in 3 mV steps, is 18.7 mV against
+the 15 mV that the plan budgets for the latch. The input pair was shrunk to
+w=2 l=0.15 to cut the kickback in place (note on the kickback offset in
+place), and the pair's own term alone is estimated at 15.9 mV. The slice's
+offset sigma, which the specification limits to 5 mV, reads 3.43 mV at
+ff_1v98_125 with this latch (one-slice records), so the budget line is
+exceeded while the row holds. The miss is listed in ``signoff/pending``.

@@ -3,7 +3,7 @@ VASLO one-slice records
 ====================================
 
 Unless a table names another command, every figure on this page comes from
-the whole sign-off run of commit 3987006, ``signoff run signoff/vaslo.toml``
+the whole sign-off run of commit 9c14844, ``signoff run signoff/vaslo.toml``
 in a clean clone through ``.ci/run`` (run A of the README). The slice, the
 ladder, the bias and the clock driver are their C-only extracted layouts and
 the kit cells are extracted from the kit's own layouts. The figures of the
@@ -48,12 +48,12 @@ marks a figure that the run does not make.
 Corner       Offset  Hysteresis  Temp  tau    t0     Delay at    q glitch
              (mV)    (mV)        (C)   (ps)   (ps)   1 mV (ns)   (mV)
 ===========  ======  ==========  ====  =====  =====  ==========  ========
-tt_1v80_27   -0.205  0.020       -40   33.2   507    0.737       0.74
-tt_1v80_27   .       .           125   44.1   457    0.761       0.65
-ss_1v62_m40  -0.068  -0.020      -40   63.1   826    1.266       0.62
+tt_1v80_27   -0.205  0.020       -40   32.9   510    0.737       0.74
+tt_1v80_27   .       .           125   43.9   458    0.761       0.66
+ss_1v62_m40  -0.068  -0.020      -40   63.0   827    1.266       0.62
 ss_1v62_m40  .       .           125   69.6   674    1.155       0.47
-ff_1v98_125  -0.439  0.020       -40   23.4   348    0.509       0.89
-ff_1v98_125  .       .           125   33.5   336    0.568       1.37
+ff_1v98_125  -0.439  0.020       -40   23.5   348    0.509       0.89
+ff_1v98_125  .       .           125   33.1   340    0.568       1.36
 ===========  ======  ==========  ====  =====  =====  ==========  ========
 
 The specification's limits are a systematic offset within 2 mV at typical and
@@ -82,9 +82,9 @@ the nominal run is held to 0.2 mV.
 Corner       Samples  Sigma (mV)  Mean (mV)  Range (mV)       Largest hyst.
                                                               (mV)
 ===========  =======  ==========  =========  ===============  ==============
-tt_1v80_27   100      2.80        0.10       -7.69 to 7.00    0.059
+tt_1v80_27   100      2.80        0.10       -7.69 to 6.98    0.059
 ss_1v62_m40  100      2.49        0.15       -6.24 to 6.26    0.020
-ff_1v98_125  100      3.43        -0.07      -10.69 to 8.47   0.176
+ff_1v98_125  100      3.43        -0.07      -10.69 to 8.45   0.176
 ===========  =======  ==========  =========  ===============  ==============
 
 The first build gave 2.11, 1.97 and 2.40 mV on its schematic. The smaller
@@ -100,7 +100,8 @@ least at ff_1v98_125. The schematic of the same cells gave 3.26 mV there
 A source of +1 mV or -1 mV in series with VIN (deck parameter ``vseries``,
 0 by default) moves the trip point by the same amount. tau and the 1 mV delay
 must stay within 5 % of the plain run, and every q edge must be present. The
-following table compares the runs at ss_1v62_m40 on commit 3987006.
+following table compares the runs at ss_1v62_m40 on commit 3987006, whose
+ladder had 3.7 um strips.
 
 Command::
 
@@ -128,7 +129,7 @@ less at every corner, half a bisection step, against the 0.2 mV of its own
 row. The trip after a 1 is sought within 2.5 mV of the trip after a 0, so a
 hysteresis up to 2.5 mV would be read, and a larger one voids the run. In the
 regen run where an input 0.1 mV below the trip decides 0 after a 0, q peaks
-at 1.37 mV at worst (ff_1v98_125, 125 C), against the 162 mV of its own row.
+at 1.36 mV at worst (ff_1v98_125, 125 C), against the 162 mV of its own row.
 
 6. Offset in place
 ==================
@@ -151,8 +152,8 @@ Corner       Tap 1       Tap 8       Tap 15      Largest hyst.
              (mV)        (mV)        (mV)        (mV)
 ===========  ==========  ==========  ==========  ===============
 tt_1v80_27   -0.293      -0.137      -0.176      0.117
-ss_1v62_m40  -0.137      -0.098      -0.098      0.117
-ff_1v98_125  -0.449      -0.332      -0.332      0.039
+ss_1v62_m40  -0.137      -0.059      -0.098      0.039
+ff_1v98_125  -0.488      -0.293      -0.371      0.117
 ===========  ==========  ==========  ==========  ===============
 
 The hysteresis here reads in steps of 0.08 mV. The schematic of the same
@@ -170,7 +171,10 @@ ss_1v62_m40  -0.137      0.020       -0.020
 ff_1v98_125  -0.488      -0.137      -0.215
 ===========  ==========  ==========  ==========
 
-Every tap holds within 0.49 mV on the schematic and 0.45 mV extracted. The
+Every tap holds within 0.49 mV on the schematic and extracted. With the
+ladder's earlier 3.7 um strips (commit 3987006) the extracted offsets were
+within 0.45 mV and comparator 8 showed 0.27 mV of hysteresis at the
+ff_highrc crossing (crossing records). The
 first build read -1.93 mV at tap 1 at tt_1v80_27 and -3.42 mV at
 ff_1v98_125 on its schematic (note on the kickback offset in place).
 
@@ -206,10 +210,10 @@ stamps of its files. Eight runs shared the eight cores, one thread each.
 Run                                   Time (s)
 ====================================  ==============
 offset, one sample, any corner        4 to 8
-offset, 303 runs                      1610 in all
-regen, one run                        32 to 37
-inplace, one run                      190 to 276
-inplace, 9 runs                       2013 in all
+offset, 303 runs                      1542 in all
+regen, one run                        36 to 39
+inplace, one run                      160 to 269
+inplace, 9 runs                       1951 in all
 ====================================  ==============
 
 An offset sample is an operating point and 18 transient runs of 50 ns

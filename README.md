@@ -56,7 +56,7 @@ before the next decision.
 
 ## 3. Results
 
-Run A is the whole sign-off run of commit 3987006, `signoff run` on the
+Run A is the whole sign-off run of commit 9c14844, `signoff run` on the
 three configurations in `signoff/` in a clean clone through `.ci/run`. In it
 the slice, the ladder, the bias and the clock driver are their C-only
 extracted layouts, the logic and the testbench loads are kit cells extracted
@@ -76,14 +76,14 @@ table gives the worst figure of each row over the corners it names.
 | Systematic offset of one slice, typical | within 2 mV | -0.21 mV | tt_1v80_27 | extracted | A |
 | Systematic offset of one slice, every corner | within 3 mV | -0.44 mV | ff_1v98_125 | extracted | A |
 | Systematic offset in place, comparators 1, 8, 15, typical (own row) | within 2 mV | -0.29 mV | tap 1 | extracted | A |
-| Systematic offset in place, comparators 1, 8, 15, every corner (own row) | within 3 mV | -0.45 mV | ff_1v98_125, tap 1 | extracted | A |
+| Systematic offset in place, comparators 1, 8, 15, every corner (own row) | within 3 mV | -0.49 mV | ff_1v98_125, tap 1 | extracted | A |
 | Hysteresis of one slice (own row) | within 0.2 mV | 0.02 mV | every corner | extracted | A |
-| q glitch, 0.1 mV below the trip (own row) | below 162 mV | 1.37 mV | ff_1v98_125, 125 C | extracted | A |
+| q glitch, 0.1 mV below the trip (own row) | below 162 mV | 1.36 mV | ff_1v98_125, 125 C | extracted | A |
 | Regeneration time constant, hot and cold | at most 100 ps | 69.6 ps | ss_1v62_m40, 125 C | extracted | A |
 | Decision delay at 1 mV, hot and cold | at most 4 ns | 1.27 ns | ss_1v62_m40, -40 C | extracted | A |
 | Test mode, tap plus and minus 6.25 mV | 15 comparators | 15 | every corner | extracted | A |
 | Test mode, SEL changing at CK rise (own row) | 9 reads of 9 | 9 | every corner | extracted | A |
-| Power at 25 MS/s, alternating input | at most 3 mW | 1.84 mW | tt_1v80_27 | extracted | A |
+| Power at 25 MS/s, alternating input | at most 3 mW | 1.85 mW | tt_1v80_27 | extracted | A |
 | Preamp gain gm*R (own row) | at least 6 | 6.52 | ff_1v98_125 | schematic | A |
 | Preamp pair headroom, VIN within 2 LSB of tap 1 and 15 (own row) | VDS - VDSAT above 0 | 94 mV | ss_1v62_m40, 125 C | schematic | A |
 | ckl edges into the latches' load (own rows) | at most 150 ps | 128 ps | ss_1v62_m40 | extracted | A |
@@ -96,7 +96,9 @@ In `build/signoff/vaslo/spec/table.md` every row whose testbench holds only
 drawn blocks and kit cells reads "met", and none reads "met on the
 schematic". The offset sigma meets the stretch limit with little room,
 because the small StrongARM input pair that cuts the kickback carries more
-of its own offset. The records of these runs, with every corner, are in
+of its own offset: 18.7 mV at the fast corner, over the plan's 15 mV latch
+budget, which `make sizing` reports as its one failure and
+`signoff/pending` lists. The records of these runs, with every corner, are in
 `doc/records/`, the timing of every CI run in its CI records, and the design
 review's findings with the runs that cover them in `doc/design_review.rst`.
 
