@@ -28,10 +28,14 @@ first      107         15          0          first build, schematic only
 3987006    149.3       20.8        0          periphery PASS, slice PASS,
                                               vaslo OPEN (only pending rows)
 9c14844    147.4       20.8        0          the same verdicts
+954e76f    157.9       22.8        0          the same verdicts; changes in
+                                              documents, sizing and the
+                                              pending list only
 =========  ==========  ==========  =========  ===================================
 
 The CPU minutes are 8864 s of user and 92 s of system time for 3987006,
-and 8750 s and 95 s for 9c14844.
+8750 s and 95 s for 9c14844, and 9374 s and 98 s for 954e76f. The same
+testbenches vary by about 7 % from run to run.
 
 2. Where the time goes
 ======================
@@ -60,9 +64,9 @@ the periphery's own rows, the two faults and pytest) takes about 3 minutes.
 3. Room left
 ============
 
-About 52 CPU-minutes are left for the model's threshold search. A
+Between 42 and 52 CPU-minutes are left for the model's threshold search. A
 whole-converter cycle costs about 7.4 s (convert, 33 cycles in 238 to 246 s),
 so the planned search of about 110 cycles a corner costs about 14 minutes a
-corner and 41 at three corners, which would leave about 11 CPU-minutes. The
+corner and 41 at three corners, which would leave 1 to 11 CPU-minutes. The
 search will need its cycles counted against this before it lands, or
 another testbench made cheaper.
