@@ -24,3 +24,8 @@ Fix
    The clkedge testbench of the clock driver met the same hazard when it
    took 10 and 90 % of ``vdd`` after its run, and every measure failed. It
    now takes both levels before the run.
+
+   The regen testbench's first voiding rework printed its delays with
+   ``$&delays[0]``, which ngspice does not expand, and every run failed
+   with "no such variable". Each delay is now copied to a vector of its own
+   before it is printed.
