@@ -73,9 +73,12 @@ in-place offset needs the capacitors.
 ===========
 
 The following table holds VDS - VDSAT in mV of every pair and tail device at
-1.62 V, ss, high poly resistance, from the same runs at ss_1v62_m40. The six
-tail units share one operating point, so they take one column. Every device
-keeps a positive margin.
+1.62 V, ss, high poly resistance, from the first build's schematic runs at
+ss_1v62_m40 with the command below. The output capacitors carry no DC, and
+run A of the README (commit 9c14844, preamp schematic) gives the same least
+margins, 93.65 mV for the pair and 167.22 mV for the tail. The six tail
+units share one operating point, so they take one column. Every device keeps
+a positive margin.
 
 Command::
 
