@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export TMPDIR ?= /tmp
 
 .PHONY: all logic netlist sizing sim test pytest signoff clean \
-        layout extract picture model datasheet
+        layout extract picture model probe datasheet logic-bench flow
 
 all: logic netlist layout
 
@@ -42,8 +42,12 @@ cells/vaslo_adc.spice: cells/vaslo_adc.py
 sizing:
 	$(PYTHON) sizing/vaslo_sizing.py
 
+RAMP_RECORD = build/signoff/vaslo.sim.ramp/spec/ramp/$(CORNER)/ramp_codes.txt
+
 sim: all
 	$(SIGNOFF) sim signoff/vaslo.toml ramp --corner $(CORNER)
+	$(PYTHON) -m vaslo.linearity --table $(RAMP_RECORD)
+	@echo "code of every ramp step: $(RAMP_RECORD)"
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -101,11 +105,34 @@ doc/slice_layout.png: layout/picture.py $(LAYOUT)/vaslo_slice.gds
 	$(PYTHON_EXE) layout/picture.py
 
 # ----------------------------------------------------------------------------
-# Parts not built yet
+# Model, probe, datasheet
 # ----------------------------------------------------------------------------
-model datasheet:
-	@echo "make $@: not built yet, listed in signoff/pending" >&2
-	@exit 1
+# make model runs the model testbench without the transistor threshold search,
+# so signoff reports the rows that need it as not measured and exits non-zero.
+# The model's own output decides: its parameters, thresholds and SNDR.
+MODEL_RUN ?= build/signoff/vaslo/spec/model/$(CORNER)
+MODEL_SIM  = build/signoff/vaslo.sim.model/spec/model/$(CORNER)_search_0.0
+
+model: all
+	-$(SIGNOFF) sim signoff/vaslo.toml model --corner $(CORNER) --at search=0
+	@grep -E "^(parameter|comparator|sndr|sigma)" $(MODEL_SIM)/command.log
+	@grep -q "^sndr_db = " $(MODEL_SIM)/command.log
+	@echo "model runs and parameters: $(MODEL_SIM)"
+
+probe:
+	$(PYTHON) -m vaslo.modelprobe $(MODEL_RUN)
+
+datasheet:
+	$(PYTHON) -m vaslo.datasheet
+
+# ----------------------------------------------------------------------------
+# Logic testbenches and flow
+# ----------------------------------------------------------------------------
+logic-bench: logic
+	bash rtl/logic_bench.sh
+
+flow:
+	bash flow/run.sh
 
 clean:
 	rm -rf build

@@ -3,6 +3,12 @@
 * noise.sp : preamp noise over its bandwidth
 * ----------------------------------------------------------------------------
 
+* The preamp and its latch load are judged on their schematics, as in the
+* preamp testbench, since the configuration lists only the drawn slice.
+.include $ROOT/cells/vaslo_preamp.spice
+.include $ROOT/cells/vaslo_strongarm.spice
+.include $ROOT/cells/vaslo_srlatch.spice
+
 * ----------------------------------------------------------------------------
 * Supply, bias
 * ----------------------------------------------------------------------------

@@ -10,6 +10,8 @@
 * series source in vin for the bench's own robustness runs (volts)
 .param vseries = 0
 
+.csparam mismatch = {MC_MM_SWITCH}
+
 * ----------------------------------------------------------------------------
 * Input
 * ----------------------------------------------------------------------------
@@ -44,7 +46,9 @@ destroy all
 * Eleven halvings of the 80 mV bracket leave 0.04 mV. The trip after a 1 is
 * sought within 2.5 mV of the trip after a 0, and seven halvings leave
 * 0.04 mV, so the hysteresis reads to 0.04 mV. A first cycle decided the
-* wrong way or a bound that never moved voids every figure.
+* wrong way or a bound that never moved voids every figure. A mismatch
+* sample seeks only the trip after a 0, which saves a third of the
+* 100-sample rows' time: the hysteresis row is judged on the nominal run.
 foreach before 0 1
   if $before = 0
     alterparam dfirst = -0.05
@@ -105,6 +109,10 @@ foreach before 0 1
   end
   setplot const
   let trips[$before] = (low + high)/2
+  if mismatch eq 1
+    let trips[1] = trips[0]
+    break
+  end
 end
 
 * ----------------------------------------------------------------------------
@@ -117,7 +125,9 @@ let tapshift_mv = 1000*tapshift
 print tapshift_mv
 if $valid = 1
   echo "offset_mv = $&offset"
-  echo "hysteresis_mv = $&hysteresis"
+  if mismatch eq 0
+    echo "hysteresis_mv = $&hysteresis"
+  end
 else
   echo "no figure: the bisection met an error"
 end

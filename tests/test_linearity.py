@@ -212,3 +212,23 @@ def test_command_fails_without_record():
     done = run_module([])
     assert done.returncode != 0
     assert "SIGNOFF_DIR" in done.stderr
+
+
+# ----------------------------------------------------------------------------
+# Per-code table
+# ----------------------------------------------------------------------------
+def test_table_lists_every_code_with_its_dnl_and_inl():
+    lines = linearity.table(ramp(shifted({5: +2})))
+    assert len(lines) == 16
+    fields = {int(line.split()[0]): line.split() for line in lines[1:]}
+    assert sorted(fields) == list(range(1, 16))
+    assert float(fields[4][2]) == pytest.approx(+0.25, abs=1e-4)
+    assert float(fields[5][2]) == pytest.approx(-0.25, abs=1e-4)
+    assert float(fields[5][3]) == pytest.approx(+0.25, abs=1e-4)
+    assert float(fields[4][3]) == pytest.approx(0, abs=1e-4)
+    assert len(fields[15]) == 3
+
+
+def test_table_command_fails_on_missing_file(tmp_path, capsys):
+    assert linearity.main(["--table", str(tmp_path / "none.txt")]) == 1
+    assert capsys.readouterr().out == ""

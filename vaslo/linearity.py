@@ -114,10 +114,25 @@ def report(steps):
     return lines
 
 
+def table(steps):
+    """Transition, DNL of the code above it and INL at it, one line a code."""
+    levels = transitions(steps)
+    widths = dnl(levels) + [None]
+    errors = inl(levels)
+    lines = [f"{'code':>4s}  {'transition (V)':>14s}  {'DNL (LSB)':>9s}  {'INL (LSB)':>9s}"]
+    for k, (level, width, error) in enumerate(zip(levels, widths, errors), 1):
+        shown = f"{round(width, 4) + 0.0:9.4f}" if width is not None else f"{'':9s}"
+        lines.append(f"{k:4d}  {level:14.7f}  {shown}  {round(error, 4) + 0.0:9.4f}")
+    return lines
+
+
 def main(argv=None):
     args = sys.argv[1:] if argv is None else argv
+    show_table = bool(args) and args[0] == "--table"
+    if show_table:
+        args = args[1:]
     if len(args) > 1:
-        print("usage: python3 -m vaslo.linearity [FILE]", file=sys.stderr)
+        print("usage: python3 -m vaslo.linearity [--table] [FILE]", file=sys.stderr)
         return 2
 
     if args:
@@ -129,7 +144,8 @@ def main(argv=None):
         return 2
 
     try:
-        lines = report(read_record(path))
+        steps = read_record(path)
+        lines = table(steps) if show_table else report(steps)
     except (LinearityError, OSError, UnicodeDecodeError) as error:
         print(f"linearity: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,23 @@
+==========================================
+Noise testbench that sign-off never ran
+==========================================
+
+What was seen
+   ``signoff sim signoff/vaslo.toml noise`` stopped at "unknown subckt"
+   for the preamp, although the noise figures in the preamp records had
+   come from the same testbench before the slice was drawn. ``signoff run``
+   had skipped it, since no row read its figure.
+
+Cause
+   Once the slice was listed with its layout, the configuration supplied
+   the extracted slice alone, with no preamp subcircuit in it. The preamp
+   testbench includes the preamp, latch and buffer schematics itself, and
+   the noise testbench did not.
+
+Fix
+   noise.sp includes the same three schematics, and the own row
+   preamp_noise (at most 1 mV rms) makes every sign-off run simulate it at
+   each corner, so the datasheet and the model read a noise of this run.
+   At tt_1v80_27 it reads 177 uV (a model testbench run of this landing)
+   against the 242 uV of the preamp records, which were taken before the
+   capacitors on the preamp outputs and the smaller latch input pair.

@@ -1,0 +1,361 @@
+# ----------------------------------------------------------------------------
+# test_datasheet.py : datasheet figures, readers and missing input
+# ----------------------------------------------------------------------------
+
+import hashlib
+import json
+import math
+import os
+import shutil
+import subprocess
+
+import pytest
+
+from vaslo import datasheet
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+LSB = 0.025
+
+
+# ----------------------------------------------------------------------------
+# Error probability
+# ----------------------------------------------------------------------------
+def test_window_of_one_millivolt():
+    tau = 1e-9
+    t0 = 20e-9 - tau * math.log(1000)
+    assert datasheet.window_log10(tau, t0) == pytest.approx(-3, abs=1e-9)
+    assert datasheet.error_log10(tau, t0, LSB) == pytest.approx(math.log10(2e-3 / LSB), abs=1e-9)
+
+
+def test_error_probability_of_the_slow_corner():
+    tau, t0 = 69.6e-12, 673.9e-12
+    window = 1.0 * math.exp(-(20e-9 - t0) / tau)
+    assert datasheet.window_log10(tau, t0) == pytest.approx(math.log10(window), abs=1e-9)
+    assert datasheet.error_log10(tau, t0, LSB) == pytest.approx(math.log10(2 * window / LSB), abs=1e-9)
+    assert datasheet.scientific(datasheet.error_log10(tau, t0, LSB)) == "2.0e-119"
+
+
+def test_later_t0_and_longer_tau_widen_the_window():
+    base = datasheet.window_log10(50e-12, 500e-12)
+    assert datasheet.window_log10(50e-12, 600e-12) > base
+    assert datasheet.window_log10(60e-12, 500e-12) > base
+
+
+def test_window_below_float_range():
+    assert datasheet.scientific(datasheet.window_log10(10e-12, 0.0)) == "2.6e-869"
+
+
+@pytest.mark.parametrize("tau, t0", [(0.0, 1e-10), (-5e-11, 1e-10), (5e-11, 20e-9)])
+def test_impossible_fit_fails(tau, t0):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.window_log10(tau, t0)
+
+
+@pytest.mark.parametrize("value, text", [(2.04e-119, "2.0e-119"), (9.96e-5, "1.0e-4"), (1.0, "1.0e0"),
+                                         (3.3e12, "3.3e12")])
+def test_scientific(value, text):
+    assert datasheet.scientific(math.log10(value)) == text
+
+
+# ----------------------------------------------------------------------------
+# Readers
+# ----------------------------------------------------------------------------
+def test_values_are_read():
+    values = datasheet.read_values(os.path.join(CASES, "datasheet_values.csv"))
+    assert [entry["row"] for entry in values] == ["dnl", "dnl", "power", "offset_sigma"]
+    assert values[3]["where"] == "ff_1v98_125, sigma of 100 samples"
+    assert values[3]["value"] == pytest.approx(3.43251627)
+    assert values[2]["netlist"] == "configured"
+
+
+@pytest.mark.parametrize("text, message", [
+    ("row,where,value,unit\n", "header"),
+    ("row,where,value,unit,netlist\ndnl,tt_1v80_27,abc,LSB,configured\n", "not a number"),
+    ("row,where,value,unit,netlist\ndnl,tt_1v80_27,nan,LSB,configured\n", "not finite"),
+    ("row,where,value,unit,netlist\ndnl,tt_1v80_27,0.1,LSB\n", "4 fields"),
+])
+def test_garbled_values_fail(tmp_path, text, message):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.read_values(path)
+
+
+def test_table_is_read():
+    rows = datasheet.read_table(os.path.join(CASES, "datasheet_table.md"))
+    assert len(rows) == 3
+    assert rows[0]["Row"] == "Largest |DNL|, whole ADC, every corner"
+    assert rows[0]["Worst"] == "0.125"
+    assert rows[2]["Worst"] == ""
+    assert rows[2]["Status"] == "not measured (stretch)"
+
+
+@pytest.mark.parametrize("line, message", [("| a | b |", "cells"), ("no table", "not a table line")])
+def test_garbled_table_fails(tmp_path, line, message):
+    lines = open(os.path.join(CASES, "datasheet_table.md")).read().splitlines()
+    path = tmp_path / "table.md"
+    path.write_text("\n".join(lines[:3] + [line]) + "\n")
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.read_table(path)
+
+
+def test_figures_of_a_log(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("Doing analysis at TEMP = 27.000000\ntau_ps = 69.6\nt0_ps = 673.9\nnote = text\n")
+    printed = datasheet.read_figures(path)
+    assert datasheet.figure(printed, "tau_ps", path) == 69.6
+    with pytest.raises(datasheet.DatasheetError, match="prints no delay_ns"):
+        datasheet.figure(printed, "delay_ns", path)
+    path.write_text("tau_ps = 69.6\ntau_ps = 70.1\n")
+    with pytest.raises(datasheet.DatasheetError, match="2 times"):
+        datasheet.figure(datasheet.read_figures(path), "tau_ps", path)
+
+
+def test_spectrum(tmp_path):
+    path = tmp_path / "spectrum.txt"
+    path.write_text("# freq_mhz dbfs\n0 -90\n0.5 -1.2\n1.0 -85\n")
+    assert datasheet.read_spectrum(path) == [[0, -90], [0.5, -1.2], [1.0, -85]]
+    path.write_text("0 -90\n1.0 -85\n0.5 -1.2\n")
+    with pytest.raises(datasheet.DatasheetError, match="rise"):
+        datasheet.read_spectrum(path)
+    path.write_text("0 -90 3\n")
+    with pytest.raises(datasheet.DatasheetError, match="expected 2"):
+        datasheet.read_spectrum(path)
+    with pytest.raises(datasheet.DatasheetError, match="no such file"):
+        datasheet.read_spectrum(tmp_path / "absent.txt")
+
+
+@pytest.mark.parametrize("name, corner, settings", [
+    ("ss_1v62_m40_temp_125", "ss_1v62_m40", {"temp": "125"}),
+    ("tt_1v80_27_temp_-40", "tt_1v80_27", {"temp": "-40"}),
+    ("tt_1v80_27_sample_98", "tt_1v80_27", {"sample": "98"}),
+    ("ff_1v98_125", "ff_1v98_125", {}),
+])
+def test_run_folder_names(name, corner, settings):
+    corners = ["tt_1v80_27", "ss_1v62_m40", "ff_1v98_125"]
+    assert datasheet.split_run(name, corners) == (corner, settings)
+
+
+@pytest.mark.parametrize("name", ["nokit_1v80_27", "tt_1v80_27_temp"])
+def test_bad_run_folder_names(name):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.split_run(name, ["tt_1v80_27"])
+
+
+# ----------------------------------------------------------------------------
+# Netlist of a run
+# ----------------------------------------------------------------------------
+EXTRACTED = """* The cells of bench ramp
+* vaslo_slice, extracted by Magic
+.subckt vaslo_slice vin vref ckl vbn q vdd vss
+X0 a b c vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends vaslo_slice
+"""
+WIRING = """.include cells.spice
+.subckt vaslo_adc vin q vdd vss
+xs1 vin ref ck vbn q vdd vss vaslo_slice
+c1 vin vss 60f
+.ends vaslo_adc
+"""
+SCHEMATIC = """.include cells.spice
+.subckt vaslo_preamp vin vref outp outn vbn vdd vss
+xm1 outn vin tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5
+.ends
+"""
+
+
+def run_folder(path, cells, deck):
+    path.mkdir(parents=True)
+    (path / "cells.spice").write_text(cells)
+    (path / "run.sp").write_text(deck)
+    return path
+
+
+def test_extracted_run(tmp_path):
+    folder = run_folder(tmp_path / "ramp", EXTRACTED, WIRING)
+    assert datasheet.run_source(folder) == ("extracted", ["vaslo_slice"])
+
+
+def test_schematic_block_in_the_deck(tmp_path):
+    folder = run_folder(tmp_path / "preamp", EXTRACTED, SCHEMATIC)
+    assert datasheet.run_source(folder) == ("schematic", ["vaslo_preamp"])
+
+
+def test_run_without_circuit_fails(tmp_path):
+    folder = run_folder(tmp_path / "empty", "* nothing\n", ".include cells.spice\n")
+    with pytest.raises(datasheet.DatasheetError, match="no circuit"):
+        datasheet.run_source(folder)
+
+
+# ----------------------------------------------------------------------------
+# Whole generator on a small run
+# ----------------------------------------------------------------------------
+CONFIG = """
+[[corner]]
+name = "tt_1v80_27"
+process = "tt"
+vdd = 1.8
+temp = 27
+params = { vrefl = 0.9, vrefh = 1.3 }
+
+[[corner]]
+name = "ss_1v62_m40"
+process = "ss"
+vdd = 1.62
+temp = -40
+res = "high"
+cap = "high"
+params = { vrefl = 0.9, vrefh = 1.3 }
+
+[[spec]]
+name = "dnl"
+figure = "ramp.dnl_lsb"
+max = 0.3
+about = "Largest |DNL|, whole ADC, every corner"
+
+[[spec]]
+name = "power"
+figure = "power.power_mw"
+max = 3
+about = "Power of the whole ADC at typical"
+
+[[spec]]
+name = "model_sndr"
+figure = "model.sndr_db"
+min = 24
+stretch = true
+about = "Stretch: model SNDR"
+"""
+
+
+def git(project, *args):
+    subprocess.run(["git", "-C", str(project), "-c", "user.name=datasheet test",
+                    "-c", "user.email=datasheet-test@localhost", *args],
+                   check=True, capture_output=True)
+
+
+@pytest.fixture
+def project(tmp_path):
+    root = tmp_path / "project"
+    (root / "signoff").mkdir(parents=True)
+    (root / "signoff" / "vaslo.toml").write_text(CONFIG)
+    (root / "cells").mkdir()
+    (root / "cells" / "vaslo_adc.spice").write_text(WIRING)
+
+    run = root / "build" / "signoff" / "vaslo"
+    spec = run / "spec"
+    spec.mkdir(parents=True)
+    shutil.copy(os.path.join(CASES, "datasheet_table.md"), spec / "table.md")
+    shutil.copy(os.path.join(CASES, "datasheet_values.csv"), spec / "values.csv")
+    for corner in ("tt_1v80_27", "ss_1v62_m40"):
+        run_folder(spec / "ramp" / corner, EXTRACTED, WIRING)
+    run_folder(spec / "power" / "tt_1v80_27", EXTRACTED, SCHEMATIC)
+    digest = hashlib.sha256(WIRING.encode()).hexdigest()
+    (run / "report.json").write_text(json.dumps({
+        "version": "test", "verdict": "OPEN", "inputs": {"cells/vaslo_adc.spice": digest},
+        "checks": {}}))
+
+    git(root, "init", "-q")
+    git(root, "add", "signoff", "cells")
+    git(root, "commit", "-q", "-m", "fixture")
+    return root
+
+
+def generate(project, tmp_path, *extra):
+    return datasheet.main(["--project", str(project), "--doc", str(tmp_path / "doc"),
+                           "--data", str(tmp_path / "data"), *extra])
+
+
+def test_missing_parts_fail_and_write_nothing(project, tmp_path, capsys):
+    assert generate(project, tmp_path) == 1
+    error = capsys.readouterr().err
+    assert "spec/model/tt_1v80_27/spectrum.txt: no such file" in error
+    assert "ramp_codes.txt: no such file" in error
+    assert "not written" in error
+    assert not (tmp_path / "doc" / "datasheet.rst").exists()
+
+
+def test_partial_datasheet_marks_what_is_absent(project, tmp_path, capsys):
+    assert generate(project, tmp_path, "--partial") == 1
+    text = (tmp_path / "doc" / "datasheet.rst").read_text()
+    commit = subprocess.run(["git", "-C", str(project), "rev-parse", "--short", "HEAD"],
+                            capture_output=True, text=True).stdout.strip()
+    assert "generated by vaslo/datasheet.py" in text.splitlines()[0]
+    assert f"commit {commit}" in text
+    assert "verdict OPEN" in text
+    assert text.count("**Absent from this run:**") == 7
+    assert "spectrum.txt: no such file" in capsys.readouterr().err
+
+    lines = text.splitlines()
+    for row, source in [("Largest \\|DNL\\|", "extracted"), ("Power of the whole", "schematic"),
+                        ("Stretch: model SNDR", "model")]:
+        line = next(line for line in lines if line.startswith(f"| {row}"))
+        assert f"| {source} " in line
+    for number in range(1, 9):
+        assert f"\n{number}. " in text
+
+
+def test_command_bench_row(project, tmp_path):
+    config = project / "signoff" / "vaslo.toml"
+    config.write_text(config.read_text() + """
+[[bench]]
+name = "logic"
+command = "bash rtl/logic_bench.sh"
+
+[[spec]]
+name = "logic_bench"
+figure = "logic.failures"
+max = 0
+about = "Self-checking bench of the logic: failures"
+""")
+    git(project, "commit", "-q", "-a", "-m", "logic")
+    spec = project / "build" / "signoff" / "vaslo" / "spec"
+    with open(spec / "table.md", "a") as handle:
+        handle.write("| Self-checking bench of the logic: failures | at most 0 | 0 | failures "
+                     "| tt_1v80_27 | 0 | 0 | met |\n")
+    with open(spec / "values.csv", "a") as handle:
+        handle.write("logic_bench,tt_1v80_27,0.0,failures,configured\n")
+    assert generate(project, tmp_path, "--partial") == 1
+    text = (tmp_path / "doc" / "datasheet.rst").read_text()
+    line = next(line for line in text.splitlines() if line.startswith("| Self-checking bench"))
+    assert "| RTL " in line
+
+
+def test_run_of_other_files_fails(project, tmp_path, capsys):
+    (project / "cells" / "vaslo_adc.spice").write_text(WIRING + "* changed\n")
+    assert generate(project, tmp_path, "--partial") == 1
+    assert "differ from the run's inputs: cells/vaslo_adc.spice" in capsys.readouterr().err
+    assert not (tmp_path / "doc" / "datasheet.rst").exists()
+
+
+@pytest.mark.parametrize("name", ["spec/table.md", "spec/values.csv", "report.json"])
+def test_missing_run_file_fails(project, tmp_path, capsys, name):
+    (project / "build" / "signoff" / "vaslo" / name).unlink()
+    assert generate(project, tmp_path, "--partial") == 1
+    assert f"{name}: no such file" in capsys.readouterr().err
+    assert not (tmp_path / "doc" / "datasheet.rst").exists()
+
+
+def test_missing_run_fails(tmp_path, capsys):
+    assert generate(tmp_path, tmp_path) == 1
+    assert "no sign-off run" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Plots
+# ----------------------------------------------------------------------------
+def test_spectrum_plot(tmp_path):
+    path = tmp_path / "spectrum.txt"
+    path.write_text("".join(f"{k * 0.1:g} {-1 if k == 7 else -80}\n" for k in range(64)))
+    output = tmp_path / "spectrum.png"
+    datasheet.plot("spectrum", output, datasheet.png_terminal(), data=path)
+    assert 0 < output.stat().st_size < datasheet.PNG_LIMIT
+    assert output.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_plot_without_points_fails(tmp_path):
+    path = tmp_path / "spectrum.txt"
+    path.write_text("# no bins\n")
+    with pytest.raises(datasheet.DatasheetError, match="gnuplot spectrum.gp"):
+        datasheet.plot("spectrum", tmp_path / "spectrum.png", datasheet.png_terminal(), data=path)

@@ -110,6 +110,9 @@ and prints its codes, DNL and INL:
 
     make sim                      # CORNER=ss_1v62_m40 or ff_1v98_125 for the others
 
+It prints each code's transition, DNL and INL, and the path of the record
+that holds the code of every ramp step.
+
 The second runs the tests: the measurement scripts' unit tests under pytest,
 then `signoff run` on each configuration in `signoff/`:
 
@@ -119,6 +122,24 @@ then `signoff run` on each configuration in `signoff/`:
 from ngspice sweeps and the sizes chosen from them. `make logic` synthesises
 the logic with Yosys and types it out as a SPICE netlist of kit cells, and
 `make netlist` types out the top level.
+
+`make model` makes the model's block runs at one corner (ladder taps, the
+in-place offsets of comparators 1, 8 and 15, a ten-sample mismatch run of
+the slice, the preamp's gain and noise, regeneration) and builds and runs the
+real-number model `model/vaslo_model.sv` under Verilator with the product's
+own logic RTL. In CI the same testbench also finds the 15 thresholds of the
+whole converter on transistors through test mode and compares them with the
+model's. `make probe` then reads one comparator of the model as a tester
+would, at two DC levels with noise on, and `python3 -m vaslo.probe` gives back
+the offset and noise that the model was given:
+
+    python3 -m vaslo.probe --dc 0 0.002 --ones 16 84 --trials 100
+
+prints an offset of 1.0 mV and a noise of 1.0 mV, each with its statistical
+error. `make datasheet` writes `doc/datasheet.rst` and its plots from the last
+sign-off run. `make logic-bench` runs the logic's self-checking testbench and
+its reset test in Icarus, and `make flow` takes the logic through the stock
+OpenROAD flow of sky130hd and prints its slack and violations.
 
 `make layout extract` draws the slice with `layout/vaslo_slice.py` into
 `build/layout/vaslo_slice.gds` and the ladder, bias and clock driver with
@@ -130,9 +151,11 @@ and prints the DRC count and the LVS result. `CELL=` picks the cell
 picture` renders `doc/slice_layout.png` with KLayout.
 
 The project needs these tools on the PATH: ngspice 45, Yosys with read_slang,
-Magic, netgen, Python 3 with numpy, scipy, gdstk and pytest, KLayout's Python
-module in `$PYTHON_EXE` for the layout picture, and `signoff`, the project's
-sign-off command, with the sky130A kit under `$PDK_ROOT`. `signoff` judges
+Magic, netgen, Icarus Verilog, Verilator 5, OpenROAD with its flow scripts
+in `$FLOW_HOME`, KLayout, gnuplot, Python 3 with numpy, scipy, gdstk and
+pytest, KLayout's Python module in `$PYTHON_EXE` for the layout picture, and
+`signoff`, the project's sign-off command, with the sky130A kit under
+`$PDK_ROOT`. `signoff` judges
 every row of the specification at the typical, slow and fast corners. Only a
 last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is listed in `signoff/pending`, which holds every unmet row and
@@ -145,11 +168,13 @@ The following table lists where each part lives.
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block; `vaslo_adc.spice` is typed out by `cells/vaslo_adc.py` |
-| rtl/ | the logic in SystemVerilog, its Yosys script and the gate-to-SPICE converter |
+| rtl/ | the logic in SystemVerilog, its Yosys script, the gate-to-SPICE converter, its self-checking and reset testbenches |
+| model/ | the real-number model of the converter and its Verilator testbench |
+| flow/ | the OpenROAD flow of the logic: configuration, constraints, script |
 | layout/ | the gdstk scripts of the slice and of the ladder, bias and clock driver, the Magic and netgen scripts, the layout picture |
 | benches/ | ngspice testbenches that `signoff` runs, and the corners of the crossing runs |
 | sizing/ | the sizing sweeps behind the device sizes |
-| vaslo/ | measurement scripts that testbenches call (linearity, tau fit) |
+| vaslo/ | measurement scripts (linearity, tau fit, probe), the model testbench and the datasheet generator with its gnuplot scripts |
 | tests/ | pytest tests of the measurement scripts, and the planted faults (tests/faults/) |
 | signoff/ | the locked limits, the configurations of the converter, the drawn slice and the drawn periphery, the pending list |
-| doc/ | design review, records of the runs, notes on design failures |
+| doc/ | datasheet, design review, records of the runs, notes on design failures |
