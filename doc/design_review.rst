@@ -58,10 +58,11 @@ been made, and where its figures are recorded.
      - Thresholds taken from the ramp are quantised to LSB/16, too coarse
        for the 0.15 LSB model agreement.
      - risks model_agreement
-     - The model testbench is to find the 15 thresholds by bisection to
-       0.1 mV through test mode, all 15 searches advancing together.
-     - model testbench
-     - no, the model is not built yet
+     - The model testbench finds the 15 thresholds by bisection to 0.1 mV
+       through test mode, all 15 searches advancing together, on the
+       transistors and on the model alike.
+     - model testbench, row model_agreement, every corner
+     - yes, model records
    * - R5
      - A pair sized for offset alone gives a gain of about 4.8 at
        ff_1v98_125, where the latch term of the offset is largest.
@@ -138,19 +139,24 @@ been made, and where its figures are recorded.
        showed 0.27 mV of in-place hysteresis at tap 8 with fast devices,
        high poly resistance and 125 C, and the ladder strips were shortened
        again.
-     - inplace, own rows offset_inplace_tt and offset_inplace at taps 1, 8
-       and 15, every corner, on the extracted slice; testmode margins of
-       comparator 1; the crossing runs
+     - own rows offset_inplace_tt and offset_inplace, first at taps 1, 8
+       and 15 (inplace testbench), since the model landed on all 15
+       comparators through test mode (model testbench), every corner, on
+       the extracted slice; testmode margins of comparator 1; the crossing
+       runs
      - yes, slice records, section 6; whole-converter records, section 4;
-       crossing records
+       crossing records; model records
    * - V2
      - A model-agreement figure computed from the parameter file's V_k and
        V_os,k would pass a model that never runs.
      - model_agreement can pass a broken model
-     - The model's thresholds are to be found by the same test-mode
-       bisection through the model's own TM/SEL path and register.
-     - model testbench
-     - no, the model is not built yet
+     - The model's 15 thresholds are found by the same test-mode bisection
+       through the model's own TM/SEL path and register under Verilator,
+       noise off, and compared with those of the transistors. The model's
+       offsets come from a separate in-place run of comparators 1, 8 and 15.
+     - model testbench, every corner; a unit test with every tap one too
+       high; the planted fault of the reversed taps
+     - yes, model records; CI records
    * - V3
      - Hysteresis and the q glitch gated nothing, the trip after a 1 was
        sought within only 1.25 mV, and a testbench that met an error still
@@ -168,8 +174,12 @@ been made, and where its figures are recorded.
      - the 30-minute aim
      - At most 200 CPU-minutes (user plus system time of .ci/run). The
        whole-converter testbenches that read codes run at ngspice's default
-       tolerance, the in-place testbench brackets 10 mV, and the faults aim
-       at short rows.
+       tolerance and the faults aim at short rows. When the model landed,
+       the in-place testbench of taps 1, 8 and 15 left CI for the model
+       testbench's search of all 15, the offset testbench's mismatch
+       samples stopped seeking the trip after a 1 (the hysteresis row is
+       judged on the nominal run), and the model-moving fault was aimed at
+       the typical corner alone.
      - the timed .ci/run on a clean clone
      - yes, CI records
    * - V5
@@ -178,8 +188,9 @@ been made, and where its figures are recorded.
      - minor
      - The window at VIN is 1 V exp(-(T/2 - t0)/tau), in the model and the
        datasheet.
-     - the datasheet's P_E from the regen figures of the same run
-     - no, the model and the datasheet are not built yet
+     - the datasheet's P_E from the regen figures of the same run; the
+       model's window parameter
+     - yes, datasheet, section 7; model records
 
 2. Review of the configuration
 ==============================
@@ -200,7 +211,22 @@ and buffer schematics, so its rows (preamp_gain and the two headroom rows)
 judge the schematic although the table reads "met". Every figure that a row
 judges is printed by ngspice from a simulation of those transistors, except
 DNL, INL and tau, which ``vaslo.linearity`` and ``vaslo.taufit`` compute from
-the codes and delays that the run wrote. No command testbench exists yet.
+the codes and delays that the run wrote.
+
+Three testbenches are commands, and were read for their landing. The model
+testbench (``vaslo/modelbench.py``) writes each of its ngspice decks from
+the sign-off header and netlist of its corner, with the testbench's own
+copies of drawn cells dropped, so its block runs and its threshold search
+simulate the same extracted slices, ladder, bias and clock driver as the
+deck testbenches. It prints offset_worst_mv from the transistor search
+alone, threshold_error_lsb from that search and the model's, and sndr_db
+from the model. A run that ngspice or Verilator fails stops it with a
+non-zero exit, and a search that meets an error voids the figures that need
+it. The logic testbench runs the RTL and, for the reset test, also the gate
+netlist with the kit's Verilog models in Icarus. The flow script runs the
+stock flow, times the routed block at the slow and fast Liberty corners with
+the flow's one typical-RC extraction, and counts the router's and KLayout's
+DRC markers.
 
 The drawn blocks are judged in configurations of kind analog:
 ``signoff/slice.toml`` (DRC, LVS, extraction and the slice's offset at every

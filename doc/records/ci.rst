@@ -4,7 +4,8 @@ VASLO CI records
 
 CI runs ``.ci/run`` in a clean clone, which builds the logic, the top-level
 netlist and the layouts, runs pytest and then ``signoff run`` on each
-configuration in ``signoff/`` (periphery, slice, vaslo). The budget is
+configuration in ``signoff/`` (periphery, slice, vaslo), and since 7547bea
+``make probe`` and ``make datasheet`` on that run. The budget is
 200 CPU-minutes, user plus system time of ``.ci/run`` and everything it
 starts, with an aim of 30 minutes of wall time on eight cores. Since commit
 08c8bad ``.ci/run`` prints its own CPU time at the end (bash ``times``).
@@ -31,11 +32,19 @@ first      107         15          0          first build, schematic only
 954e76f    157.9       22.8        0          the same verdicts; changes in
                                               documents, sizing and the
                                               pending list only
+7547bea    170.4       35.9        0          periphery PASS, slice PASS,
+                                              vaslo PASS (28 rows, 3 faults
+                                              caught); model, logic and flow
+                                              landed
 =========  ==========  ==========  =========  ===================================
 
 The CPU minutes are 8864 s of user and 92 s of system time for 3987006,
-8750 s and 95 s for 9c14844, and 9374 s and 98 s for 954e76f. The same
-testbenches vary by about 7 % from run to run.
+8750 s and 95 s for 9c14844, 9374 s and 98 s for 954e76f, and 10107 s and
+116 s for 7547bea. The same testbenches vary by about 7 % from run to run.
+The run of 7547bea took 35.9 minutes of wall time, over the 30-minute aim,
+because the model testbench's threshold search at each corner (about 14
+minutes) and then the fault of the reversed taps (about 10 minutes) each
+hold one long whole-converter transient.
 
 2. Where the time goes
 ======================
@@ -61,12 +70,34 @@ preamp                          5       2
 The rest (synthesis, the layouts, DRC, LVS, the extractions, the slice's and
 the periphery's own rows, the two faults and pytest) takes about 3 minutes.
 
-3. Room left
-============
+3. The run of 7547bea
+=====================
 
-Between 42 and 52 CPU-minutes are left for the model's threshold search. A
-whole-converter cycle costs about 7.4 s (convert, 33 cycles in 238 to 246 s),
-so the planned search of about 110 cycles a corner costs about 14 minutes a
-corner and 41 at three corners, which would leave 1 to 11 CPU-minutes. The
-search will need its cycles counted against this before it lands, or
-another testbench made cheaper.
+The following table sums the wall time of each testbench's runs in the run
+of 7547bea, from the time stamps of its files. The model testbench runs up
+to three ngspice processes at once in each run, so its CPU time is larger
+than its wall time, about 16 CPU-minutes a corner in a timed run at
+tt_1v80_27 (``signoff sim``, 16.3 minutes of user time, 11.9 of wall).
+
+==============================  ======  ===========
+Testbench                       Runs    Time (s)
+==============================  ======  ===========
+ramp                            3       2680
+model (wall)                    3       2550
+offset (100 samples a corner)   303     1040
+testmode                        3       885
+seltiming                       3       701
+convert                         3       696
+power                           1       380
+regen                           6       197
+flow                            1       134
+preamp, noise, logic            9       6
+faults (three)                  .       630
+==============================  ======  ===========
+
+The in-place testbench (1951 s at taps 1, 8 and 15 in the run of 9c14844)
+left CI when the model testbench's search came to judge all 15
+comparators in place. The offset testbench's mismatch samples now seek only
+the trip after a 0, which took its 303 runs from 1542 s to 1040 s. The
+fault of the reversed taps reruns the model testbench at the typical corner
+alone. About 30 CPU-minutes are left within the 200-minute budget.

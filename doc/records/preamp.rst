@@ -105,27 +105,26 @@ The least tail margin is 167 mV at tap 1 minus 2 LSB and -40 C.
 5. Noise
 ========
 
-The following table holds the input-referred noise estimate and the part of it
-that the two poly loads make, on the first build's preamp, before its output
-capacitors. It has not been run on the present preamp, whose capacitors
-narrow its noise bandwidth. The loads show thermal noise in ``.noise``
-(their ``rbody_thermal`` terms), so the model is not silent.
-
-Commands::
-
-    signoff sim signoff/vaslo.toml noise --corner tt_1v80_27
-    signoff sim signoff/vaslo.toml noise --corner ff_1v98_125
-    signoff sim signoff/vaslo.toml noise --corner ss_1v62_m40 --at temp=-40,125
+The following table holds the input-referred noise estimate and the part of
+it that the two poly loads make, on the present preamp with its output
+capacitors, from the whole sign-off run of commit 7547bea (run C of the
+README), where the own row preamp_noise (at most 1 mV rms) has the noise
+testbench run at every corner. The loads show thermal noise in ``.noise``
+(their ``rbody_thermal`` terms), so the model is not silent. The first
+build's preamp, before its capacitors and the smaller latch input pair, read
+242 uV at tt_1v80_27 (git history of this page).
 
 =============  ====  ==========  ==============
 Corner         Temp  Noise       Of which loads
                (C)   (uV rms)    (uV rms)
 =============  ====  ==========  ==============
-tt_1v80_27     27    242         64
-ss_1v62_m40    -40   180         45
-ss_1v62_m40    125   287         72
-ff_1v98_125    125   338         97
+tt_1v80_27     27    177         46
+ss_1v62_m40    -40   127         32
+ff_1v98_125    125   255         73
 =============  ====  ==========  ==============
+
+The model testbench takes the same figure at its own corner as the model's
+input-referred noise.
 
 6. Sizing run
 =============

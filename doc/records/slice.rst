@@ -28,7 +28,10 @@ test level at CK fall, 20 ns before the decision. The offset testbench refers
 VIN to the tap's own voltage, read from the operating point of the same run.
 It bisects the trip after a 0 over 80 mV and the trip after a 1 over 5 mV
 about it, each to 0.04 mV, and prints their mean as the offset and their
-difference as the hysteresis. The regen testbench bisects the trip point
+difference as the hysteresis. Since the model landed, a mismatch sample of
+the 100-sample rows seeks only the trip after a 0 and prints it as the
+offset, which saves a third of their time, and the hysteresis row is judged
+on the nominal run. The regen testbench bisects the trip point
 after a 0 to 0.00015 mV with the same solver tolerances as its delay runs,
 then times ckl rise at the slice pin (50 %) to q at VDD/2 for 1, 0.1 and
 0.01 mV beyond the trip. tau and t0 are the slope and intercept of delay
