@@ -18,6 +18,6 @@ Fix
    noise.sp includes the same three schematics, and the own row
    preamp_noise (at most 1 mV rms) makes every sign-off run simulate it at
    each corner, so the datasheet and the model read a noise of this run.
-   At tt_1v80_27 it reads 177 uV (a model testbench run of this landing)
-   against the 242 uV of the preamp records, which were taken before the
-   capacitors on the preamp outputs and the smaller latch input pair.
+   In the whole sign-off run of commit 7547bea it read 177 uV at tt_1v80_27
+   (schematic) against the 242 uV that the first build's preamp read, before
+   the capacitors on the preamp outputs and the smaller latch input pair.
