@@ -18,6 +18,7 @@ from vaslo import taufit
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCES = ["rtl/vaslo_logic.sv", "model/vaslo_model.sv", "model/vaslo_model_tb.sv"]
 
+PERIOD = 40e-9
 INPLACE_TAPS = (1, 8, 15)
 MISMATCH_SAMPLES = 10
 SEARCH_HALVINGS = 5
@@ -181,7 +182,6 @@ def parameters(jobs, work):
     return {
         "tap": tap,
         "offset": offset,
-        "inplace": inplace,
         "sigma_offset": float(np.std(samples, ddof=1)),
         "gain": need(preamp, "gain", work / "preamp"),
         "sigma_noise": need(noise, "noise_uv", work / "noise") * 1e-6,
@@ -203,7 +203,7 @@ def write_parameters(path, values, corner):
         f"gain          0  {values['gain']:.4f}",
         f"tau           0  {values['tau']:.4e}",
         f"t0            0  {values['t0']:.4e}",
-        f"period        0  40e-9",
+        f"period        0  {PERIOD:g}",
     ]
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -349,7 +349,7 @@ def main(argv=None):
                 write_parameters(params, values, corner)
                 for line in params.read_text().splitlines()[2:]:
                     print(f"parameter {line}")
-                window = math.exp(-(20e-9 - values["t0"]) / values["tau"])
+                window = math.exp(-(PERIOD / 2 - values["t0"]) / values["tau"])
                 print(f"parameter window_v {window:.3e}")
                 try:
                     model = comparators(run_model(binary, params, "+mode=search",
