@@ -38,11 +38,15 @@ first      107         15          0          first build, schematic only
                                               landed
 94de29f    166.9       35.0        0          the same verdicts; changes in
                                               documents only
+9b3939d    173.6       37.5        0          the same verdicts; the model
+                                              testbench's period as one
+                                              constant, an unused field gone
 =========  ==========  ==========  =========  ===================================
 
 The CPU minutes are 8864 s of user and 92 s of system time for 3987006,
 8750 s and 95 s for 9c14844, 9374 s and 98 s for 954e76f, 10107 s and
-116 s for 7547bea, and 9901 s and 115 s for 94de29f. The same testbenches vary by about 7 % from run to run.
+116 s for 7547bea, 9901 s and 115 s for 94de29f, and 10294 s and 125 s for
+9b3939d. The same testbenches vary by about 7 % from run to run.
 The run of 7547bea took 35.9 minutes of wall time, over the 30-minute aim,
 because the model testbench's threshold search at each corner (about 14
 minutes) and then the fault of the reversed taps (about 10 minutes) each
