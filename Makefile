@@ -70,7 +70,7 @@ SCHEMATICS ?= cells
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT     := build/layout
 
-layout: $(LAYOUT)/vaslo_slice.gds $(LAYOUT)/vaslo_periphery.gds
+layout: $(LAYOUT)/vaslo_slice.gds $(LAYOUT)/vaslo_periphery.gds $(LAYOUT)/vaslo_core.gds
 
 $(LAYOUT)/vaslo_slice.gds: layout/vaslo_slice.py
 	$(PYTHON) layout/vaslo_slice.py $@
@@ -78,8 +78,11 @@ $(LAYOUT)/vaslo_slice.gds: layout/vaslo_slice.py
 $(LAYOUT)/vaslo_periphery.gds: layout/vaslo_periphery.py layout/vaslo_slice.py
 	$(PYTHON) layout/vaslo_periphery.py $@
 
+$(LAYOUT)/vaslo_core.gds: layout/vaslo_core.py layout/vaslo_periphery.py layout/vaslo_slice.py
+	$(PYTHON) layout/vaslo_core.py $@
+
 # The ladder, bias and clock driver are drawn in vaslo_periphery.gds.
-GDS = $(if $(filter vaslo_ladder vaslo_bias vaslo_clkdrv,$(CELL)),vaslo_periphery.gds,vaslo_slice.gds)
+GDS = $(if $(filter vaslo_ladder vaslo_bias vaslo_clkdrv,$(CELL)),vaslo_periphery.gds,$(if $(filter vaslo_core,$(CELL)),vaslo_core.gds,vaslo_slice.gds))
 
 # Magic and netgen exit 0 whatever they find, so their reports are read back.
 extract: layout

@@ -47,6 +47,10 @@ set parts $cell
 if {$cell eq "vaslo_slice"} {
     set parts {vaslo_preamp vaslo_strongarm vaslo_srlatch vaslo_slice}
 }
+if {$cell eq "vaslo_core"} {
+    set parts {vaslo_preamp vaslo_strongarm vaslo_srlatch vaslo_slice vaslo_ladder
+               vaslo_bias vaslo_clkdrv vaslo_core}
+}
 foreach part $parts {
     set path $env(SCHEMATICS)/$part.spice
     if {$circuit2 eq ""} {

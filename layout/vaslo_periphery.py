@@ -9,7 +9,7 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from vaslo_slice import IMPLANT, LICON, MCON, VIA2, Block, cuts, snap  # noqa: E402
+from vaslo_slice import HALF_WIDTH, IMPLANT, LICON, MCON, VIA2, Block, cuts, snap  # noqa: E402
 
 SUPPLY       = 1.0                            # rail width
 RAIL_Y       = 0.5                            # vss rail centre
@@ -253,45 +253,60 @@ def bias():
 # ----------------------------------------------------------------------------
 LADDER_Y     = 3.5                            # foot of the strip bodies
 LADDER_L     = 2.5
-LADDER_PITCH = 2.0
-LADDER_TOP   = 10.2                           # upper vss rail centre
+LADDER_PITCH = 2.0                            # strips of one segment
+TAP_PITCH    = 2 * HALF_WIDTH                 # the slice pitch
+TAP_X0       = 3.0                            # vrefl node
 SEGMENTS     = 16
+TAP_STUB     = 0.6                            # met3 above each tap's via
 
 
 def ladder_node(index):
     return {0: "vrefl", SEGMENTS: "vrefh"}.get(index, f"tap{index}")
 
 
+def tap_x(index):
+    return snap(TAP_X0 + index * TAP_PITCH)
+
+
 def ladder():
+    """Sixteen three-strip segments at the slice pitch, taps on one line.
+
+    Segment j runs up from node j - 1 at its bottom heads to node j at its
+    top heads, midway between the two nodes' x. Every tap is therefore the
+    same shape shifted by one pitch, so every tap reaches its slice by the
+    same wire, and every segment sees the same neighbours.
+    """
     b = Block("vaslo_ladder")
-    strips = 3 * SEGMENTS + 2
-    xs = [snap(1.5 + k * LADDER_PITCH) for k in range(strips)]
-    width = snap(xs[-1] + 1.5)
-    bottom, top = resistor_array(b, xs, LADDER_Y, LADDER_L, STRIP_WIDTH)
-
-    # Segments alternate in direction, so each tap joins two neighbouring
-    # segments through one head strap and no wire crosses the array.
-    groups = {}
-    for segment in range(1, SEGMENTS + 1):
-        low, high = ladder_node(segment - 1), ladder_node(segment)
-        if segment % 2 == 0:
-            low, high = high, low
-        for strip in range(3 * segment - 2, 3 * segment + 1):
-            groups.setdefault((low, bottom), []).append(xs[strip])
-            groups.setdefault((high, top), []).append(xs[strip])
+    width = snap(tap_x(SEGMENTS) + TAP_X0)
     h = STRIP_WIDTH / 2 - 0.05
-    for (net, y), group in groups.items():
-        b.hwire("met1", group[0] - h, group[-1] + h, y, width=1.0)
-        middle = (group[0] + group[-1]) / 2
-        b.pin("met1", net, middle - 0.5, y - 0.5, middle + 0.5, y + 0.5)
+    heads = {}
+    for segment in range(1, SEGMENTS + 1):
+        centre = tap_x(segment - 1) + TAP_PITCH / 2
+        xs = [snap(centre + k * LADDER_PITCH) for k in (-1, 0, 1)]
+        bottom, top = resistor_array(b, xs, LADDER_Y, LADDER_L, STRIP_WIDTH)
+        heads[segment] = (xs[0] - h, xs[-1] + h, bottom, top)
 
-    # dummies tied to vss at both ends
-    for x in (xs[0], xs[-1]):
-        b.vwire("met1", x, RAIL_Y, LADDER_TOP, width=2 * h)
+    # straps from each segment's heads to its two nodes' x
+    for segment, (left, right, bottom, top) in heads.items():
+        b.hwire("met1", min(left, tap_x(segment - 1)), right, bottom, width=1.0)
+        b.hwire("met1", left, max(right, tap_x(segment)), top, width=1.0)
+    # Each tap leaves on met3, whose stub meets the minimum area alone.
+    for index in range(1, SEGMENTS):
+        x = tap_x(index)
+        b.vwire("met1", x, bottom - 0.5, top + 0.5, width=1.0)
+        b.via(x, top)
+        b.via2(x, top)
+        b.vwire("met3", x, top - 0.2, top + TAP_STUB, width=0.4)
+        b.pin("met1", ladder_node(index), x - 0.5, top - 0.5, x + 0.5, top + 0.5)
 
-    # rails
+    # references at the ends
+    b.hwire("met1", 0, tap_x(0), bottom, width=1.0)
+    b.hwire("met1", tap_x(SEGMENTS), width, top, width=1.0)
+    b.pin("met1", "vrefl", 0, bottom - 0.5, 1, bottom + 0.5)
+    b.pin("met1", "vrefh", width - 1, top - 0.5, width, top + 0.5)
+
+    # substrate rail
     supply_rail(b, "p", 0, width, RAIL_Y)
-    supply_rail(b, "p", 0, width, LADDER_TOP)
     b.pin("met1", "vss", 0, 0, 1, SUPPLY)
     return b
 

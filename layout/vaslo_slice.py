@@ -56,6 +56,7 @@ M2_WIDTH     = 0.30
 M3_WIDTH     = 0.40
 RAIL         = 0.48
 HALF_WIDTH   = 10.0
+LINE_END     = 9.85    # vin, vbn and ckl lines stop short of the edge
 WIRE_WIDTH   = {"li": 0.17, "met1": M1_WIDTH, "met2": M2_WIDTH, "met3": M3_WIDTH,
                 "met4": 0.30}
 CUT_LAYERS   = {"licon", "mcon", "via", "via2", "via3"}
@@ -408,7 +409,7 @@ def strongarm():
     for x in (-1.45, 1.45):
         b.mcon(x, tail.bar_y)
         b.via(x, tail.bar_y)
-    b.hwire("met2", -HALF_WIDTH, HALF_WIDTH, tail.bar_y)
+    b.hwire("met2", -LINE_END, LINE_END, tail.bar_y)
     for index in (1, 3):
         tail.column_wire(b, index, 3.55)
         b.via(tail.columns[index], 3.55)
@@ -440,7 +441,7 @@ def strongarm():
     # ports
     b.pin("met3", "inp", -RISER_X - 0.2, 0, -RISER_X + 0.2, 0.6)
     b.pin("met3", "inn", RISER_X - 0.2, 0, RISER_X + 0.2, 0.6)
-    b.pin("met2", "ck", -HALF_WIDTH, tail.bar_y - 0.15, -HALF_WIDTH + 1,
+    b.pin("met2", "ck", -LINE_END, tail.bar_y - 0.15, -LINE_END + 1,
           tail.bar_y + 0.15)
     b.pin("met3", "outn", -drain_x - 0.2, 12.0, -drain_x + 0.2, 12.6)
     b.pin("met3", "outp", drain_x - 0.2, 12.0, drain_x + 0.2, 12.6)
@@ -613,7 +614,7 @@ def preamp():
 
     # tail, six mirror units with tail on the odd columns
     tail = b.mos("n", -4.115, 1.2, 4.0, 1.0, 6, bar="bottom")
-    b.hwire("met2", -HALF_WIDTH, HALF_WIDTH, tail.bar_y)
+    b.hwire("met2", -LINE_END, LINE_END, tail.bar_y)
     for index in (0, 2, 4, 6):
         tail.column_wire(b, index, 0.24)
     for index in (1, 3, 5):
@@ -651,7 +652,7 @@ def preamp():
 
     # gates, a contacted bar for each unit, all below the pair
     bar_y = PAIR_BOTTOM - GATE_GAP - 0.165
-    b.hwire("met2", -HALF_WIDTH, HALF_WIDTH, VIN_Y)
+    b.hwire("met2", -LINE_END, LINE_END, VIN_Y)
     b.hwire("met2", sources[0], VREF_X, VREF_Y)
     for name, x, gates in units:
         line = VIN_Y if name == "A" else VREF_Y
@@ -724,9 +725,9 @@ def preamp():
     output_capacitor(b, CAP_X, RISER_X)
 
     # ports
-    b.pin("met2", "vin", -HALF_WIDTH, VIN_Y - 0.15, -HALF_WIDTH + 1, VIN_Y + 0.15)
+    b.pin("met2", "vin", -LINE_END, VIN_Y - 0.15, -LINE_END + 1, VIN_Y + 0.15)
     b.pin("met3", "vref", VREF_X - 0.2, 0, VREF_X + 0.2, 0.6)
-    b.pin("met2", "vbn", -HALF_WIDTH, tail.bar_y - 0.15, -HALF_WIDTH + 1,
+    b.pin("met2", "vbn", -LINE_END, tail.bar_y - 0.15, -LINE_END + 1,
           tail.bar_y + 0.15)
     b.pin("met3", "outp", -RISER_X - 0.2, PREAMP_TOP - 0.6, -RISER_X + 0.2,
           PREAMP_TOP)
@@ -773,10 +774,10 @@ def slice_cell(pre, latch, buffers):
                 b.via2(side, y)
 
     # ports
-    b.pin("met2", "vin", -HALF_WIDTH, VIN_Y - 0.15, -HALF_WIDTH + 1, VIN_Y + 0.15)
+    b.pin("met2", "vin", -LINE_END, VIN_Y - 0.15, -LINE_END + 1, VIN_Y + 0.15)
     b.pin("met3", "vref", VREF_X - 0.2, 0, VREF_X + 0.2, 0.6)
-    b.pin("met2", "ckl", -HALF_WIDTH, ckl_y - 0.15, -HALF_WIDTH + 1, ckl_y + 0.15)
-    b.pin("met2", "vbn", -HALF_WIDTH, 0.725, -HALF_WIDTH + 1, 1.025)
+    b.pin("met2", "ckl", -LINE_END, ckl_y - 0.15, -LINE_END + 1, ckl_y + 0.15)
+    b.pin("met2", "vbn", -LINE_END, 0.725, -LINE_END + 1, 1.025)
     b.pin("met3", "q", -1.1, SLICE_TOP - 0.6, -0.7, SLICE_TOP)
     for net, x in (("vdd", POWER_X["vdd"]), ("vss", -POWER_X["vss"])):
         b.pin("met3", net, x - POWER_WIDTH / 2, SLICE_TOP - 1, x + POWER_WIDTH / 2,
