@@ -86,7 +86,7 @@ let vinerr = vector(ncycle)
 let c = 1
 while c lt ncycle
   let when = c * period + 20n
-  meas tran vtap find v(xadc.tap8) at=$&when
+  meas tran vtap find v(xadc.xcore.tap8) at=$&when
   meas tran vnow find v(vin) at=$&when
   let taperr[c] = abs(vtap - (refl + 8 * lsb))
   let vinerr[c] = abs(vnow - level[c])

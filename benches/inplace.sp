@@ -47,13 +47,13 @@ let ideal = refl + k*lsb
 let vhalf = supply/2
 let trips = vector(2)
 set valid = 1
-save xadc.t$k xadc.tap$k
+save xadc.t$k xadc.xcore.tap$k
 
 * ----------------------------------------------------------------------------
 * Tap voltage
 * ----------------------------------------------------------------------------
 op
-let tapshift = v(xadc.tap$k) - const.ideal
+let tapshift = v(xadc.xcore.tap$k) - const.ideal
 setplot const
 let tapshift = op1.tapshift
 destroy all

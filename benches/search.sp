@@ -56,9 +56,9 @@ let first   = 2
 let ncycle  = first + 15*rounds
 let stopat  = 0
 
-save v(d0) v(d1) v(d2) v(d3) xadc.tap1 xadc.tap2 xadc.tap3 xadc.tap4
-+    xadc.tap5 xadc.tap6 xadc.tap7 xadc.tap8 xadc.tap9 xadc.tap10
-+    xadc.tap11 xadc.tap12 xadc.tap13 xadc.tap14 xadc.tap15
+save v(d0) v(d1) v(d2) v(d3) xadc.xcore.tap1 xadc.xcore.tap2 xadc.xcore.tap3 xadc.xcore.tap4
++    xadc.xcore.tap5 xadc.xcore.tap6 xadc.xcore.tap7 xadc.xcore.tap8 xadc.xcore.tap9 xadc.xcore.tap10
++    xadc.xcore.tap11 xadc.xcore.tap12 xadc.xcore.tap13 xadc.xcore.tap14 xadc.xcore.tap15
 
 * ----------------------------------------------------------------------------
 * Cycle plan
@@ -161,7 +161,7 @@ let c = first
 while c le ncycle + 1
   if c eq first
     foreach j 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-      meas tran vt find v(xadc.tap$j) at=59n
+      meas tran vt find v(xadc.xcore.tap$j) at=59n
       let shift[$j] = vt - refl - $j*lsb
     end
   end

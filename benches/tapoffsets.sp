@@ -49,7 +49,7 @@ let first   = 2
 let ncycle  = first + 3*rounds
 let stopat  = 0
 
-save xadc.t1 xadc.t8 xadc.t15 xadc.tap1 xadc.tap8 xadc.tap15
+save xadc.t1 xadc.t8 xadc.t15 xadc.xcore.tap1 xadc.xcore.tap8 xadc.xcore.tap15
 
 * ----------------------------------------------------------------------------
 * Cycle plan
@@ -123,7 +123,7 @@ let c = first
 while c le ncycle
   if c eq first
     foreach j 1 8 15
-      meas tran vt find v(xadc.tap$j) at=59n
+      meas tran vt find v(xadc.xcore.tap$j) at=59n
       let shift[$j] = vt - refl - $j*lsb
       meas tran q0 find v(xadc.t$j) at=35n
       meas tran q1 find v(xadc.t$j) at=75n
@@ -172,6 +172,7 @@ end
 * ----------------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------------
+let worst = 0
 foreach k 1 8 15
   if movedl[$k] eq 0
     echo "Error: comparator $k trips below its bracket"
@@ -184,9 +185,13 @@ foreach k 1 8 15
   let tapv = refl + $k*lsb + shift[$k]
   let offset = 1000*(low[$k] + high[$k])/2
   echo "comparator $k tap_v $&tapv offset_mv $&offset"
+  if abs(offset) gt abs(worst)
+    let worst = offset
+  end
 end
 if $valid = 1
   echo "search_ok = 1"
+  echo "worst_mv = $&worst"
 else
   echo "no figure: the search met an error"
 end

@@ -43,7 +43,7 @@ let ncycle = 31
 tran 0.1n 100n 0 0.5n
 let tapvals = vector(16)
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran vt find v(xadc.tap$k) at=99n
+  meas tran vt find v(xadc.xcore.tap$k) at=99n
   let tapvals[$k] = vt
 end
 let tap1_v  = tapvals[1]
@@ -132,14 +132,14 @@ let sel_zero_ok = got[0]
 let read_ok = 0
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let edge = 2 * $k
-  meas tran tck when v(xadc.ckl)=$&half rise=$&edge
+  meas tran tck when v(xadc.xcore.ckl)=$&half rise=$&edge
   meas tran vnow find v(vin) at=$&tck
-  meas tran vt find v(xadc.tap$k) at=$&tck
+  meas tran vt find v(xadc.xcore.tap$k) at=$&tck
   let margin_pos = 1000 * (vnow - vt)
   let edge = 2 * $k + 1
-  meas tran tck when v(xadc.ckl)=$&half rise=$&edge
+  meas tran tck when v(xadc.xcore.ckl)=$&half rise=$&edge
   meas tran vnow find v(vin) at=$&tck
-  meas tran vt find v(xadc.tap$k) at=$&tck
+  meas tran vt find v(xadc.xcore.tap$k) at=$&tck
   let margin_neg = 1000 * (vnow - vt)
   let ok = got[2 * $k - 1] * got[2 * $k]
   echo "comparator $k margin_pos_mv $&margin_pos margin_neg_mv $&margin_neg read $&ok"

@@ -2,22 +2,18 @@
 # ----------------------------------------------------------------------------
 # vaslo_adc.py : types out the vaslo_adc top-level netlist
 # ----------------------------------------------------------------------------
-"""Write cells/vaslo_adc.spice: ladder, bias, clock driver, 15 slices, logic."""
+"""Write cells/vaslo_adc.spice: the drawn analog core and the logic."""
 
 import sys
 from pathlib import Path
 
 SLICES = 15
 
-# Estimated wire loads of the top-level nets (fF), assuming the 15 slices on a
-# 20 um pitch with the ladder alongside and the logic at one end.
+# Estimated wire loads of the nets between the core and the logic (fF),
+# the only nets of the top that are not drawn yet.
 WIRE_FF = {
-    "vin":  60,   # 300 um trunk past every preamp gate
-    "ckl":  80,   # 300 um clock trunk
     "ckd":  15,   # 60 um to the logic
-    "vbn":  100,  # 600 um of met2 past every preamp tail
-    "tap":  20,   # ladder tap to its slice, each, about 100 um of met2
-    "t":    8,    # slice output to the logic, each, 10 to 300 um
+    "t":    8,    # core edge to the logic, each, 10 to 300 um
 }
 
 PORTS = ("vin vrefh vrefl ibias ck rst_n tm sel0 sel1 sel2 sel3 "
@@ -25,7 +21,6 @@ PORTS = ("vin vrefh vrefl ibias ck rst_n tm sel0 sel1 sel2 sel3 "
 
 
 def netlist():
-    taps = " ".join(f"tap{k}" for k in range(1, SLICES + 1))
     outs = " ".join(f"t{k}" for k in range(1, SLICES + 1))
     lines = [
         "* " + "-" * 76,
@@ -35,28 +30,16 @@ def netlist():
         "",
         f".subckt vaslo_adc {PORTS}",
         "",
-        "* ladder, bias, clock",
-        f"xladder vrefh vrefl {taps} vss vaslo_ladder",
-        "xbias   ibias vbn vdd vss vaslo_bias",
-        "xclk    ck ckl ckd vdd vss vaslo_clkdrv",
-        "",
-        "* comparators",
-    ]
-    for k in range(1, SLICES + 1):
-        lines.append(f"xs{k:<2d} vin tap{k} ckl vbn t{k} vdd vss vaslo_slice")
-    lines += [
+        "* analog core, drawn",
+        f"xcore vin vrefh vrefl ibias ck ckd {outs} vdd vss vaslo_core",
         "",
         "* thermometer to code",
         f"xlogic {outs} tm sel0 sel1 sel2 sel3 ckd rst_n d0 d1 d2 d3 vdd vss"
         " vaslo_logic",
         "",
-        "* estimated wire loads",
+        "* estimated wire loads, core to logic",
+        f"cw_ckd    ckd    vss {WIRE_FF['ckd']}f",
     ]
-
-    for net in ("vin", "ckl", "ckd", "vbn"):
-        lines.append(f"cw_{net:<6s} {net:<6s} vss {WIRE_FF[net]}f")
-    for k in range(1, SLICES + 1):
-        lines.append(f"cw_tap{k:<3d} tap{k:<4d} vss {WIRE_FF['tap']}f")
     for k in range(1, SLICES + 1):
         lines.append(f"cw_t{k:<5d} t{k:<6d} vss {WIRE_FF['t']}f")
     lines += ["", ".ends vaslo_adc", ""]

@@ -331,6 +331,13 @@ def core(slice_block, ladder_block, bias_block, clock_block, ckl_x, ckd_x):
     return b, edges, trunk
 
 
+def write_drops(path, drops):
+    """The tails' vss drops as ngspice parameters, for the tail testbench."""
+    lines = ["* vss of each slice's tail above the bias diode's, typed out by vaslo_core.py"]
+    lines += [f".param drop{k} = {drops[k] * 1e-3:.4e}" for k in sorted(drops)]
+    path.write_text("\n".join(lines) + "\n")
+
+
 def main():
     output = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/vaslo_core.gds")
     output.parent.mkdir(parents=True, exist_ok=True)
@@ -346,6 +353,7 @@ def main():
     library.write_gds(output)
 
     drops = vss_drop(edges)
+    write_drops(output.with_name("vaslo_core_vss.spice"), drops)
     worst = max(drops, key=lambda k: abs(drops[k]))
     print(f"vss drop, tail less bias diode: largest {drops[worst]:.3f} mV at slice {worst}")
     for k in (1, 8, 15):
