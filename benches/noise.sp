@@ -56,7 +56,15 @@ echo "noise_uv = $&noise_uv"
 * Load resistor share
 * ----------------------------------------------------------------------------
 * The poly loads must show thermal noise; a silent model would read zero here.
-let resistor = sqrt(2) * {onoise_total_r.xpre.xr1.x0.rbody_thermal} / $low_gain * 1e6
+* Each load is two strips, and each strip has a body and a head.
+let power = 0
+foreach strip xr1a xr1b xr2a xr2b
+  foreach part rbody rhead
+    set term = "onoise_total_r.xpre.{$strip}.x0.{$part}_thermal"
+    let power = power + $term^2
+  end
+end
+let resistor = sqrt(power) / $low_gain * 1e6
 echo "resistor_noise_uv = $&resistor"
 .endc
 

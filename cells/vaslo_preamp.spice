@@ -13,8 +13,13 @@ xm2 outp vref tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8  as=7.
 * ----------------------------------------------------------------------------
 * Loads
 * ----------------------------------------------------------------------------
-xr1 vdd  outn vss      sky130_fd_pr__res_high_po_0p69 l=30.5  $ 14.9 kOhm, longest with 0.45 V drop at tt
-xr2 vdd  outp vss      sky130_fd_pr__res_high_po_0p69 l=30.5  $ 14.9 kOhm, longest with 0.45 V drop at tt
+* Each load is two strips in series, as drawn, so that the kit's end
+* resistance of 409 Ohm a strip is counted twice. One load is 15.42 kOhm at
+* tt and 27 C, 3.5 % above a single strip of the same total length.
+xr1a vdd   joinn vss   sky130_fd_pr__res_high_po_0p69 l=15.25  $ 7.71 kOhm at tt
+xr1b joinn outn  vss   sky130_fd_pr__res_high_po_0p69 l=15.25  $ 7.71 kOhm at tt
+xr2a vdd   joinp vss   sky130_fd_pr__res_high_po_0p69 l=15.25  $ 7.71 kOhm at tt
+xr2b joinp outp  vss   sky130_fd_pr__res_high_po_0p69 l=15.25  $ 7.71 kOhm at tt
 
 * ----------------------------------------------------------------------------
 * Output capacitors

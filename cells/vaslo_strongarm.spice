@@ -12,8 +12,8 @@ xmt  tail ck   vss  vss sky130_fd_pr__nfet_01v8     w=8    l=0.15 nf=4 ad=1.16  
 * ----------------------------------------------------------------------------
 * Input pair
 * ----------------------------------------------------------------------------
-xmi1 dn   inp  tail vss sky130_fd_pr__nfet_01v8     w=2    l=0.15      ad=0.58   as=0.58   pd=4.58 ps=4.58   $ small gate, small kick into the preamp; 15 mV own sigma
-xmi2 dp   inn  tail vss sky130_fd_pr__nfet_01v8     w=2    l=0.15      ad=0.58   as=0.58   pd=4.58 ps=4.58   $ small gate, small kick into the preamp; 15 mV own sigma
+xmi1 dn   inp  tail vss sky130_fd_pr__nfet_01v8     w=2    l=0.15      ad=0.58   as=0.58   pd=4.58 ps=4.58   $ small gate, small kick into the preamp; latch sigma 18.7 mV at ff_1v98_125
+xmi2 dp   inn  tail vss sky130_fd_pr__nfet_01v8     w=2    l=0.15      ad=0.58   as=0.58   pd=4.58 ps=4.58   $ small gate, small kick into the preamp; latch sigma 18.7 mV at ff_1v98_125
 
 * ----------------------------------------------------------------------------
 * Cross-coupled inverters

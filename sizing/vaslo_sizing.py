@@ -222,9 +222,11 @@ def preamp_netlist(sizes):
         ".subckt pre vin vref outp outn vbn vdd vss",
         mos("xm1", "outn", "vin", "tail", "vss", "nfet_01v8_lvt", sizes["pair_w"], PAIR_LENGTH, sizes["pair_nf"]),
         mos("xm2", "outp", "vref", "tail", "vss", "nfet_01v8_lvt", sizes["pair_w"], PAIR_LENGTH, sizes["pair_nf"]),
-        f"xr1 vdd outn vss sky130_fd_pr__res_high_po_0p69 l={sizes['res_l']:g}",
-        f"xr2 vdd outp vss sky130_fd_pr__res_high_po_0p69 l={sizes['res_l']:g}",
     ]
+    # each load as drawn, two strips of half the length in series
+    for load, output in (("1", "outn"), ("2", "outp")):
+        lines.append(f"xr{load}a vdd join{load} vss sky130_fd_pr__res_high_po_0p69 l={sizes['res_l'] / 2:g}")
+        lines.append(f"xr{load}b join{load} {output} vss sky130_fd_pr__res_high_po_0p69 l={sizes['res_l'] / 2:g}")
     for k in range(TAIL_UNITS):
         lines.append(mos(f"xt{k + 1}", "tail", "vbn", "vss", "vss", "nfet_01v8", 4, 1))
     lines.append(".ends")
@@ -445,7 +447,7 @@ def main():
     print("\n8. Sizes")
     table = [
         ("preamp pair",      f"nfet_01v8_lvt w={pair_w} l={PAIR_LENGTH} nf={sizes['pair_nf']}"),
-        ("preamp load",      f"res_high_po_0p69 l={length:g}"),
+        ("preamp load",      f"2 x res_high_po_0p69 l={length / 2:g} in series"),
         ("preamp tail",      f"{TAIL_UNITS} x nfet_01v8 w=4 l=1"),
         ("latch input pair", f"nfet_01v8 w={SA_INPUT_WIDTH} l={sa_l:g} nf={SA_INPUT_FINGERS}"),
         ("latch nmos",       f"{chosen_latch[1]} w={chosen_latch[2]} l={chosen_latch[3]} nf=2"),
@@ -486,7 +488,8 @@ def compare_cells(sizes, latch):
     strongarm = open(os.path.join(ROOT, "cells", "vaslo_strongarm.spice")).read()
     expected = [
         (preamp, "xm1", "nfet_01v8_lvt", {"w": sizes["pair_w"], "l": PAIR_LENGTH, "nf": sizes["pair_nf"]}),
-        (preamp, "xr1", "res_high_po_0p69", {"l": sizes["res_l"]}),
+        (preamp, "xr1a", "res_high_po_0p69", {"l": sizes["res_l"] / 2}),
+        (preamp, "xr1b", "res_high_po_0p69", {"l": sizes["res_l"] / 2}),
         (preamp, "xt6", "nfet_01v8", {"w": 4, "l": 1}),
         (strongarm, "xmi1", "nfet_01v8", {"w": SA_INPUT_WIDTH, "l": sizes["sa_input_l"]}),
         (strongarm, "xmn1", latch[1], {"w": latch[2], "l": latch[3]}),
