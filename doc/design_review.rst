@@ -191,6 +191,31 @@ been made, and where its figures are recorded.
      - the datasheet's P_E from the regen figures of the same run; the
        model's window parameter
      - yes, datasheet, section 7; model records
+   * - V7
+     - Each preamp load is drawn as two l=15.25 strips in series but was
+       simulated as one l=30.5 strip. The kit adds 409 Ohm of head to every
+       strip, so the drawn load is 15.42 kOhm at tt against 14.89 kOhm, and
+       LVS, which merges series resistors, did not show it.
+     - gain, headroom and noise judged on a load 3.5 % low
+     - The schematic carries two l=15.25 strips in series a load. The
+       preamp_drawn testbench reads gain and noise on the extracted slice
+       with its latch in reset. The rows stay on the schematic, whose gain
+       matches the drawn one within 0.01 % and whose noise is 9 to 11 %
+       higher (reason beside the rows in the configuration).
+     - preamp and noise at tt_1v80_27, ss_1v62_m40 (-40 and 125 C) and
+       ff_1v98_125; preamp_drawn at the same corners; LVS of the slice and
+       the preamp; the planted load fault on the new schematic (gain 3.41
+       at ff_1v98_125)
+     - yes, preamp records, sections 3 to 7, commit 56ade0e. The least
+       gain is 6.73 and the least pair margin 72 mV (94 mV before)
+   * - V10
+     - The StrongARM input pair's comment gave 15 mV for the latch's own
+       offset sigma, where the sizing run and signoff/pending give 18.7 mV.
+     - misleading
+     - The comment gives 18.7 mV at ff_1v98_125.
+     - ``make sizing`` on commit 56ade0e (18.7 mV over 10 samples)
+     - yes, preamp records, section 6. The datasheet's wording on the loads
+       is not changed here
 
 2. Review of the configuration
 ==============================
@@ -206,9 +231,11 @@ of the testbench loads are listed with the kit's own layouts, extracted. The
 logic's gate netlist (typed out from Yosys's output) and the top level
 (typed out by ``cells/vaslo_adc.py``) are included by the testbenches, and
 the top level's estimated wire capacitances are the only ideal elements
-between the blocks. The preamp's own testbench includes the preamp, latch
-and buffer schematics, so its rows (preamp_gain and the two headroom rows)
-judge the schematic although the table reads "met". Every figure that a row
+between the blocks. The preamp's own testbenches include the preamp, latch
+and buffer schematics, so their rows (preamp_gain, preamp_noise and the two
+headroom rows) judge the schematic although the table reads "met". The
+preamp_drawn testbench reads the same gain on the extracted slice and less
+noise (preamp records, section 7). Every figure that a row
 judges is printed by ngspice from a simulation of those transistors, except
 DNL, INL and tau, which ``vaslo.linearity`` and ``vaslo.taufit`` compute from
 the codes and delays that the run wrote.
