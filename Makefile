@@ -52,15 +52,23 @@ sim: all
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
+# The configurations are signed off side by side, each in its own folder,
+# and each one's report is printed whole when it ends.
+RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
+.PHONY: $(RUNS)
+
 test: all
 	$(PYTHON) -m pytest -q tests
-	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+	$(MAKE) -k -j $(words $(RUNS)) --output-sync=target $(RUNS)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+	$(MAKE) -k -j $(words $(RUNS)) --output-sync=target $(RUNS)
+
+$(RUNS): signoff-%:
+	$(SIGNOFF) run signoff/$*.toml
 
 # ----------------------------------------------------------------------------
 # Slice layout
@@ -102,10 +110,13 @@ extract: layout
 	fi; \
 	test "$$errors" -eq 0 && test $$lvs -eq 0
 
-picture: doc/slice_layout.png
+picture: doc/slice_layout.png doc/core_layout.png
 
 doc/slice_layout.png: layout/picture.py $(LAYOUT)/vaslo_slice.gds
 	$(PYTHON_EXE) layout/picture.py
+
+doc/core_layout.png: layout/picture.py $(LAYOUT)/vaslo_core.gds
+	$(PYTHON_EXE) layout/picture.py $(LAYOUT)/vaslo_core.gds $@ 420
 
 # ----------------------------------------------------------------------------
 # Model, probe, datasheet

@@ -1,34 +1,20 @@
 * VASLO seltiming: test mode reads with SEL changing at CK rise and at CK fall
 * ----------------------------------------------------------------------------
-* seltiming.sp : the clock driver, the logic and ideal comparator outputs
+* seltiming.sp : test mode reads of the whole converter against SEL timing
 * ----------------------------------------------------------------------------
-* Comparators 1 to 5 read 1 and 6 to 15 read 0. SEL alternates between 5 and
-* 6 each cycle, so the right reads alternate 1, 0, 1, 0. The first run
+* VIN holds comparators 1 to 5 at 1 and 6 to 15 at 0. SEL alternates between
+* 5 and 6 each cycle, so the right reads alternate 1, 0, 1, 0. The first run
 * changes SEL at CK rise, as the ports table of the README asks; the second
 * changes it at CK fall, with the same 200 ps edge as CK, which is the moment
 * the register takes the bit. The second run is printed, not judged: it shows
 * why SEL must not change there.
 
-.include $ROOT/build/logic/vaslo_logic.spice
+.include $ROOT/benches/adc_fixture.spice
 
 .csparam vdd={vdd}
 
-* supply, clock, reset as in the whole-converter fixture
-vdd     vdd      0        {vdd}
-vck     ck_src   0        pulse(0 {vdd} 19.9n 200p 200p 19.8n 40n)
-rck     ck_src   ck       50
-vrst    rst_src  0        pwl(0 0 5n 0 5.2n {vdd})
-rrst    rst_src  rst_n    50
-
-* clock driver, its latch clock loaded by 15 slices and their wire
-xclk    ck ckl ckd vdd 0 vaslo_clkdrv
-ckl     ckl      0        0.4p
-* the wire from the clock driver to the logic, as in the top
-cckd    ckd      0        15f
-
-* comparator outputs: 1 to 5 high, 6 to 15 low
-vhi     thi      0        {vdd}
-vlo     tlo      0        0
+* input at the centre of code 5: comparators 1 to 5 read 1, 6 to 15 read 0
+vin     vin_src  0        {vrefl + 5.5*(vrefh - vrefl)/16}
 
 * test mode on
 vtm     tm_src   0        {vdd}
@@ -42,20 +28,13 @@ rsel1   sel1_src sel1     50
 rsel2   sel2_src sel2     50
 rsel3   sel3_src sel3     50
 
-xlogic  thi thi thi thi thi tlo tlo tlo tlo tlo tlo tlo tlo tlo tlo
-+       tm sel0 sel1 sel2 sel3 ckd rst_n d0 d1 d2 d3 vdd 0 vaslo_logic
-
-* output loads as in the whole-converter fixture
-xld0 d0 0 0 vdd vdd dl0 sky130_fd_sc_hd__buf_2
-xld1 d1 0 0 vdd vdd dl1 sky130_fd_sc_hd__buf_2
-xld2 d2 0 0 vdd vdd dl2 sky130_fd_sc_hd__buf_2
-xld3 d3 0 0 vdd vdd dl3 sky130_fd_sc_hd__buf_2
-cld0 d0 0 20f
-cld1 d1 0 20f
-cld2 d2 0 20f
-cld3 d3 0 20f
+* Every comparator decides with at least half an LSB of overdrive, so the
+* default tolerance serves the comparators. The reads and the SEL lead
+* depend on the logic's timing alone.
+.options reltol=1e-3
 
 .control
+save d0 ck xadc.ckd
 * Node vectors of the same names hide the parameters once a run exists.
 let supply = vdd
 let period = 40n
@@ -104,7 +83,7 @@ foreach offset 20n 0
     let good = good + ((b0 gt half) eq even)
     let c = c + 1
   end
-  meas tran tckd when v(ckd)=$&half fall=2
+  meas tran tckd when v(xadc.ckd)=$&half fall=2
   meas tran tck when v(ck)=$&half fall=2
   let ckd_lag_ps = 1e12 * (tckd - tck)
   echo "sel changes $offset after the cycle's start: ckd_lag_ps $&ckd_lag_ps reads $&good of 9"

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# picture.py : renders the slice layout to a PNG
+# picture.py : renders a layout to a PNG
 # ----------------------------------------------------------------------------
 
 import os
@@ -10,11 +10,11 @@ import klayout.lay as lay
 
 GDS = sys.argv[1] if len(sys.argv) > 1 else "build/layout/vaslo_slice.gds"
 PNG = sys.argv[2] if len(sys.argv) > 2 else "doc/slice_layout.png"
-HEIGHT = 900
+HEIGHT = int(sys.argv[3]) if len(sys.argv) > 3 else 900
 
 # Drawn layers worth seeing, bottom up; implants and markers stay hidden.
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20),
-         (70, 20), (71, 20), (86, 20), (89, 44)}
+         (70, 20), (71, 20), (72, 20), (86, 20), (89, 44)}
 
 
 def main():
