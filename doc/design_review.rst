@@ -216,6 +216,36 @@ been made, and where its figures are recorded.
      - ``make sizing`` on commit 56ade0e (18.7 mV over 10 samples)
      - yes, preamp records, section 6. The datasheet's wording on the loads
        is not changed here
+   * - C4
+     - With a C-only extraction every wire is one node, so VSS drop and ckl
+       skew read zero. Fed from one end through the slices' own met1 rails,
+       slice 15 would sit about 12 mV high and lose 15 % of its tail.
+     - a tail short of current unseen, gain below its row
+     - The slices' vss straps drop at every slice boundary into a 5.5 um
+       met4 bus under the array, whose pin is at its centre. The layout
+       script computes from the drawn geometry the vss drop between each
+       tail and the bias diode (largest 0.30 mV, at slice 8, against 0.7
+       mV) and the ckl wire's Elmore delay (3.9 ps to slices 1 and 15,
+       0.8 ps to slice 8). The tails testbench puts those drops under 15
+       preamps and the drawn bias and compares their tail currents.
+     - ``make layout``; the own row tail_spread (at most 1 %), every corner
+     - yes, layout records, section 5; tail spread 0.41 % at tt_1v80_27
+       (``signoff sim`` on commit e3f8c13)
+   * - C5
+     - The ladder drawn as one 101 um row did not fit a 300 um array of
+       20 um slices, so tap wires would run 29 to 225 um, and the tap-order
+       fault patched the top-level generator that the core replaces.
+     - unequal tap wires; a fault that no longer applies
+     - The ladder is redrawn at the slice pitch, one segment midway between
+       two taps, so every tap is the same shape and reaches its slice by a
+       12.6 um met3 wire. The core, the periphery's sign-off and the
+       model's ladder run use the one drawing. The tap-order fault is
+       planted in the core script and its schematic together and still
+       fails the model testbench's offset row, and a second core fault
+       (jumpers one short) fails the core's LVS.
+     - LVS of the core and of the ladder; the faults tap_order_reversed and
+       core_jumpers_one_short
+     - yes, layout records, section 5
 
 2. Review of the configuration
 ==============================
@@ -228,9 +258,14 @@ runs at the corners its rows name. The slice, the ladder, the bias and the
 clock driver are listed with their layouts, so every testbench that holds
 them simulates their C-only extractions, and the kit cells of the logic and
 of the testbench loads are listed with the kit's own layouts, extracted. The
-logic's gate netlist (typed out from Yosys's output) and the top level
+analog core (``vaslo_core``) is listed with its layout too, so every
+whole-converter testbench simulates the core extracted whole, with its
+drawn wiring between the blocks, while the one-slice, ladder and preamp
+testbenches hold the blocks drawn alone, which the core places unchanged.
+The logic's gate netlist (typed out from Yosys's output) and the top level
 (typed out by ``cells/vaslo_adc.py``) are included by the testbenches, and
-the top level's estimated wire capacitances are the only ideal elements
+the top level's estimated wire capacitances on the 15 comparator outputs
+and on ckd, between the core and the logic, are the only ideal elements
 between the blocks. The preamp's own testbenches include the preamp, latch
 and buffer schematics, so their rows (preamp_gain, preamp_noise and the two
 headroom rows) judge the schematic although the table reads "met". The
