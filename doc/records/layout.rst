@@ -120,3 +120,104 @@ The ckl rise and fall into 0.4 pF are 128 ps at worst (ss_1v62_m40, -40 C
 for the rise and 125 C for the fall) against the 150 ps of their own rows.
 The top level is not drawn, and its routes stay estimated capacitances in
 ``cells/vaslo_adc.py``.
+
+5. Analog core
+==============
+
+``layout/vaslo_core.py`` draws ``vaslo_core`` into
+``build/layout/vaslo_core.gds``. It places the slice, the ladder, the bias
+and the clock driver drawn by the two other scripts, which it imports, and
+draws only the wiring between them. The core is 388.0 x 79.2 um. The 15
+slices abut on the 20 um pitch between two end dummies, which are slices
+with their vin, vref, vbn and ckl tied to vss, so comparators 1 and 15 have
+the neighbours that comparator 8 has. The slices' vin, vbn and ckl lines
+stop 0.15 um short of each edge, so that a met2 jumper joins every pair of
+real neighbours and none joins a dummy.
+
+.. image:: ../core_layout.png
+   :width: 600
+
+The following table lists how each net of the core is drawn.
+
+=============  ===============================================================
+Net            Drawing
+=============  ===============================================================
+tap1..tap15    the ladder at the slice pitch under the array, segment k
+               midway between taps k - 1 and k, so every tap reaches its
+               slice's vref by the same 12.6 um of met3
+VREFL, VREFH   2 um met1 from the core's left and right edges to the
+               ladder's ends, apart from every other current
+VIN            a 2 um met4 bus under the array from the left edge, with a
+               met3 riser to the centre of each slice's vin line
+vss            the slices' vss straps, merged at each boundary, drop into a
+               5.5 um met4 bus under the array; its pin is at the centre
+vdd            the slices' vdd straps rise into a 3 um met4 bus over the
+               array
+ckl            1.6 um met5 from the clock driver over the vdd bus to a spine
+               down the centre of slice 8, into the abutted ckl line
+vbn            met4 from the bias capacitor's top plate into slice 1's vbn
+               line, then the abutted line
+t1..t15, ckd   met3 straight up to the edge that faces the logic
+=============  ===============================================================
+
+The following table gives the checks of the core from ``signoff run
+signoff/core.toml`` on commit e3f8c13 and from ``make extract
+CELL=vaslo_core``.
+
+=========================================  ========================================
+Check                                      Result
+=========================================  ========================================
+KLayout sky130 deck and Magic full DRC     no violation
+signoff LVS (Magic extraction, netgen)     700 devices and 335 nets match
+``make extract``, Magic full DRC           0 errors
+``make extract``, netgen LVS               netlists match
+C-only extraction                          2621.6 fF of wiring
+planted fault core_jumpers_one_short       caught by LVS
+=========================================  ========================================
+
+The following table gives the wiring capacitance of the core's own nets in
+the C-only extraction that the convert testbench simulated (``signoff sim
+signoff/vaslo.toml convert`` on commit 02214dc), against the estimates that
+the top level carried before the core was drawn.
+
+==========  ===============  ===============
+Net         Extracted (fF)   Estimate (fF)
+==========  ===============  ===============
+VIN         218.3            60
+ckl         198.0            80
+vbn         221.0            100
+tap1        16.6             20
+tap8        16.6             20
+tap15       16.2             20
+==========  ===============  ===============
+
+The extraction keeps capacitance only, so no simulation sees the drop along
+the vss wiring or the skew along ckl. ``make layout`` prints both from the
+drawn geometry with typical sheet resistances (met2 0.125, met3 and met4
+0.047, met5 0.0285 Ohm/sq). The vss drop counts each slice's 60 uA tail
+and 4.5 uA of latch current into its two edge straps, 40 uA of clock driver
+current at the array's left end, and leaves out the slices' met1 rails,
+which run in parallel with the bus. The ckl delay is the Elmore delay of
+the met5 trunk and the abutted met2 line into 13.5 fF a slice.
+
+==============================================  ================  ================
+Figure (``make layout``, commit e3f8c13)        Slice 1, 15       Slice 8
+==============================================  ================  ================
+vss of the tail less that of the bias diode     0.03, -0.03 mV    -0.30 mV
+ckl Elmore delay from the clock driver          3.9 ps            0.8 ps
+==============================================  ================  ================
+
+The largest drop, 0.30 mV at slice 8, is within the 0.7 mV that keeps every
+tail within 1 % (1 mV of vss moves a tail by 1.1 to 1.4 %). The tails
+testbench (own row tail_spread) puts the printed drops under the vss of 15
+preamp schematics fed by the drawn bias and reads the tail currents at the
+operating point. The following table gives its figures from ``signoff sim
+signoff/vaslo.toml tails`` on commit e3f8c13.
+
+=============  ==========  ==========  ==========  ============
+Corner         Tail 1      Tail 8      Tail 15     Spread
+=============  ==========  ==========  ==========  ============
+tt_1v80_27     58.71 uA    58.95 uA    58.76 uA    0.41 %
+ss_1v62_m40    57.90 uA    58.18 uA    57.96 uA    0.48 %
+ff_1v98_125    59.48 uA    59.69 uA    59.52 uA    0.35 %
+=============  ==========  ==========  ==========  ============
