@@ -2,6 +2,8 @@
 # test_rampbench.py : splitting the ramp and joining its parts
 # ----------------------------------------------------------------------------
 
+import os
+
 import pytest
 
 from vaslo import linearity, rampbench
@@ -146,6 +148,11 @@ def test_empty_or_garbled_part_fails(lines):
 # ----------------------------------------------------------------------------
 def test_workers_is_a_positive_count():
     assert rampbench.workers() >= 1
+
+
+def test_workers_ignore_the_thread_limit_of_signoff(monkeypatch):
+    monkeypatch.setenv("OMP_NUM_THREADS", "1")
+    assert rampbench.workers() == len(os.sched_getaffinity(0))
 
 
 def test_command_outside_signoff_fails(monkeypatch):

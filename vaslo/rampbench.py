@@ -3,8 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import os
-import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -80,12 +78,13 @@ def join(parts, refl, refh, steps=STEPS):
 # Runs
 # ----------------------------------------------------------------------------
 def workers():
-    """Processing units of this process, as nproc counts them."""
-    if shutil.which("nproc"):
-        result = subprocess.run(["nproc"], stdout=subprocess.PIPE, text=True)
-        if result.returncode == 0 and result.stdout.strip().isdigit():
-            return max(1, int(result.stdout))
-    return os.cpu_count() or 1
+    """Processing units that this process may run on."""
+    # signoff sets OMP_NUM_THREADS=1 for its ngspice runs, and nproc would
+    # print that, so the count is read from the CPU affinity.
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:
+        return os.cpu_count() or 1
 
 
 def run_part(work, index, first, count, header, netlist):
