@@ -17,8 +17,10 @@ vsel1  sel1    0 0
 vsel2  sel2    0 0
 vsel3  sel3    0 0
 
-* The codes are read with at least 1.5 mV of overdrive, so ngspice's default
-* tolerance serves. The sign-off options' 1e-4 nearly doubles the run time.
+* ngspice's default tolerance is kept for speed. Every code centre lies at
+* least 11 mV from a threshold, and the ramp, whose closest step lies 0.36 mV
+* from a threshold at ff_1v98_125, read the same 128 codes there at reltol
+* 1e-3 as at the sign-off options' 1e-4 (whole-converter records, section 3).
 .options reltol=1e-3
 .tran 0.1n 1400n 0 0.5n
 

@@ -22,8 +22,11 @@ rsel1  sel1_src sel1 50
 rsel2  sel2_src sel2 50
 rsel3  sel3_src sel3 50
 
-* The codes are read with at least 1.5 mV of overdrive, so ngspice's default
-* tolerance serves. The sign-off options' 1e-4 nearly doubles the run time.
+* ngspice's default tolerance is kept for speed. Every read lies at least 5 mV
+* from its comparator's threshold, and the ramp, whose closest step lies
+* 0.36 mV from a threshold at ff_1v98_125, read the same 128 codes there at
+* reltol 1e-3 as at the sign-off options' 1e-4 (whole-converter records,
+* section 3).
 .options reltol=1e-3
 
 .control

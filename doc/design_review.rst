@@ -50,9 +50,14 @@ been made, and where its figures are recorded.
        VIN at the ideal tap plus 6.25 mV left little margin.
      - risks testmode
      - The testmode testbench applies plus and minus 6.25 mV about each
-       tap's own voltage, read in the same run. Segments of 2 kOhm and 10 Ohm
-       references keep every other tap shift under 0.1 mV.
-     - testmode at ff_1v98_125, printing v(tap1), v(tap15) and each margin
+       tap's own voltage, read in the same run. The built ladder's segments
+       of about 290 Ohm draw about 87 uA through the 10 Ohm references, so
+       taps 1 and 15 still move inward, by 0.77 mV at tt_1v80_27 and
+       0.85 mV at ff_1v98_125 (taps testbench of commit 583340f, v(tap1)
+       0.925765 and 0.925846 V, v(tap15) 1.27423 and 1.27415 V), and the
+       taps between them less.
+     - testmode at every corner, printing v(tap1), v(tap15) and each margin;
+       the taps testbench
      - yes, whole-converter records, section 4
    * - R4
      - Thresholds taken from the ramp are quantised to LSB/16, too coarse
@@ -191,6 +196,19 @@ been made, and where its figures are recorded.
      - the datasheet's P_E from the regen figures of the same run; the
        model's window parameter
      - yes, datasheet, section 7; model records
+   * - V8
+     - The ramp, convert, testmode and power testbenches ran at reltol 1e-3
+       on the claim that every read had at least 1.5 mV of overdrive, but at
+       ff_1v98_125 a ramp step lies 0.36 mV below comparator 15's
+       threshold. R3 still gave the first ladder's tap shift of under
+       0.1 mV.
+     - a ramp transition could move by a step unseen; a stale row
+     - The ramp at ff_1v98_125 read the same 128 codes at reltol 1e-4 as at
+       1e-3, so the default tolerance stays, and the four decks give that
+       comparison as its reason. R3 carries the built ladder's tap shift.
+     - ramp at ff_1v98_125 at both tolerances (commit 583340f), codes
+       compared step by step; taps testbench at tt_1v80_27 and ff_1v98_125
+     - yes, whole-converter records, section 3
 
 2. Review of the configuration
 ==============================
@@ -227,6 +245,12 @@ netlist with the kit's Verilog models in Icarus. The flow script runs the
 stock flow, times the routed block at the slow and fast Liberty corners with
 the flow's one typical-RC extraction, and counts the router's and KLayout's
 DRC markers.
+
+The ramp testbench became a command after that reading
+(``vaslo/rampbench.py``) and has not been read in the same way. It writes
+the decks of its four parts from the same header and netlist as the model
+testbench, runs them side by side and prints DNL and INL through
+``vaslo.linearity`` only when every part read all of its own steps.
 
 The drawn blocks are judged in configurations of kind analog:
 ``signoff/slice.toml`` (DRC, LVS, extraction and the slice's offset at every

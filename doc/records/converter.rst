@@ -67,8 +67,57 @@ ff_1v98_125  0.000      0.000      none
 The limit is 0.3 LSB at every corner. Every transition lies midway between
 the two ramp steps about its ideal threshold, so the ramp's grid alone
 limits what these runs can resolve (INL prints 0.0001 LSB from the rounding
-of the ramp's levels). The ramp runs at ngspice's default tolerance, since
-its closest step to a threshold leaves at least 1.5 mV of overdrive.
+of the ramp's levels).
+
+The ramp testbench (``python3 -m vaslo.rampbench``) runs the 128 steps as
+four parts of 32, each an ngspice run in its own folder, as many at a time as
+the process may use cores. Each part starts from reset with one cycle at the
+step before its first (at step 1 for the first part), so every step is
+decided after the same step as in one unbroken ramp. The testbench joins the
+parts' codes into one record only if every part read exactly its own steps
+at their levels, and prints no figure otherwise.
+
+The following table compares the split ramp with one unbroken run of the
+ramp deck of commit 26603a2 at tt_1v80_27. Both ran under ``signoff sim`` on
+this eight-core machine while other work held a load average of 4 to 8. The
+split run is ``make sim``, whose time includes the linearity table.
+
+=======================  ========  ========  =======  ==============
+Run                      Commit    Wall (s)  CPU (s)  Codes
+=======================  ========  ========  =======  ==============
+One run of 129 cycles    26603a2   641       625      128
+Four parts at once       583340f   190       682      128, the same
+=======================  ========  ========  =======  ==============
+
+The two records of VIN and code are identical line for line, so the split
+leaves every code, transition, DNL and INL as it was. Each part sets up the
+whole circuit before its first time step, which takes about 45 s (a run
+stopped there took 48 s) and is most of the 9 % of CPU time that the split
+adds. Eight parts would save about another minute of wall time at about
+five times that cost: a first cut in eight parts, three at a time, took
+892 s of CPU for the same codes at tt_1v80_27.
+
+The ramp runs at ngspice's default tolerance (reltol 1e-3), although a step
+can lie close to a threshold. At ff_1v98_125 tap 15 reads 1.274154 V and
+comparator 15's in-place offset is -0.35 mV (model records, section 3), so
+the step at 1.2734375 V lies 0.36 mV below its threshold. The ramp was
+therefore run at ff_1v98_125 at both tolerances with the split testbench of
+commit 583340f, four parts at once. The 1e-3 run is ``signoff sim``. The
+1e-4 run took the deck without its options line, so the sign-off header's
+1e-4 held, and the header and netlist that signoff wrote for the 1e-3 run,
+and ran ``vaslo.rampbench`` outside signoff.
+
+======  ========  ========  =======  ==============  =========  =========
+reltol  Commit    Wall (s)  CPU (s)  Codes           DNL (LSB)  INL (LSB)
+======  ========  ========  =======  ==============  =========  =========
+1e-3    583340f   182       659      128             0.000      0.000
+1e-4    583340f   226       857      128, the same   0.000      0.000
+======  ========  ========  =======  ==============  =========  =========
+
+The two records are identical line for line, and in both the step 0.36 mV
+below comparator 15's threshold reads 14. The default tolerance is kept, and
+the ramp, convert, testmode and power decks give this comparison as its
+reason.
 
 4. Test mode
 ============
@@ -193,8 +242,10 @@ power      335          .            .            44
 seltiming  247          213          194          .
 =========  ===========  ===========  ===========  ======
 
-The in-place offset testbench, which holds the whole converter, is in the
-one-slice records. The codes testbenches run at ngspice's default
+Since commit 583340f the ramp runs as four parts at once (section 3), which
+cuts its wall time to under a third of the figures above for about 9 %
+more CPU time. The in-place offset testbench, which holds the whole
+converter, is in the one-slice records. The codes testbenches run at ngspice's default
 tolerance, which halved their time against the sign-off options' 1e-4 (a
 scratch convert run at tt_1v80_27 took 134 s of CPU against 241 s, with the
 same codes).
