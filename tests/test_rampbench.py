@@ -159,3 +159,76 @@ def test_command_outside_signoff_fails(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
     assert rampbench.main([]) == 2
+
+
+# ----------------------------------------------------------------------------
+# Command with a stand-in for ngspice
+# ----------------------------------------------------------------------------
+FAKE_NGSPICE = """#!/usr/bin/env python3
+import os, re, sys
+text = open("run.sp").read()
+first = int(re.search(r"^\\.param first_step = (\\d+)", text, re.M).group(1))
+count = int(re.search(r"^\\.param part_steps = (\\d+)", text, re.M).group(1))
+mode = os.environ["FAKE_RAMP"]
+open("run.log", "w").write("")
+if mode == "crash" and first > 1:
+    sys.exit(1)
+lines = ["# vin_volts code"]
+for step in range(first, first + count):
+    vin = 0.9 + 0.025 / 16 + (step - 1) * 0.025 / 8
+    code = min(15, int((vin - 0.9) / 0.025))
+    lines.append(f"{vin:.6g} missing" if mode == "missing" and step == 70 else f"{vin:.6g} {code}")
+open("ramp_codes.txt", "w").write("\\n".join(lines) + "\\n")
+"""
+
+DECK = """* ramp stand-in
+.param first_step = 1
+.param part_steps = 128
+.end
+"""
+
+
+@pytest.fixture
+def bench(tmp_path, monkeypatch):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    ngspice = tools / "ngspice"
+    ngspice.write_text(FAKE_NGSPICE)
+    ngspice.chmod(0o755)
+    (tmp_path / "ramp.sp").write_text(DECK)
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    work = tmp_path / "run"
+    work.mkdir()
+    monkeypatch.setattr(rampbench, "DECK", str(tmp_path / "ramp.sp"))
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(work))
+    monkeypatch.setenv("SIGNOFF_VREFL", str(VREFL))
+    monkeypatch.setenv("SIGNOFF_VREFH", str(VREFH))
+    return work
+
+
+def test_command_joins_its_parts(bench, monkeypatch, capsys):
+    monkeypatch.setenv("FAKE_RAMP", "ideal")
+    assert rampbench.main([]) == 0
+    out = capsys.readouterr().out
+    assert "dnl_lsb = 0.0000" in out and "inl_lsb = " in out
+    assert (bench / "ramp_codes.txt").read_text().splitlines() == part_lines(1, STEPS)
+    assert (bench / "run.sp").is_file()
+    assert sorted(path.name for path in bench.glob("part*")) == [
+        f"part{index}" for index in range(1, rampbench.PARTS + 1)]
+
+
+@pytest.mark.parametrize("mode, reason", [("crash", "ngspice exited with 1"),
+                                          ("missing", "not a number")])
+def test_failed_or_incomplete_part_prints_no_figure(bench, monkeypatch, capsys, mode, reason):
+    monkeypatch.setenv("FAKE_RAMP", mode)
+    assert rampbench.main([]) == 1
+    captured = capsys.readouterr()
+    out = captured.out
+    assert reason in captured.err
+    assert "no figure" in out
+    assert "dnl_lsb" not in out and "inl_lsb" not in out
+    assert not (bench / "ramp_codes.txt").exists()

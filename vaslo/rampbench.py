@@ -118,7 +118,12 @@ def main(argv=None):
     print(f"ramp of {STEPS} steps in {len(plan)} parts, {count} at a time")
 
     # The whole deck is kept beside the parts as the record of what they simulate.
-    (work / "run.sp").write_text(compose(DECK, header, netlist))
+    try:
+        (work / "run.sp").write_text(compose(DECK, header, netlist))
+    except (BenchError, OSError) as error:
+        print(f"rampbench: {error}", file=sys.stderr)
+        print("no figure: the ramp deck could not be written")
+        return 1
 
     # parts
     failures = []
