@@ -95,7 +95,9 @@ whole circuit before its first time step, which takes about 45 s (a run
 stopped there took 48 s) and is most of the 9 % of CPU time that the split
 adds. Eight parts would save about another minute of wall time at about
 five times that cost: a first cut in eight parts, three at a time, took
-892 s of CPU for the same codes at tt_1v80_27.
+892 s of CPU for the same codes at tt_1v80_27. Held to two cores
+(``taskset -c 0,1 make sim`` at commit 855d3e3), the testbench ran two parts
+at a time and gave the same record in 390 s.
 
 The ramp runs at ngspice's default tolerance (reltol 1e-3), although a step
 can lie close to a threshold. At ff_1v98_125 tap 15 reads 1.274154 V and
