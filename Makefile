@@ -12,7 +12,8 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export TMPDIR ?= /tmp
 
 .PHONY: all logic netlist sizing sim test pytest signoff clean \
-        layout extract picture model probe datasheet logic-bench flow
+        layout extract picture model probe datasheet logic-bench flow \
+        sensitivity
 
 all: logic netlist layout
 
@@ -136,3 +137,13 @@ flow:
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Threshold sensitivity
+# ----------------------------------------------------------------------------
+# Runs in a model testbench folder of signoff sim, whose header and netlist
+# it reuses. signoff sim empties its folder on the next run, so copy it first.
+SENSITIVITY_RUN ?= build/signoff/vaslo.sim.model/spec/model/$(CORNER)
+
+sensitivity:
+	$(PYTHON) -m vaslo.sensitivity $(SENSITIVITY_RUN)

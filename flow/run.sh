@@ -50,7 +50,9 @@ fi
 number='^-?[0-9]+\.[0-9]+$'
 setup=$(awk '$1 == "setup" { print $2 }' "$reports/7_slack.txt")
 hold=$(awk '$1 == "hold" { print $2 }' "$reports/7_slack.txt")
-[[ $setup =~ $number && $hold =~ $number ]] || fail "unreadable $reports/7_slack.txt"
+t_setup=$(awk '$1 == "t_setup" { print $2 }' "$reports/7_slack.txt")
+[[ $setup =~ $number && $hold =~ $number && $t_setup =~ $number ]] \
+    || fail "unreadable $reports/7_slack.txt"
 
 # ----------------------------------------------------------------------------
 # Router violations
@@ -107,4 +109,5 @@ EOF
 # ----------------------------------------------------------------------------
 echo "setup_slack_ns = $setup"
 echo "hold_slack_ns = $hold"
+echo "t_setup_slack_ns = $t_setup"
 echo "violations = $((routed + markers))"

@@ -45,10 +45,19 @@ foreach corner {slow fast} {
 }
 report_check_types -max_slew -max_capacitance -max_fanout -violators
 
+# The worst setup path runs from the register to d, so the comparators'
+# own deadline is taken from the paths that start at t[*].
+set t_paths [find_timing_paths -from [get_ports {t[*]}] -path_delay max -corner slow \
+                 -sort_by_slack]
+if {[llength $t_paths] == 0} { error "no setup path from t" }
+set t_slack [get_property [lindex $t_paths 0] slack]
+puts [format "slow t setup slack %.3f" $t_slack]
+
 # Rounded down to 1 ps, so a slack just below zero never reads as 0.000
 set out [open $::env(REPORTS_DIR)/7_slack.txt w]
 foreach {name side} {setup max hold min} {
     set slack [tcl::mathfunc::min {*}[dict get $worst $side]]
     puts $out [format "%s %.3f" $name [expr {floor($slack * 1000.0) / 1000.0}]]
 }
+puts $out [format "t_setup %.3f" [expr {floor($t_slack * 1000.0) / 1000.0}]]
 close $out

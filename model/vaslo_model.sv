@@ -23,6 +23,7 @@ module vaslo_model (
     real tau;               // regeneration time constant (s)
     real t0;                // delay extrapolated to 1 V at VIN (s)
     real period;            // conversion period (s)
+    real deadline;          // CK rise to the last t that the register takes (s)
     real window;            // metastable half-width at VIN (V)
     bit  noise_on;
 
@@ -68,11 +69,14 @@ module vaslo_model (
                 "tau":         tau = value;
                 "t0":          t0 = value;
                 "period":      period = value;
+                "deadline":    deadline = value;
                 default:       ;
             endcase
         end
         $fclose(fd);
-        window = 1.0 * $exp(-(period / 2.0 - t0) / tau);
+        if (deadline <= t0 || deadline > period / 2.0)
+            $fatal(1, "%s: deadline %g s outside t0 to half the period", path, deadline);
+        window = 1.0 * $exp(-(deadline - t0) / tau);
     endtask
 
     // Offset draws of one mismatch sample, with their own seed.
@@ -97,6 +101,7 @@ module vaslo_model (
         tau         = 1.0;
         t0          = 0.0;
         period      = 40e-9;
+        deadline    = 0.0;
         noise_on    = 0;
 
         if (!$value$plusargs("params=%s", path)) $fatal(1, "no +params=FILE");
@@ -112,8 +117,8 @@ module vaslo_model (
     // Comparators
     // ------------------------------------------------------------------------
     // Comparator k decides at CK rise on VIN - V_k - V_os,k plus its draw and
-    // noise. Inside the metastable window it is still unresolved when the
-    // register takes the code at CK fall, and reads either way.
+    // noise. Inside the metastable window it is still unresolved at the
+    // deadline, when the ones counter must have it, and reads either way.
     logic [15:1] t;
     int          metastable = 0;
 

@@ -16,6 +16,8 @@ from vaslo import datasheet
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
 LSB = 0.025
+HALF = 20e-9
+DEADLINE = 11.935e-9
 
 
 # ----------------------------------------------------------------------------
@@ -23,33 +25,103 @@ LSB = 0.025
 # ----------------------------------------------------------------------------
 def test_window_of_one_millivolt():
     tau = 1e-9
-    t0 = 20e-9 - tau * math.log(1000)
-    assert datasheet.window_log10(tau, t0) == pytest.approx(-3, abs=1e-9)
-    assert datasheet.error_log10(tau, t0, LSB) == pytest.approx(math.log10(2e-3 / LSB), abs=1e-9)
+    t0 = HALF - tau * math.log(1000)
+    assert datasheet.window_log10(tau, t0, HALF) == pytest.approx(-3, abs=1e-9)
+    assert datasheet.error_log10(tau, t0, LSB, HALF) == pytest.approx(math.log10(2e-3 / LSB), abs=1e-9)
 
 
 def test_error_probability_of_the_slow_corner():
     tau, t0 = 69.6e-12, 673.9e-12
-    window = 1.0 * math.exp(-(20e-9 - t0) / tau)
-    assert datasheet.window_log10(tau, t0) == pytest.approx(math.log10(window), abs=1e-9)
-    assert datasheet.error_log10(tau, t0, LSB) == pytest.approx(math.log10(2 * window / LSB), abs=1e-9)
-    assert datasheet.scientific(datasheet.error_log10(tau, t0, LSB)) == "2.0e-119"
+    window = 1.0 * math.exp(-(DEADLINE - t0) / tau)
+    assert datasheet.window_log10(tau, t0, DEADLINE) == pytest.approx(math.log10(window), abs=1e-9)
+    assert datasheet.error_log10(tau, t0, LSB, DEADLINE) == pytest.approx(
+        math.log10(2 * window / LSB), abs=1e-9)
+    assert datasheet.scientific(datasheet.error_log10(tau, t0, LSB, DEADLINE)) == "4.3e-69"
+    assert datasheet.scientific(datasheet.error_log10(tau, t0, LSB, HALF)) == "2.0e-119"
+
+
+def test_earlier_deadline_widens_the_window():
+    assert datasheet.window_log10(69.6e-12, 673.9e-12, DEADLINE) > \
+        datasheet.window_log10(69.6e-12, 673.9e-12, HALF)
 
 
 def test_later_t0_and_longer_tau_widen_the_window():
-    base = datasheet.window_log10(50e-12, 500e-12)
-    assert datasheet.window_log10(50e-12, 600e-12) > base
-    assert datasheet.window_log10(60e-12, 500e-12) > base
+    base = datasheet.window_log10(50e-12, 500e-12, DEADLINE)
+    assert datasheet.window_log10(50e-12, 600e-12, DEADLINE) > base
+    assert datasheet.window_log10(60e-12, 500e-12, DEADLINE) > base
 
 
 def test_window_below_float_range():
-    assert datasheet.scientific(datasheet.window_log10(10e-12, 0.0)) == "2.6e-869"
+    assert datasheet.scientific(datasheet.window_log10(10e-12, 0.0, HALF)) == "2.6e-869"
 
 
-@pytest.mark.parametrize("tau, t0", [(0.0, 1e-10), (-5e-11, 1e-10), (5e-11, 20e-9)])
-def test_impossible_fit_fails(tau, t0):
+@pytest.mark.parametrize("tau, t0, deadline", [(0.0, 1e-10, DEADLINE), (-5e-11, 1e-10, DEADLINE),
+                                               (5e-11, DEADLINE, DEADLINE), (5e-11, 1e-10, 0.0),
+                                               (5e-11, 1e-10, 21e-9), (5e-11, 1e-10, math.nan)])
+def test_impossible_fit_fails(tau, t0, deadline):
     with pytest.raises(datasheet.DatasheetError):
-        datasheet.window_log10(tau, t0)
+        datasheet.window_log10(tau, t0, deadline)
+
+
+# ----------------------------------------------------------------------------
+# Deadline from the constraints
+# ----------------------------------------------------------------------------
+SDC = """set_input_delay -clock ck -max 4.0 [get_ports {t[*]}]
+set_input_delay -clock ck -min 0.0 [get_ports {t[*]}]
+set_input_delay -clock ck -max 0.0 [get_ports {tm sel[*]}]
+"""
+
+
+def test_input_delay_of_t():
+    assert datasheet.input_delay(SDC) == 4.0
+    assert datasheet.input_delay(SDC.replace("-max 4.0", "-max 3.5")) == 3.5
+
+
+def test_input_delay_of_the_project():
+    with open(os.path.join(ROOT, "flow", "constraint.sdc")) as handle:
+        assert datasheet.input_delay(handle.read()) > 0
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "0 -max input delays"),
+    (SDC + SDC, "2 -max input delays"),
+    (SDC.replace("-max 4.0", "-max four"), "not a number"),
+    (SDC.replace("-max 4.0", "-max -1"), "not a time"),
+])
+def test_missing_or_garbled_input_delay_fails(text, message):
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.input_delay(text)
+
+
+# ----------------------------------------------------------------------------
+# Test-mode screen
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("sigma, comparator, die", [(2.80e-3, 0.0256, 0.32), (2.49e-3, 0.0121, 0.17),
+                                                    (3.43e-3, 0.0684, 0.65)])
+def test_screen_rejects_good_dies(sigma, comparator, die):
+    share, dies = datasheet.screen_rejection(sigma, 6.25e-3)
+    assert share == pytest.approx(comparator, abs=5e-4)
+    assert dies == pytest.approx(die, abs=0.005)
+
+
+def test_screen_at_one_sigma():
+    share, dies = datasheet.screen_rejection(1.0, 1.0, comparators=1)
+    assert share == pytest.approx(0.3173, abs=1e-4)
+    assert dies == pytest.approx(share)
+
+
+def test_screen_rejects_more_at_larger_sigma():
+    small, _ = datasheet.screen_rejection(2.49e-3, 6.25e-3)
+    large, _ = datasheet.screen_rejection(3.43e-3, 6.25e-3)
+    assert large > small
+    assert datasheet.screen_rejection(3.43e-3, 2.49e-3)[0] == pytest.approx(math.erfc(2.49 / 3.43 / math.sqrt(2)))
+
+
+@pytest.mark.parametrize("sigma, limit", [(0.0, 6.25e-3), (-1e-3, 6.25e-3), (math.nan, 6.25e-3),
+                                          (2.8e-3, 0.0), (2.8e-3, math.inf)])
+def test_impossible_screen_fails(sigma, limit):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.screen_rejection(sigma, limit)
 
 
 @pytest.mark.parametrize("value, text", [(2.04e-119, "2.0e-119"), (9.96e-5, "1.0e-4"), (1.0, "1.0e0"),
@@ -284,7 +356,7 @@ def test_partial_datasheet_marks_what_is_absent(project, tmp_path, capsys):
     assert "generated by vaslo/datasheet.py" in text.splitlines()[0]
     assert f"commit {commit}" in text
     assert "verdict OPEN" in text
-    assert text.count("**Absent from this run:**") == 7
+    assert text.count("**Absent from this run:**") == 8
     assert "spectrum.txt: no such file" in capsys.readouterr().err
 
     lines = text.splitlines()

@@ -232,3 +232,84 @@ def test_table_lists_every_code_with_its_dnl_and_inl():
 def test_table_command_fails_on_missing_file(tmp_path, capsys):
     assert linearity.main(["--table", str(tmp_path / "none.txt")]) == 1
     assert capsys.readouterr().out == ""
+
+
+# ----------------------------------------------------------------------------
+# Thresholds of a search
+# ----------------------------------------------------------------------------
+def threshold_lines(levels, taps=None):
+    taps = taps or ideal_levels()
+    return ["# comparator tap_v threshold_v"] + [
+        f"{k} {tap:.7f} {level:.7f}" for k, (tap, level) in enumerate(zip(taps, levels), 1)]
+
+
+def test_thresholds_are_read_in_comparator_order():
+    levels = ideal_levels()
+    lines = threshold_lines(levels)
+    found = linearity.parse_thresholds([lines[0]] + lines[:0:-1])
+    assert [level for _, level in found] == pytest.approx(levels, abs=1e-9)
+
+
+def test_dnl_of_a_tenth_of_a_millivolt():
+    levels = ideal_levels()
+    levels[7] += 0.1e-3
+    found = linearity.parse_thresholds(threshold_lines(levels))
+    values = [level for _, level in found]
+    assert linearity.dnl(values)[6] == pytest.approx(0.004, abs=1e-9)
+    assert linearity.dnl(values)[7] == pytest.approx(-0.004, abs=1e-9)
+    assert linearity.inl(values)[7] == pytest.approx(0.004, abs=1e-9)
+
+
+def test_ends_pulled_inward():
+    levels = ideal_levels()
+    levels[0] += 0.8e-3
+    levels[-1] -= 1.2e-3
+    offset, gain = linearity.transfer_errors(levels, VREFL, LSB)
+    assert offset == pytest.approx(0.8e-3, abs=1e-12)
+    assert gain == pytest.approx(-2.0e-3, abs=1e-12)
+
+
+def test_uniform_gain_error_reads_no_inl():
+    levels = ideal_levels(lsb=LSB * 0.99, start=VREFL + 0.01 * LSB)
+    offset, gain = linearity.transfer_errors(levels, VREFL, LSB)
+    assert gain == pytest.approx(-0.14 * LSB, abs=1e-12)
+    assert linearity.worst(linearity.inl(levels)) == pytest.approx(0, abs=1e-9)
+
+
+def test_ends_pushed_outward():
+    levels = ideal_levels()
+    levels[0] -= 1.2e-3
+    levels[-1] += 0.8e-3
+    offset, gain = linearity.transfer_errors(levels, VREFL, LSB)
+    assert offset == pytest.approx(-1.2e-3, abs=1e-12)
+    assert gain == pytest.approx(2.0e-3, abs=1e-12)
+
+
+def test_ideal_thresholds_have_no_error():
+    assert linearity.transfer_errors(ideal_levels(), VREFL, LSB) == pytest.approx((0, 0), abs=1e-12)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda lines: lines[:-1], "no threshold of comparators \\[15\\]"),
+    (lambda lines: lines + ["15 1.275 1.2751"], "repeated"),
+    (lambda lines: lines[:3] + ["3 0.975 abc"] + lines[4:], "not a number"),
+    (lambda lines: lines[:3] + ["3 0.975 nan"] + lines[4:], "not finite"),
+    (lambda lines: lines[:3] + ["3 0.975"] + lines[4:], "expected"),
+    (lambda lines: lines + ["16 1.3 1.3"], "out of range"),
+    (lambda lines: lines[:2] + ["2 0.95 0.9"] + lines[3:], "do not rise"),
+    (lambda lines: [], "no threshold"),
+])
+def test_missing_or_garbled_thresholds_fail(edit, message):
+    with pytest.raises(linearity.LinearityError, match=message):
+        linearity.parse_thresholds(edit(threshold_lines(ideal_levels())))
+
+
+def test_missing_threshold_file_fails(tmp_path):
+    with pytest.raises(linearity.LinearityError, match="no such file"):
+        linearity.read_thresholds(str(tmp_path / "thresholds.txt"))
+
+
+@pytest.mark.parametrize("levels, lsb", [(ideal_levels()[:14], LSB), (ideal_levels(), 0.0)])
+def test_impossible_transfer_errors_fail(levels, lsb):
+    with pytest.raises(linearity.LinearityError):
+        linearity.transfer_errors(levels, VREFL, lsb)

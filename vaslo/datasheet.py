@@ -20,16 +20,19 @@ import gdstk
 import numpy as np
 
 from vaslo import linearity, taufit
+from vaslo.modelbench import THRESHOLDS_NAME
 
 ROOT = Path(__file__).resolve().parent.parent
 PLOTS = Path(__file__).resolve().parent / "plots"
 CONFIG = "signoff/vaslo.toml"
+SDC = "flow/constraint.sdc"
 RUN = "build/signoff/vaslo"
 DRAWN_RUNS = (("slice", "signoff/slice.toml"), ("periphery", "signoff/periphery.toml"))
 
 PERIOD = 40e-9
 WINDOW_SCALE = 1.0
 BITS = 4
+SCREEN = 6.25e-3
 PNG_LIMIT = 60_000
 PLOT_SIZE = "560,340"
 METAL_LAYERS = {(67, 20), (68, 20), (69, 20), (70, 20), (71, 20)}
@@ -341,18 +344,48 @@ def find_source(run, bench):
 # ----------------------------------------------------------------------------
 # Error probability
 # ----------------------------------------------------------------------------
-def window_log10(tau, t0, period=PERIOD, scale=WINDOW_SCALE):
-    """log10 of the metastable window at VIN, scale * exp(-(T/2 - t0) / tau), in volts."""
+def window_log10(tau, t0, deadline, scale=WINDOW_SCALE):
+    """log10 of the metastable window at VIN, scale * exp(-(T_r - t0) / tau), in volts."""
     if tau <= 0:
         raise DatasheetError(f"tau of {tau} s is not positive")
-    if t0 >= period / 2:
-        raise DatasheetError(f"t0 of {t0} s is not within half the period")
-    return math.log10(scale) - (period / 2 - t0) / tau / math.log(10)
+    if not 0 < deadline <= PERIOD / 2:
+        raise DatasheetError(f"T_r of {deadline} s is not within half the period")
+    if t0 >= deadline:
+        raise DatasheetError(f"t0 of {t0} s is not before T_r of {deadline} s")
+    return math.log10(scale) - (deadline - t0) / tau / math.log(10)
 
 
-def error_log10(tau, t0, lsb, period=PERIOD, scale=WINDOW_SCALE):
+def error_log10(tau, t0, lsb, deadline, scale=WINDOW_SCALE):
     """log10 of P_E = 2 w / LSB, the chance that a uniform input lands in the window."""
-    return math.log10(2 / lsb) + window_log10(tau, t0, period, scale)
+    return math.log10(2 / lsb) + window_log10(tau, t0, deadline, scale)
+
+
+def input_delay(text, port="t", source="constraint.sdc"):
+    """The -max input delay of a bus in an SDC file, in ns."""
+    pattern = rf"^set_input_delay\s+-clock\s+\S+\s+-max\s+(\S+)\s+\[get_ports\s+\{{{port}\[\*\]\}}\]"
+    found = re.findall(pattern, text, re.M)
+    if len(found) != 1:
+        raise DatasheetError(f"{source}: {len(found)} -max input delays of {port}[*], not 1")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise DatasheetError(f"{source}: input delay {found[0]!r} is not a number") from None
+    if not math.isfinite(value) or value < 0:
+        raise DatasheetError(f"{source}: input delay {found[0]} is not a time")
+    return value
+
+
+# ----------------------------------------------------------------------------
+# Test-mode screen
+# ----------------------------------------------------------------------------
+def screen_rejection(sigma, limit, comparators=2 ** BITS - 1):
+    """Share of comparators and of dies outside +-limit, offsets normal about zero."""
+    if not (math.isfinite(sigma) and sigma > 0):
+        raise DatasheetError(f"offset sigma {sigma} is not positive")
+    if not (math.isfinite(limit) and limit > 0):
+        raise DatasheetError(f"screen limit {limit} is not positive")
+    comparator = math.erfc(limit / (sigma * math.sqrt(2)))
+    return comparator, 1 - (1 - comparator) ** comparators
 
 
 def scientific(log10):
@@ -538,6 +571,19 @@ class Datasheet:
         values = [entry for entry in self.values if entry["row"] == name]
         if not values:
             raise DatasheetError(f"{self.relative(self.spec / 'values.csv')}: no values of row {name}")
+        return values
+
+    def corner_values(self, name):
+        """Values of a row by corner, the first part of each value's where."""
+        values = {}
+        for entry in self.row_values(name):
+            corner = entry["where"].split(",")[0].strip()
+            if corner in values:
+                raise DatasheetError(f"values.csv: row {name} has two values at {corner}")
+            values[corner] = entry["value"]
+        missing = [corner for corner in self.corners if corner not in values]
+        if missing:
+            raise DatasheetError(f"values.csv: no {name} value at {', '.join(missing)}")
         return values
 
     def ensure_terminal(self):
@@ -743,6 +789,58 @@ class Datasheet:
             image(errors_png),
         ])
 
+    def thresholds(self):
+        ramp_dnl = self.corner_values("dnl")
+        ramp_inl = self.corner_values("inl")
+        linearity_rows = []
+        error_rows = []
+        shifts = {}
+        for corner in self.corners:
+            path = self.spec / "model" / corner / THRESHOLDS_NAME
+            try:
+                levels = [level for _, level in linearity.read_thresholds(str(path))]
+                offset, gain = linearity.transfer_errors(levels, self.vrefl, self.lsb)
+                dnl = linearity.worst(linearity.dnl(levels))
+                inl = linearity.worst(linearity.inl(levels))
+            except linearity.LinearityError as error:
+                raise DatasheetError(str(error).replace(f"{self.project}{os.sep}", "")) from None
+            linearity_rows.append([corner, f"{ramp_dnl[corner]:.3f}", f"{dnl:.3f}",
+                                   f"{ramp_inl[corner]:.3f}", f"{inl:.3f}"])
+            error_rows.append([corner, f"{offset * 1e3:+.2f}", f"{offset / self.lsb:+.3f}",
+                               f"{gain * 1e3:+.2f}", f"{gain / self.lsb:+.3f}"])
+            shifts[corner] = [level - self.vrefl - k * self.lsb for k, level in enumerate(levels, 1)]
+        shift_rows = [[str(k), f"{self.vrefl + k * self.lsb:.4f}"]
+                      + [f"{shifts[corner][k - 1] * 1e3:+.2f}" for corner in self.corners]
+                      for k in range(1, 2 ** BITS)]
+        folder = self.relative(self.spec / "model")
+        return "\n".join([
+            paragraph(
+                f"The model testbench bisects the 15 thresholds of the whole converter through "
+                f"test mode to 0.1 mV at every corner (extracted, nominal devices). These "
+                f"thresholds resolve what the ramp's LSB/8 steps cannot, because a ramp transition "
+                f"moves only when a threshold crosses a step, {self.lsb / 8 * 1e3:.3g} mV apart. "
+                f"The following table gives the largest magnitude of the DNL and of the endpoint "
+                f"INL at each corner from the ramp and from the bisected thresholds, in units of "
+                f"the mean step between the first and last threshold."),
+            grid_table(["Corner", "Ramp DNL (LSB)", "Thresholds DNL (LSB)", "Ramp INL (LSB)",
+                        "Thresholds INL (LSB)"], linearity_rows, [12, 10, 12, 10, 12]),
+            paragraph(
+                f"Endpoint INL hides an error common to the ends of the transfer function. The "
+                f"offset error is threshold 1 less its ideal level VREFL + 1 LSB, and the gain "
+                f"error is threshold 15 less threshold 1, less the ideal 14 LSB, with LSB = "
+                f"{self.lsb * 1e3:g} mV. A negative gain error means that the end thresholds lie "
+                f"inward. The following table gives both at each corner."),
+            grid_table(["Corner", "Offset error (mV)", "Offset error (LSB)", "Gain error (mV)",
+                        "Gain error (LSB)"], error_rows, [12, 10, 10, 10, 10]),
+            paragraph(
+                f"The following table gives each threshold less its ideal level, in mV. The "
+                f"ladder current through the 10 Ohm references pulls taps 1 and 15 inward, so an "
+                f"input just below the ideal level of comparator 15 can already read code 15. "
+                f"Data: ``{folder}/<corner>/{THRESHOLDS_NAME}``."),
+            grid_table(["k", "Ideal (V)"] + [f"{corner} (mV)" for corner in self.corners],
+                       shift_rows, [3, 8] + [12] * len(self.corners)),
+        ])
+
     def offset_plot(self):
         rows = [row for row in self.config["spec"]
                 if row["figure"] == "offset.offset_mv" and row.get("statistic") == "sigma"
@@ -832,6 +930,12 @@ class Datasheet:
                           f"{figure(printed, 'fall_reads', self.relative(log)):g}",
                           f"{figure(printed, 'sel_lead_ps', self.relative(log)):g}"])
         sources = {bench_source(self.run, "testmode"), bench_source(self.run, "seltiming")}
+        sigmas = self.corner_values("offset_sigma")
+        screen = []
+        for corner in self.corners:
+            comparator, die = screen_rejection(sigmas[corner] * 1e-3, SCREEN)
+            screen.append([corner, f"{sigmas[corner]:.2f}", f"{comparator * 100:.1f}",
+                           f"{die * 100:.0f}"])
         least = min(table, key=lambda row: float(row[5]))
         return "\n".join([
             paragraph(
@@ -842,7 +946,7 @@ class Datasheet:
                 "mux sits ahead of a register whose clock arrives late through the clock driver."),
             paragraph(
                 f"The following table gives, at each corner, how many comparators read right at "
-                f"their tap plus and minus 6.25 mV, whether SEL = 0 reads 0 while every comparator "
+                f"their tap plus and minus {SCREEN * 1e3:g} mV on nominal devices, whether SEL = 0 reads 0 while every comparator "
                 f"decides 1, the right reads of 9 with SEL changing at CK rise and at CK fall, and "
                 f"the largest lead of SEL before CK fall at which the register still takes the old "
                 f"comparator ({' and '.join(sorted(sources))})."),
@@ -858,7 +962,18 @@ class Datasheet:
                 "normal distribution. ``python3 -m vaslo.probe --dc V1 V2 --ones N1 N2 --trials N`` "
                 "prints both in mV with their statistical errors. For example, 16 ones in 100 "
                 "trials at 0 V and 84 at 2 mV give an offset of 1.0 mV and a noise of 1.0 mV, "
-                "each with an error of 0.1 mV."),
+                "each with an error of 0.1 mV. A production test reads every threshold this way "
+                "and sets its limits from the offset sigma measured over dies."),
+            paragraph(
+                f"The test-mode row runs without mismatch. It shows that each comparator can be "
+                f"read alone, and is no production screen. A go/no-go screen at every tap plus and "
+                f"minus {SCREEN * 1e3:g} mV would reject good dies, because the offset sigma of one "
+                f"slice is about half that margin. Taking each comparator's offset as normal about "
+                f"zero with the sigma of the row offset_sigma, a comparator falls outside with "
+                f"p = P(\\|offset\\| > {SCREEN * 1e3:g} mV) and a die of 15 fails with "
+                f"1 - (1 - p)^15. The following table gives both at each corner."),
+            grid_table(["Corner", "Offset sigma (mV)", "Comparator outside (%)", "Die rejected (%)"],
+                       screen, [12, 10, 12, 10]),
         ])
 
     # ---- 6. noise
@@ -890,7 +1005,18 @@ class Datasheet:
         ])
 
     # ---- 7. error probability
+    def deadline(self):
+        """T_r in s, with the input delay and the slack that make it, in ns."""
+        runs = self.bench_runs("flow")
+        if len(runs) != 1:
+            raise DatasheetError(f"{self.relative(self.spec / 'flow')}: {len(runs)} runs, not 1")
+        log = runs[0] / "command.log"
+        slack = figure(read_figures(log), "t_setup_slack_ns", self.relative(log))
+        delay = input_delay(read_text(self.project / SDC), source=SDC)
+        return (delay + slack) * 1e-9, delay, slack
+
     def error_probability(self):
+        deadline, delay, slack = self.deadline()
         table = []
         points = []
         fits = []
@@ -906,8 +1032,8 @@ class Datasheet:
                 delays = taufit.read_points(path / taufit.FILE_NAME)
             except taufit.FitError as error:
                 raise DatasheetError(str(error)) from None
-            window = window_log10(tau, t0)
-            chance = error_log10(tau, t0, self.lsb)
+            window = window_log10(tau, t0, deadline)
+            chance = error_log10(tau, t0, self.lsb, deadline)
             label = run_label(corner, settings)
             table.append([label, f"{tau * 1e12:.1f}", f"{t0 * 1e12:.0f}", f"{delay:.3f}",
                           scientific(window), scientific(chance)])
@@ -927,14 +1053,21 @@ class Datasheet:
                 f"The regen testbench times one slice from the latch clock's rise to q at 1, 0.1 "
                 f"and 0.01 mV beyond its trip point ({source}). tau and t0 are the slope and "
                 f"intercept of the delay against ln(1 V / overdrive) on the 0.1 and 0.01 mV "
-                f"points, so t0 is the delay extrapolated to 1 V of overdrive. A comparator must "
-                f"resolve within half the period T = {PERIOD * 1e9:g} ns, before CK falls. Its "
-                f"metastable window at VIN and the chance that an input spread uniformly over one "
-                f"LSB ({self.lsb * 1e3:g} mV) lands in it are"),
+                f"points, so t0 is the delay extrapolated to 1 V of overdrive."),
+            paragraph(
+                f"A comparator does not have the whole half period T/2 = {PERIOD / 2 * 1e9:g} ns "
+                f"from CK rise to CK fall, because its decision must still pass the ones counter "
+                f"and meet the register's setup time. The time that it has, T_r, is the input "
+                f"delay of t[15:1] in ``{SDC}`` ({delay:g} ns) plus the setup slack of the paths "
+                f"from t[15:1] at the slow corner of the logic's flow ({slack:g} ns, "
+                f"t_setup_slack_ns of the flow testbench in this run), so T_r = "
+                f"{deadline * 1e9:.3f} ns. The metastable window at VIN and the chance that an "
+                f"input spread uniformly over one LSB ({self.lsb * 1e3:g} mV) lands in it are"),
             "::\n",
-            "    w   = 1 V * exp(-(T/2 - t0) / tau)",
+            "    w   = 1 V * exp(-(T_r - t0) / tau)",
             "    P_E = 2 w / LSB          (per comparator and conversion)\n",
-            "The following table gives both at each run of the testbench.\n",
+            f"The following table gives both at each run of the testbench, with T_r = "
+            f"{deadline * 1e9:.3f} ns.\n",
             grid_table(["Run", "tau (ps)", "t0 (ps)", "Delay at 1 mV (ns)", "w (V)", "P_E"], table,
                        [20, 8, 7, 9, 9, 9]),
             paragraph(
@@ -981,9 +1114,12 @@ class Datasheet:
                 f"The slice is drawn by ``layout/vaslo_slice.py`` with gdstk, {slice_row[1]} um "
                 f"wide and {slice_row[2]} um tall, with the preamp at the bottom, the StrongARM "
                 f"above it and the buffers with the SR latch at the top. The preamp pair is a "
-                f"common centroid with dummies, the loads are interdigitated, and the StrongARM "
-                f"and both latch outputs are mirror-symmetric, because mismatched parasitics "
-                f"would give a dynamic offset. Slices abut on a {slice_row[1]} um pitch."),
+                f"common centroid with dummies. Each preamp load is two 15.25 um res_high_po "
+                f"strips in series, and the four strips lie mirror-symmetric between two dummies "
+                f"(D P P N N D), so the centroids of the two loads are 2.34 um apart. The "
+                f"StrongARM and both latch outputs are mirror-symmetric, because mismatched "
+                f"parasitics would give a dynamic offset. Slices abut on a {slice_row[1]} um "
+                f"pitch."),
             image("slice_layout.png", 200),
             "The following table gives the size of each drawn cell, the extent of its metal.\n",
             grid_table(["Cell", "Width (um)", "Height (um)", "Layout"], sizes, [14, 10, 11, 34]),
@@ -1012,8 +1148,9 @@ class Datasheet:
             parts.append(title(heading) + "\n" + build())
         parts.append(title("4. Results") + "\n" + self.results())
         parts.append(self.section("4.1 Static linearity", self.linearity_plots, "-"))
-        parts.append(self.section("4.2 Offset", self.offset_plot, "-"))
-        parts.append(self.section("4.3 Model spectrum", self.spectrum_plot, "-"))
+        parts.append(self.section("4.2 Thresholds", self.thresholds, "-"))
+        parts.append(self.section("4.3 Offset", self.offset_plot, "-"))
+        parts.append(self.section("4.4 Model spectrum", self.spectrum_plot, "-"))
         parts.append(self.section("5. Test mode", self.test_mode))
         parts.append(self.section("6. Noise", self.noise))
         parts.append(self.section("7. Error probability", self.error_probability))

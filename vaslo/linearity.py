@@ -103,6 +103,63 @@ def worst(values):
 
 
 # ----------------------------------------------------------------------------
+# Thresholds of a search
+# ----------------------------------------------------------------------------
+def parse_thresholds(lines, source="thresholds"):
+    """Return [(tap, threshold)] of comparators 1 to 15 from "k tap_v threshold_v" lines."""
+    found = {}
+    for number, line in enumerate(lines, 1):
+        text = line.strip()
+        if not text or text.startswith("#"):
+            continue
+
+        fields = text.split()
+        if len(fields) != 3:
+            raise LinearityError(f"{source}:{number}: expected 'k tap threshold', got {text!r}")
+        try:
+            k = int(fields[0])
+            tap, level = float(fields[1]), float(fields[2])
+        except ValueError:
+            raise LinearityError(f"{source}:{number}: not a number in {text!r}") from None
+        if not math.isfinite(tap) or not math.isfinite(level):
+            raise LinearityError(f"{source}:{number}: not finite in {text!r}")
+        if not 1 <= k < CODES or k in found:
+            raise LinearityError(f"{source}:{number}: comparator {k} out of range or repeated")
+        found[k] = (tap, level)
+
+    missing = sorted(set(range(1, CODES)) - set(found))
+    if missing:
+        raise LinearityError(f"{source}: no threshold of comparators {missing}")
+    levels = [found[k][1] for k in range(1, CODES)]
+    if any(upper <= lower for lower, upper in zip(levels, levels[1:])):
+        raise LinearityError(f"{source}: thresholds do not rise with k")
+    return [found[k] for k in range(1, CODES)]
+
+
+def read_thresholds(path):
+    if not os.path.isfile(path):
+        raise LinearityError(f"{path}: no such file")
+    with open(path) as handle:
+        return parse_thresholds(handle.read().splitlines(), source=path)
+
+
+def transfer_errors(levels, vrefl, lsb):
+    """Offset and gain error in volts against the ideal thresholds VREFL + k LSB.
+
+    The offset error is T1 less its ideal level, and the gain error is T15 - T1
+    less the ideal 14 LSB, so a threshold pulled inward at both ends reads as
+    a negative gain error.
+    """
+    if len(levels) != CODES - 1:
+        raise LinearityError(f"{len(levels)} thresholds, not {CODES - 1}")
+    if lsb <= 0:
+        raise LinearityError(f"LSB of {lsb} V is not positive")
+    offset = levels[0] - (vrefl + lsb)
+    gain = (levels[-1] - levels[0]) - (CODES - 2) * lsb
+    return offset, gain
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 def report(steps):

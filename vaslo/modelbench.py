@@ -19,6 +19,13 @@ ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCES = ["rtl/vaslo_logic.sv", "model/vaslo_model.sv", "model/vaslo_model_tb.sv"]
 
 PERIOD = 40e-9
+
+# A comparator must settle t[k] before the ones counter and the register's
+# setup use up the rest of the half period. The flow's slow corner leaves
+# the 4 ns input delay of t[*] plus 7.935 ns of setup slack on the paths
+# from t[*] (t_setup_slack_ns of make flow, commit 26603a2), so 11.935 ns
+# after CK rise, not T/2.
+DEADLINE = 11.935e-9
 INPLACE_TAPS = (1, 8, 15)
 MISMATCH_SAMPLES = 10
 SEARCH_HALVINGS = 5
@@ -27,6 +34,7 @@ SINE_SAMPLES = 4096
 SINE_CYCLES = 127
 SINE_DRAWS = 20
 WORKERS = 3
+THRESHOLDS_NAME = "thresholds.txt"
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 COMPARATOR = re.compile(r"^comparator (\d+) tap_v ([-+0-9.eE]+) offset_mv ([-+0-9.eE]+)\s*$")
@@ -204,6 +212,7 @@ def write_parameters(path, values, corner):
         f"tau           0  {values['tau']:.4e}",
         f"t0            0  {values['t0']:.4e}",
         f"period        0  {PERIOD:g}",
+        f"deadline      0  {DEADLINE:g}",
     ]
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -297,6 +306,16 @@ def worst(values):
     return max(values, key=abs)
 
 
+def write_thresholds(path, found, corner):
+    """The 15 thresholds of a search, with the tap read in the same run."""
+    lines = [f"# VASLO thresholds through test mode at {corner}, written by vaslo.modelbench",
+             "# comparator tap_v threshold_v"]
+    for k in range(1, 16):
+        tap, offset = found[k]
+        lines.append(f"{k:2d}  {tap:.7f}  {tap + offset:.7f}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def agreement_lsb(transistors, model, lsb):
     """Largest |model threshold - transistor threshold| in LSB."""
     errors = []
@@ -349,7 +368,7 @@ def main(argv=None):
                 write_parameters(params, values, corner)
                 for line in params.read_text().splitlines()[2:]:
                     print(f"parameter {line}")
-                window = math.exp(-(PERIOD / 2 - values["t0"]) / values["tau"])
+                window = math.exp(-(DEADLINE - values["t0"]) / values["tau"])
                 print(f"parameter window_v {window:.3e}")
                 try:
                     model = comparators(run_model(binary, params, "+mode=search",
@@ -365,6 +384,7 @@ def main(argv=None):
                 _, log = transistor_job.result()
                 try:
                     transistors = comparators(log, work / "search" / "run.log")
+                    write_thresholds(work / THRESHOLDS_NAME, transistors, corner)
                 except MeasurementError as error:
                     print(f"no figure: {error}")
     except BenchError as error:
