@@ -431,3 +431,71 @@ def test_plot_without_points_fails(tmp_path):
     path.write_text("# no bins\n")
     with pytest.raises(datasheet.DatasheetError, match="gnuplot spectrum.gp"):
         datasheet.plot("spectrum", tmp_path / "spectrum.png", datasheet.png_terminal(), data=path)
+
+
+# ----------------------------------------------------------------------------
+# Sections on a small run
+# ----------------------------------------------------------------------------
+def write_thresholds(folder, levels):
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = ["# comparator tap_v threshold_v"]
+    lines += [f"{k} {0.9 + k * LSB:.7f} {level:.7f}" for k, level in enumerate(levels, 1)]
+    (folder / "thresholds.txt").write_text("\n".join(lines) + "\n")
+
+
+def small_sheet(project, tmp_path):
+    return datasheet.Datasheet(project, project / "build" / "signoff" / "vaslo",
+                               tmp_path / "doc", tmp_path / "data")
+
+
+@pytest.fixture
+def thresholds_run(project):
+    spec = project / "build" / "signoff" / "vaslo" / "spec"
+    with open(spec / "values.csv", "a") as handle:
+        handle.write("inl,tt_1v80_27,0.0,LSB,configured\ninl,ss_1v62_m40,0.0625,LSB,configured\n")
+    ideal = [0.9 + k * LSB for k in range(1, 16)]
+    pulled = list(ideal)
+    pulled[0] += 0.8e-3
+    pulled[-1] -= 1.2e-3
+    write_thresholds(spec / "model" / "tt_1v80_27", pulled)
+    write_thresholds(spec / "model" / "ss_1v62_m40", ideal)
+    return spec
+
+
+def test_thresholds_section(project, tmp_path, thresholds_run):
+    text = small_sheet(project, tmp_path).thresholds()
+    lines = text.splitlines()
+    errors = [line for line in lines if line.startswith("| tt_1v80_27") and "+0.80" in line]
+    assert len(errors) == 1
+    assert "| +0.032 " in errors[0] and "| -2.00 " in errors[0] and "| -0.080 " in errors[0]
+    ideal = [line for line in lines if line.startswith("| ss_1v62_m40") and "+0.00" in line]
+    assert len(ideal) == 1
+    ramp = next(line for line in lines if line.startswith("| ss_1v62_m40") and "0.125" in line)
+    assert "| 0.062 " in ramp or "| 0.063 " in ramp
+    row_15 = next(line for line in lines if line.startswith("| 15 "))
+    assert "| -1.20 " in row_15 and "| +0.00 " in row_15
+
+
+def test_thresholds_of_a_missing_corner_fail(project, tmp_path, thresholds_run):
+    (thresholds_run / "model" / "ss_1v62_m40" / "thresholds.txt").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="ss_1v62_m40/thresholds.txt: no such file"):
+        small_sheet(project, tmp_path).thresholds()
+
+
+def test_thresholds_without_ramp_inl_fail(project, tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no values of row inl"):
+        small_sheet(project, tmp_path).thresholds()
+
+
+def test_deadline_of_the_run(project, tmp_path):
+    (project / "flow").mkdir()
+    (project / "flow" / "constraint.sdc").write_text(SDC)
+    folder = project / "build" / "signoff" / "vaslo" / "spec" / "flow" / "tt_1v80_27"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("setup_slack_ns = 7.277\nt_setup_slack_ns = 7.935\n")
+    deadline, delay, slack = small_sheet(project, tmp_path).deadline()
+    assert deadline == pytest.approx(11.935e-9)
+    assert (delay, slack) == (4.0, 7.935)
+    (folder / "command.log").write_text("setup_slack_ns = 7.277\n")
+    with pytest.raises(datasheet.DatasheetError, match="prints no t_setup_slack_ns"):
+        small_sheet(project, tmp_path).deadline()

@@ -313,3 +313,27 @@ def test_missing_threshold_file_fails(tmp_path):
 def test_impossible_transfer_errors_fail(levels, lsb):
     with pytest.raises(linearity.LinearityError):
         linearity.transfer_errors(levels, VREFL, lsb)
+
+
+def test_threshold_command(tmp_path, capsys):
+    levels = ideal_levels()
+    levels[0] += 0.8e-3
+    levels[-1] -= 1.2e-3
+    path = tmp_path / "thresholds.txt"
+    path.write_text("\n".join(threshold_lines(levels)) + "\n")
+    assert linearity.main(["--thresholds", str(path), "0.9", "1.3"]) == 0
+    printed = capsys.readouterr().out
+    assert "offset_error_mv = 0.800" in printed
+    assert "gain_error_mv = -2.000" in printed
+    assert "gain_error_lsb = -0.0800" in printed
+
+
+@pytest.mark.parametrize("refs", [("1.3", "0.9"), ("0.9", "high")])
+def test_threshold_command_with_bad_references_fails(tmp_path, refs):
+    path = tmp_path / "thresholds.txt"
+    path.write_text("\n".join(threshold_lines(ideal_levels())) + "\n")
+    assert linearity.main(["--thresholds", str(path), *refs]) == 1
+
+
+def test_threshold_command_without_references_fails(tmp_path):
+    assert linearity.main(["--thresholds", str(tmp_path / "thresholds.txt")]) == 2

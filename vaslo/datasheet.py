@@ -388,6 +388,11 @@ def screen_rejection(sigma, limit, comparators=2 ** BITS - 1):
     return comparator, 1 - (1 - comparator) ** comparators
 
 
+def signed(value, digits):
+    """A value with its sign, where a rounded zero reads +0."""
+    return f"{round(value, digits) + 0.0:+.{digits}f}"
+
+
 def scientific(log10):
     """A number given by its log10, written as 1.2e-120 (it may lie below float range)."""
     exponent = math.floor(log10)
@@ -806,11 +811,11 @@ class Datasheet:
                 raise DatasheetError(str(error).replace(f"{self.project}{os.sep}", "")) from None
             linearity_rows.append([corner, f"{ramp_dnl[corner]:.3f}", f"{dnl:.3f}",
                                    f"{ramp_inl[corner]:.3f}", f"{inl:.3f}"])
-            error_rows.append([corner, f"{offset * 1e3:+.2f}", f"{offset / self.lsb:+.3f}",
-                               f"{gain * 1e3:+.2f}", f"{gain / self.lsb:+.3f}"])
+            error_rows.append([corner, signed(offset * 1e3, 2), signed(offset / self.lsb, 3),
+                               signed(gain * 1e3, 2), signed(gain / self.lsb, 3)])
             shifts[corner] = [level - self.vrefl - k * self.lsb for k, level in enumerate(levels, 1)]
         shift_rows = [[str(k), f"{self.vrefl + k * self.lsb:.4f}"]
-                      + [f"{shifts[corner][k - 1] * 1e3:+.2f}" for corner in self.corners]
+                      + [signed(shifts[corner][k - 1] * 1e3, 2) for corner in self.corners]
                       for k in range(1, 2 ** BITS)]
         folder = self.relative(self.spec / "model")
         return "\n".join([
@@ -931,6 +936,7 @@ class Datasheet:
                           f"{figure(printed, 'sel_lead_ps', self.relative(log)):g}"])
         sources = {bench_source(self.run, "testmode"), bench_source(self.run, "seltiming")}
         sigmas = self.corner_values("offset_sigma")
+        samples = self.spec_row("offset_sigma").get("samples")
         screen = []
         for corner in self.corners:
             comparator, die = screen_rejection(sigmas[corner] * 1e-3, SCREEN)
@@ -946,8 +952,8 @@ class Datasheet:
                 "mux sits ahead of a register whose clock arrives late through the clock driver."),
             paragraph(
                 f"The following table gives, at each corner, how many comparators read right at "
-                f"their tap plus and minus {SCREEN * 1e3:g} mV on nominal devices, whether SEL = 0 reads 0 while every comparator "
-                f"decides 1, the right reads of 9 with SEL changing at CK rise and at CK fall, and "
+                f"their tap plus and minus {SCREEN * 1e3:g} mV on nominal devices, whether SEL = 0 "
+                f"reads 0 while every comparator decides 1, the right reads of 9 with SEL changing at CK rise and at CK fall, and "
                 f"the largest lead of SEL before CK fall at which the register still takes the old "
                 f"comparator ({' and '.join(sorted(sources))})."),
             grid_table(["Corner", "Comparators (of 15)", "SEL = 0 reads 0", "At CK rise (of 9)",
@@ -965,11 +971,12 @@ class Datasheet:
                 "each with an error of 0.1 mV. A production test reads every threshold this way "
                 "and sets its limits from the offset sigma measured over dies."),
             paragraph(
-                f"The test-mode row runs without mismatch. It shows that each comparator can be "
-                f"read alone, and is no production screen. A go/no-go screen at every tap plus and "
+                f"The test-mode row runs on nominal devices, without mismatch. It shows that each "
+                f"comparator can be read alone, and is no production screen. A go/no-go screen at every tap plus and "
                 f"minus {SCREEN * 1e3:g} mV would reject good dies, because the offset sigma of one "
                 f"slice is about half that margin. Taking each comparator's offset as normal about "
-                f"zero with the sigma of the row offset_sigma, a comparator falls outside with "
+                f"zero with the {samples}-sample sigma of the row offset_sigma (section 4.3), a "
+                f"comparator falls outside with "
                 f"p = P(\\|offset\\| > {SCREEN * 1e3:g} mV) and a die of 15 fails with "
                 f"1 - (1 - p)^15. The following table gives both at each corner."),
             grid_table(["Corner", "Offset sigma (mV)", "Comparator outside (%)", "Die rejected (%)"],

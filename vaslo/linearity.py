@@ -183,13 +183,44 @@ def table(steps):
     return lines
 
 
+def threshold_report(found, vrefl, vrefh):
+    """DNL, INL and the transfer errors of a search's 15 thresholds."""
+    levels = [level for _, level in found]
+    lsb = (vrefh - vrefl) / CODES
+    offset, gain = transfer_errors(levels, vrefl, lsb)
+    lines = [f"threshold_{k}_v = {level:.7f}" for k, level in enumerate(levels, 1)]
+    lines.append(f"dnl_lsb = {worst(dnl(levels)):.4f}")
+    lines.append(f"inl_lsb = {worst(inl(levels)):.4f}")
+    lines.append(f"offset_error_mv = {offset * 1e3:.3f}")
+    lines.append(f"offset_error_lsb = {offset / lsb:.4f}")
+    lines.append(f"gain_error_mv = {gain * 1e3:.3f}")
+    lines.append(f"gain_error_lsb = {gain / lsb:.4f}")
+    return lines
+
+
 def main(argv=None):
     args = sys.argv[1:] if argv is None else argv
+    if args and args[0] == "--thresholds":
+        if len(args) != 4:
+            print("usage: python3 -m vaslo.linearity --thresholds FILE VREFL VREFH", file=sys.stderr)
+            return 2
+        try:
+            vrefl, vrefh = float(args[2]), float(args[3])
+            if not vrefh > vrefl:
+                raise LinearityError(f"VREFH {vrefh} V is not above VREFL {vrefl} V")
+            lines = threshold_report(read_thresholds(args[1]), vrefl, vrefh)
+        except (ValueError, LinearityError, OSError, UnicodeDecodeError) as error:
+            print(f"linearity: {error}", file=sys.stderr)
+            return 1
+        print("\n".join(lines))
+        return 0
+
     show_table = bool(args) and args[0] == "--table"
     if show_table:
         args = args[1:]
     if len(args) > 1:
-        print("usage: python3 -m vaslo.linearity [--table] [FILE]", file=sys.stderr)
+        print("usage: python3 -m vaslo.linearity [--table] [FILE]\n"
+              "       python3 -m vaslo.linearity --thresholds FILE VREFL VREFH", file=sys.stderr)
         return 2
 
     if args:

@@ -24,10 +24,13 @@ and it reads either way, at random, while
 
 ::
 
-    |VIN - V_k - V_os,k - m_k| < 1 V exp(-(T/2 - t0) / tau),    T = 40 ns
+    |VIN - V_k - V_os,k - m_k| < 1 V exp(-(T_r - t0) / tau),    T_r = 11.935 ns
 
 because t0 is the delay extrapolated to 1 V of overdrive at VIN, with the
-preamp inside the slice. The thermometer code drives the product's own
+preamp inside the slice. T_r is the time from CK rise by which t[k] must
+settle so that the ones counter and the register's setup still fit before CK
+fall (section 7). The model testbench writes it to the parameter file as
+``deadline``. The thermometer code drives the product's own
 ``rtl/vaslo_logic.sv``, so the ones count, the test mux and the register on
 CK fall are those of the converter. The noise and the mismatch draws are off
 in the threshold search and on in the sine runs.
@@ -66,7 +69,7 @@ sigma_n (uV)     177          127          255
 gain             8.32         9.94         6.52
 tau (ps)         37.2         63.0         33.0
 t0 (ps)          486          827          340
-window (V)       1.1e-228     5.8e-133     4.2e-259
+window, T/2 (V)  1.1e-228     5.8e-133     4.2e-259
 ===============  ===========  ===========  ===========
 
 The mismatch sigma of ten samples carries a statistical error of about
