@@ -14,9 +14,9 @@ from vaslo import modelbench
 REFERENCE_OHMS = (10, 20)
 # The slope is taken below the bench's 1 kOhm. At 2 kOhm VIN (about 3.5 ns)
 # no longer settles within 20 ns of its 175 and 350 mV steps between the
-# three taps, so that run shows settling rather than kick.
-SOURCE_OHMS = (500, 1000, 2000)
-SLOPE_OHMS = (500, 1000)
+# three taps, which moves the thresholds by over 1 mV and at ff_1v98_125
+# drives comparator 1 out of its bracket.
+SOURCE_OHMS = (500, 1000)
 HALVINGS = 7
 SPAN = 1.6e-3
 STEP_OHMS = 10
@@ -112,7 +112,7 @@ def main(argv=None):
     for k in TAPS:
         shift = per_step(ladder[low][1][k - 1], ladder[high][1][k - 1], low, high)
         print(f"tap{k}_shift_uv = {shift * 1e6:.2f}")
-    low, high = SLOPE_OHMS
+    low, high = SOURCE_OHMS
     for k in INPLACE:
         line = " ".join(f"{ohms:g} {offsets[ohms][k] * 1e3:.4f}" for ohms in SOURCE_OHMS)
         print(f"comparator {k} offset_mv at ohms {line}")
