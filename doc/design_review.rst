@@ -9,7 +9,8 @@ The plan was reviewed before any design work by reviewers who had only the
 requirements and the plan, each working concrete cases at the worst corner.
 A second review of the plan added two cases on test-mode timing and on the
 regen testbench, and a review of the first build added V1 to V5, the first
-of them confirmed by a simulation of all 15 slices on the shared VIN. The
+of them confirmed by a simulation of all 15 slices on the shared VIN. A
+review of the model build added V6 to V10 and the figures F1 to F3. The
 following table keeps every finding, the fix taken and
 the testbench or run that covers it. The last column says whether that run has
 been made, and where its figures are recorded.
@@ -191,6 +192,83 @@ been made, and where its figures are recorded.
      - the datasheet's P_E from the regen figures of the same run; the
        model's window parameter
      - yes, datasheet, section 7; model records
+   * - V6
+     - The test-mode row reads each comparator at its own tap plus and minus
+       6.25 mV on nominal devices, and the datasheet quoted it without
+       saying so. At the 100-sample offset sigma (2.80 mV tt, 2.49 mV ss,
+       3.43 mV ff) a comparator falls outside that window with 2.6, 1.2 and
+       6.8 %, so a die of 15 fails such a screen with 32, 17 and 65 % while
+       it meets the specification's 5 mV sigma.
+     - a tester using the row as a screen rejects up to 65 % of good dies
+     - The datasheet's test section says that the row runs on nominal
+       devices and is no production screen, gives the screening method
+       (each threshold from two-level counts with vaslo.probe, limits set
+       from the measured sigma), and gives the share that a plus and minus
+       6.25 mV screen would reject at each corner, computed from the run's
+       offset_sigma figures. The README's results row needs the same words.
+     - datasheet, section 5; unit tests of the 32, 17 and 65 %
+     - generator and tests only; the datasheet is regenerated with the next
+       sign-off run
+   * - V9
+     - The metastable window took T/2, but the decision must also pass the
+       ones counter and meet the register's setup before CK fall. The
+       flow's worst setup slack (7.277 ns) belongs to the path from the
+       register to d[2]. The paths from t[15:1] have 7.935 ns at the slow
+       corner, so with their 4 ns input delay the comparator has
+       T_r = 11.935 ns.
+     - P_E printed far too small, still negligible
+     - The flow prints t_setup_slack_ns. The datasheet takes T_r as the input
+       delay of t[*] in the constraints plus that slack of the same run, and
+       names T_r beside its P_E table. The model takes T_r from its parameter
+       file (deadline), which the model testbench writes from a constant
+       with its derivation. With run C's regen figures the largest P_E is
+       4.3e-69 (ss_1v62_m40, 125 C) against 2.0e-119 with T/2.
+     - flow testbench (t_setup_slack_ns); datasheet, section 7; the model's
+       window parameter at every corner; unit tests of the window
+     - yes, make flow and model testbench runs of commit 659138d, model
+       records, sections 1 and 7
+   * - V10
+     - The datasheet called the preamp loads interdigitated. Each load is
+       two 15.25 um strips in series, and the four strips are drawn
+       mirror-symmetric between dummies (D P P N N D), with the two loads'
+       centroids 2.34 um apart.
+     - misleading
+     - The datasheet's layout text describes the loads as drawn.
+     - reading
+     - generator only; the datasheet is regenerated with the next sign-off
+       run
+   * - F1
+     - The ramp's LSB/8 steps read DNL and INL of 0.000 LSB, because a
+       transition moves only when a threshold crosses a 3.1 mV step.
+     - the linearity rows cannot show an error below one step
+     - The model testbench keeps the 15 thresholds of its transistor search
+       (0.1 mV) in thresholds.txt. DNL and endpoint INL from them sit beside
+       the ramp's in the datasheet. At most 0.0044 LSB DNL and 0.0095 LSB INL
+       over the corners, at the search's resolution.
+     - model testbench, every corner; datasheet, section 4.2
+     - yes, model testbench runs of commit 659138d, model records, section 8
+   * - F2
+     - Endpoint INL hides the transfer function's offset and gain errors.
+       The ladder current through the 10 Ohm references pulls every tap
+       toward the centre, so comparator 15 trips 1.03 mV (tt) to 1.21 mV
+       (ff) below its ideal level.
+     - an input just below the ideal level of tap 15 reads code 15
+     - The datasheet gives the offset error (threshold 1 against VREFL +
+       1 LSB) and the gain error (threshold 15 less threshold 1 against
+       14 LSB) at every corner, from the same thresholds: +0.28 to +0.53 mV
+       and -1.39 to -1.53 mV (-0.056 to -0.061 LSB).
+     - model testbench, every corner; datasheet, section 4.2
+     - yes, model testbench runs of commit 659138d, model records, section 8
+   * - F3
+     - The references' current and the thresholds' sensitivity to the
+       reference and VIN source resistances were not stated.
+     - the environment a user must provide was not specified
+     - ``vaslo.sensitivity`` (``make sensitivity``) reruns the ladder at 10
+       and 20 Ohm per reference and the in-place search of comparators 1, 8
+       and 15 at VIN source resistances of 0.5 and 1 kOhm, from a model
+       testbench folder, and scales the differences linearly to 10 Ohm.
+     - sensitivity runs at every corner
+     - yes, commit 659138d, model records, section 9
 
 2. Review of the configuration
 ==============================

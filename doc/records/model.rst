@@ -72,6 +72,8 @@ t0 (ps)          486          827          340
 window, T/2 (V)  1.1e-228     5.8e-133     4.2e-259
 ===============  ===========  ===========  ===========
 
+Run C took the window at T/2. Section 7 gives it at T_r.
+
 The mismatch sigma of ten samples carries a statistical error of about
 24 %. The 100-sample rows of the one-slice records give the specification's
 figure.
@@ -168,8 +170,157 @@ alone. In run C the model testbench printed no offset_worst_mv with the
 fault planted, so the row offset_inplace_tt caught it. The other two faults
 of the configuration were caught too (CI records).
 
-7. Limits of the model
+7. Comparator deadline
 ======================
+
+A decision must still pass the ones counter and meet the register's setup
+time before CK fall, so the comparator has less than T/2. The flow script
+prints the setup slack of the paths that start at t[15:1] at the slow
+Liberty corner as t_setup_slack_ns. ``make flow`` on the files of commit
+659138d printed 7.935 ns. The worst setup slack of the block, 7.277 ns,
+belongs to the path from the register to d[2] and its 10 ns output delay,
+and does not bound the comparators. With the 4 ns input delay of t[*] in
+``flow/constraint.sdc``, the comparator has T_r = 4 + 7.935 = 11.935 ns
+from CK rise. Testbenches share no results, so the model testbench holds
+T_r as a constant with this derivation (DEADLINE in ``vaslo/modelbench.py``),
+while the datasheet adds the sign-off run's own t_setup_slack_ns to the
+input delay read from the constraints.
+
+The following table gives the model's metastable window at T/2 and at T_r.
+Both are computed from the tau and t0 that the model testbench fitted at
+each corner's own temperature in the runs of commit 659138d
+(``signoff sim signoff/vaslo.toml model --corner C``). The T_r column is the
+window_v parameter that those runs printed.
+
+===========  ========  =======  ===============  ===============
+Corner       tau (ps)  t0 (ps)  Window, T/2 (V)  Window, T_r (V)
+===========  ========  =======  ===============  ===============
+tt_1v80_27   37.2      486      1.1e-228         1.8e-134
+ss_1v62_m40  63.0      827      5.8e-133         2.4e-77
+ff_1v98_125  33.0      340      4.1e-259         4.1e-153
+===========  ========  =======  ===============  ===============
+
+The datasheet's P_E takes tau and t0 from the regen testbench at -40 and
+125 C. With run C's figures at ss_1v62_m40 and 125 C (tau 69.6 ps, t0
+674 ps) its largest P_E becomes 4.3e-69 at T_r, against 2.0e-119 at T/2.
+This is arithmetic on run C's figures, not a new sign-off run. Either figure
+is negligible.
+
+8. Thresholds and transfer errors
+=================================
+
+The model testbench writes the 15 thresholds of its transistor search to
+``thresholds.txt`` in its run folder, each beside its tap voltage read in
+the same run. ``python3 -m vaslo.linearity --thresholds FILE 0.9 1.3``
+gives their DNL, endpoint INL and the transfer function's errors against the
+ideal levels VREFL + k LSB. The offset error is threshold 1 less its ideal
+level, and the gain error is threshold 15 less threshold 1 less 14 LSB. The
+following table gives them from the model testbench runs of commit 659138d
+(extracted, nominal devices), with the ramp's figures of run C, rounded to
+0.001 LSB, beside them.
+
+===========  ==========  ==========  ==========  ==========  ============  =============
+Corner       Ramp DNL    Thresholds  Ramp INL    Thresholds  Offset error  Gain error
+             (LSB)       DNL (LSB)   (LSB)       INL (LSB)   (mV, LSB)     (mV, LSB)
+===========  ==========  ==========  ==========  ==========  ============  =============
+tt_1v80_27   0.000       0.0044      0.000       0.0036      +0.50, 0.020  -1.53, -0.061
+ss_1v62_m40  0.000       0.0036      0.000       0.0062      +0.53, 0.021  -1.39, -0.056
+ff_1v98_125  0.000       0.0041      0.000       0.0095      +0.28, 0.011  -1.50, -0.060
+===========  ==========  ==========  ==========  ==========  ============  =============
+
+Each threshold is bisected to a 0.1 mV bracket and taken at its middle, so
+a DNL of 0.004 LSB is at the search's resolution. The ramp, in steps of
+3.1 mV, sees neither. The following table gives each threshold less its
+ideal level in mV.
+
+==  ==========  ==========  ===========  ===========
+k   Ideal (V)   tt_1v80_27  ss_1v62_m40  ff_1v98_125
+==  ==========  ==========  ===========  ===========
+1   0.9250      +0.50       +0.53        +0.28
+2   0.9500      +0.48       +0.51        +0.25
+3   0.9750      +0.26       +0.40        +0.22
+4   1.0000      +0.24       +0.30        +0.20
+5   1.0250      +0.13       +0.19        +0.07
+6   1.0500      +0.01       +0.18        -0.06
+7   1.0750      -0.10       +0.08        -0.18
+8   1.1000      -0.21       -0.02        -0.30
+9   1.1250      -0.32       -0.12        -0.42
+10  1.1500      -0.42       -0.22        -0.54
+11  1.1750      -0.53       -0.31        -0.66
+12  1.2000      -0.63       -0.50        -0.77
+13  1.2250      -0.73       -0.59        -0.89
+14  1.2500      -0.83       -0.78        -1.00
+15  1.2750      -1.03       -0.86        -1.21
+==  ==========  ==========  ===========  ===========
+
+The ladder's current through the two 10 Ohm reference sources pulls every
+tap toward the middle of the window in proportion to its distance from tap 8
+(section 9), and the in-place offsets add -0.55 to +0.05 mV. Endpoint INL
+removes this gain error, which the offset and gain errors keep. Comparator 15
+trips 1.03 mV (tt) to 1.21 mV (ff) below its ideal level, so at ff an input
+1 mV below the ideal level of tap 15 already reads code 15.
+
+9. References and VIN source
+============================
+
+``make sensitivity SENSITIVITY_RUN=FOLDER`` (``python3 -m vaslo.sensitivity``)
+reuses the sign-off header and extracted netlist of a model testbench
+folder. It runs the ladder alone (``benches/references.sp``) with 10 and
+20 Ohm in series with each reference, and the in-place search of comparators
+1, 8 and 15 in the whole converter (``benches/tapoffsets.sp``, seven halvings
+to 0.025 mV) with the fixture's VIN source resistor at 500 Ohm and 1 kOhm.
+Each shift is the difference of the two runs scaled linearly to 10 Ohm, so
+the VIN figure is the mean slope between 500 Ohm and the bench's 1 kOhm. It
+was run on copies of the model testbench folders of section 7
+(``build/figures/model/<corner>``), on the files of commit 6fc9354.
+
+The following table gives the references' current at 10 Ohm and the shift
+of the taps per 10 Ohm of reference resistance. Taps 2 to 14 shift in
+proportion to their distance from tap 8, which does not move.
+
+===========  ==========  ===========  ===========  ===========
+Corner       Current     Tap 1        Tap 8        Tap 15
+             (uA)        (mV/10 Ohm)  (mV/10 Ohm)  (mV/10 Ohm)
+===========  ==========  ===========  ===========  ===========
+tt_1v80_27   87.5        +0.759       0.000        -0.750
+ss_1v62_m40  79.4        +0.689       0.000        -0.690
+ff_1v98_125  96.7        +0.839       0.000        -0.830
+===========  ==========  ===========  ===========  ===========
+
+ngspice prints the taps to 1 uV. Each further 10 Ohm in series with each
+reference thus moves the end thresholds inward by as much again as the
+bench's own 10 Ohm, and adds about -0.06 LSB of gain error.
+
+The following table gives the in-place offsets at the two VIN source
+resistances and their slope per 10 Ohm.
+
+===========  ==========  ==========  ==========  ============
+Corner       Comparator  500 Ohm     1 kOhm      Slope
+                         (mV)        (mV)        (uV/10 Ohm)
+===========  ==========  ==========  ==========  ============
+tt_1v80_27   1           -0.2875     -0.2625     +0.5
+tt_1v80_27   8           -0.0875     -0.0375     +1.0
+tt_1v80_27   15          -0.1875     -0.1875     0.0
+ss_1v62_m40  1           -0.1125     -0.1375     -0.5
+ss_1v62_m40  8           -0.0125     0.0875      +2.0
+ss_1v62_m40  15          -0.1625     -0.1375     +0.5
+ff_1v98_125  1           -0.5625     -0.6125     -1.0
+ff_1v98_125  8           -0.2375     -0.2625     -0.5
+ff_1v98_125  15          -0.3375     -0.4125     -1.5
+===========  ==========  ==========  ==========  ============
+
+Every slope is within 2 uV per 10 Ohm, and the differences of 0.025 to
+0.1 mV between the runs are at the search's 0.025 mV resolution and the
+0.04 mV by which the solver's tolerance was seen to move a trip. The kick of
+the 15 latches on VIN therefore does not measurably depend on the source
+resistance near 1 kOhm. A first run at 2 kOhm was dropped, because VIN
+(about 3.5 ns) then no longer settles within 20 ns of the bench's 175 and
+350 mV steps between the three taps. It moved the three thresholds by up to
+1.5 mV at tt and ss and left comparator 1 below its bracket at ff, which is
+a settling limit of a source above 1 kOhm rather than a kick.
+
+10. Limits of the model
+=======================
 
 The model decides on the input at the CK rise alone, so it has no
 kickback, no memory of the previous decision and no settling of VIN or the
