@@ -809,11 +809,12 @@ class Datasheet:
                 inl = linearity.worst(linearity.inl(levels))
             except linearity.LinearityError as error:
                 raise DatasheetError(str(error).replace(f"{self.project}{os.sep}", "")) from None
-            linearity_rows.append([corner, f"{ramp_dnl[corner]:.3f}", f"{dnl:.3f}",
-                                   f"{ramp_inl[corner]:.3f}", f"{inl:.3f}"])
+            linearity_rows.append([corner, f"{ramp_dnl[corner]:.3f}", f"{dnl:.4f}",
+                                   f"{ramp_inl[corner]:.3f}", f"{inl:.4f}"])
             error_rows.append([corner, signed(offset * 1e3, 2), signed(offset / self.lsb, 3),
                                signed(gain * 1e3, 2), signed(gain / self.lsb, 3)])
-            shifts[corner] = [level - self.vrefl - k * self.lsb for k, level in enumerate(levels, 1)]
+            shifts[corner] = [level - (self.vrefl + k * self.lsb)
+                              for k, level in enumerate(levels, 1)]
         shift_rows = [[str(k), f"{self.vrefl + k * self.lsb:.4f}"]
                       + [signed(shifts[corner][k - 1] * 1e3, 2) for corner in self.corners]
                       for k in range(1, 2 ** BITS)]
@@ -839,8 +840,10 @@ class Datasheet:
                         "Gain error (LSB)"], error_rows, [12, 10, 10, 10, 10]),
             paragraph(
                 f"The following table gives each threshold less its ideal level, in mV. The "
-                f"ladder current through the 10 Ohm references pulls taps 1 and 15 inward, so an "
-                f"input just below the ideal level of comparator 15 can already read code 15. "
+                f"ladder current through the 10 Ohm references pulls every tap toward tap 8 in "
+                f"proportion to its distance from it, so an input just below the ideal level of "
+                f"comparator 15 can already read code 15. The search resolves each threshold to "
+                f"0.1 mV, so a DNL of 0.004 LSB is at its resolution. "
                 f"Data: ``{folder}/<corner>/{THRESHOLDS_NAME}``."),
             grid_table(["k", "Ideal (V)"] + [f"{corner} (mV)" for corner in self.corners],
                        shift_rows, [3, 8] + [12] * len(self.corners)),

@@ -23,7 +23,7 @@ PERIOD = 40e-9
 # A comparator must settle t[k] before the ones counter and the register's
 # setup use up the rest of the half period. The flow's slow corner leaves
 # the 4 ns input delay of t[*] plus 7.935 ns of setup slack on the paths
-# from t[*] (t_setup_slack_ns of make flow, commit 26603a2), so 11.935 ns
+# from t[*] (t_setup_slack_ns of make flow, commit 659138d), so 11.935 ns
 # after CK rise, not T/2.
 DEADLINE = 11.935e-9
 INPLACE_TAPS = (1, 8, 15)
