@@ -20,11 +20,24 @@ def test_committed_netlist_is_generated():
     assert committed == load_generator().netlist()
 
 
-def test_every_slice_and_block_present():
+def test_top_holds_core_and_logic():
     text = load_generator().netlist()
-    slices = [line for line in text.splitlines() if line.endswith(" vaslo_slice")]
-    assert len(slices) == 15
-    for k in range(1, 16):
-        assert f" tap{k} ckl vbn t{k} " in slices[k - 1]
-    for block in ("vaslo_ladder", "vaslo_bias", "vaslo_clkdrv", "vaslo_logic"):
+    outputs = " ".join(f"t{k}" for k in range(1, 16))
+    for block in ("vaslo_core", "vaslo_logic"):
+        lines = [line for line in text.splitlines() if line.endswith(f" {block}")]
+        assert len(lines) == 1
+        assert f" {outputs} " in lines[0]
+
+
+def test_core_slices_on_their_own_taps():
+    text = (ROOT / "cells" / "vaslo_core.spice").read_text()
+    slices = [line.split() for line in text.splitlines() if line.endswith(" vaslo_slice")]
+    comparators = [words for words in slices if words[0].startswith("xs")]
+    dummies = [words for words in slices if words[0].startswith("xd")]
+    assert [words[1:6] for words in comparators] == [
+        ["vin", f"tap{k}", "ckl", "vbn", f"t{k}"] for k in range(1, 16)]
+    assert len(dummies) == 2
+    for words in dummies:
+        assert words[1:5] == ["vss"] * 4
+    for block in ("vaslo_ladder", "vaslo_bias", "vaslo_clkdrv"):
         assert text.count(f" {block}\n") == 1
