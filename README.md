@@ -12,24 +12,35 @@ falling clock edge. A test mode reads each comparator alone.
 The preamp divides the latch offset by its gain and shields the ladder and VIN
 from the latch's kickback, helped by a 25 fF capacitor on each preamp output
 and a small latch input pair. The converter's worth is its static linearity
-and offset over corners and mismatch. The slice, the ladder, the bias and the
-clock driver are drawn by short gdstk scripts and every testbench simulates
-their extracted netlists. The logic is simulated as the kit's standard cells,
-extracted from the kit's own layouts, and the top-level wiring as estimated
-capacitances.
+and offset over corners and mismatch. The analog core (`vaslo_core`) is
+drawn whole: the 15 slices between two tied-off end dummies, the ladder at
+the slice pitch, the bias, the clock driver and the wiring between them.
+Every whole-converter testbench simulates the core's extraction, and the
+one-slice testbenches the slice drawn alone. The logic is simulated as the
+kit's standard cells, extracted from the kit's own layouts. Only the 15
+comparator outputs and ckd, between the core and the logic, are still
+estimated capacitances.
 
 ## 1. Block diagram
 
 ```
- VREFH ─┬─ R16 ─ tap15 ─ R15 ─ ... ─ tap1 ─ R1 ─┬─ VREFL          vaslo_ladder
-        │        │                      │       │
- VIN ───┼────────┼──────────────────────┼───────┘
-        │   ┌────▼─────────────────┐    ▼
-        │   │ vaslo_slice k (x15)  │   ...      preamp -> StrongARM -> buffers -> NAND SR latch
- IBIAS ─┴─► │ vbn  vin  vref  ckl  ├─ t[k] ──► vaslo_logic (kit cells): ones count, TM/SEL mux,
- vaslo_bias └──────────────────────┘            4-bit register on CK fall, RST_N ───► D[3:0]
- CK ─► vaslo_clkdrv ─► ckl (15 latches), ckd (logic)
+ vaslo_core (drawn) ──────────────────────────────────────────┐
+ │ VREFL ── R1 ── tap1 ── R2 ── ... ── tap15 ── R16 ── VREFH    │  vaslo_ladder
+ │               │                      │                      │
+ │ VIN ──► slice 1 ... slice 15 (vin, vref, ckl, vbn) ─────────┼─ t1..t15 ──► vaslo_logic (kit cells):
+ │   dummy ─┘  preamp -> StrongARM -> buffers -> SR latch └─ dummy   │   ones count, TM/SEL mux, 4-bit
+ │ IBIAS ─► vaslo_bias ─ vbn        CK ─► vaslo_clkdrv ─ ckl   ├─ ckd ──────► register on CK fall ──► D[3:0]
+ └─────────────────────────────────────────────────────────────┘            RST_N, TM, SEL[3:0]
 ```
+
+The core is 388 x 79 um. The slices abut on a 20 um pitch, the ladder runs
+under them with one segment between every two taps, so each tap reaches its
+slice by the same 12.6 um of wire, and VIN comes in on a met4 bus under the
+array. vss leaves on a wide met4 bus under the array and vdd on one over it.
+The clock driver feeds ckl down a spine at the array's centre, and the
+comparator outputs and ckd leave at the top edge, which faces the logic.
+
+![The analog core](doc/core_layout.png)
 
 ## 2. Ports
 
@@ -117,8 +128,12 @@ and prints its codes, DNL and INL:
 
     make sim                      # CORNER=ss_1v62_m40 or ff_1v98_125 for the others
 
-It prints each code's transition, DNL and INL, and the path of the record
-that holds the code of every ramp step.
+It runs the 128 steps as four parts of 32, each in its own folder and each
+starting from reset on the step before its first, so every step follows the
+same step as in one unbroken ramp. The parts run side by side on up to four
+cores (190 s at tt_1v80_27 on eight cores, against 641 s as one run, with
+the same code at every step). It prints each code's transition, DNL and INL,
+and the path of the record that holds the code of every ramp step.
 
 The second runs the tests: the measurement scripts' unit tests under pytest,
 then `signoff run` on each configuration in `signoff/`:
@@ -149,13 +164,19 @@ its reset test in Icarus, and `make flow` takes the logic through the stock
 OpenROAD flow of sky130hd and prints its slack and violations.
 
 `make layout extract` draws the slice with `layout/vaslo_slice.py` into
-`build/layout/vaslo_slice.gds` and the ladder, bias and clock driver with
-`layout/vaslo_periphery.py` into `build/layout/vaslo_periphery.gds`, then
+`build/layout/vaslo_slice.gds`, the ladder, bias and clock driver with
+`layout/vaslo_periphery.py` into `build/layout/vaslo_periphery.gds` and the
+core with `layout/vaslo_core.py` into `build/layout/vaslo_core.gds`, then
 runs Magic's full DRC, a C-only extraction and a netgen LVS against `cells/`,
 and prints the DRC count and the LVS result. `CELL=` picks the cell
-(`vaslo_slice` by default, or `vaslo_preamp`, `vaslo_strongarm`,
-`vaslo_srlatch`, `vaslo_ladder`, `vaslo_bias`, `vaslo_clkdrv`). `make
-picture` renders `doc/slice_layout.png` with KLayout.
+(`vaslo_slice` by default, or `vaslo_core`, `vaslo_preamp`,
+`vaslo_strongarm`, `vaslo_srlatch`, `vaslo_ladder`, `vaslo_bias`,
+`vaslo_clkdrv`). Drawing the core also prints, from its geometry, the vss
+drop between each tail and the bias diode and the ckl wire's delay to
+slices 1, 8 and 15, which the C-only extraction cannot show. `make picture`
+renders `doc/slice_layout.png` and `doc/core_layout.png` with KLayout.
+`make sensitivity` reruns the ladder and the in-place search of a model
+testbench folder at other reference and VIN source resistances.
 
 The project needs these tools on the PATH: ngspice 45, Yosys with read_slang,
 Magic, netgen, Icarus Verilog, Verilator 5, OpenROAD with its flow scripts
@@ -174,14 +195,14 @@ The following table lists where each part lives.
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block; `vaslo_adc.spice` is typed out by `cells/vaslo_adc.py` |
+| cells/ | one SPICE subcircuit a block, the core's hand-written schematic among them; `vaslo_adc.spice` is typed out by `cells/vaslo_adc.py` |
 | rtl/ | the logic in SystemVerilog, its Yosys script, the gate-to-SPICE converter, its self-checking and reset testbenches |
 | model/ | the real-number model of the converter and its Verilator testbench |
 | flow/ | the OpenROAD flow of the logic: configuration, constraints, script |
-| layout/ | the gdstk scripts of the slice and of the ladder, bias and clock driver, the Magic and netgen scripts, the layout picture |
+| layout/ | the gdstk scripts of the slice, of the ladder, bias and clock driver and of the core, the Magic and netgen scripts, the layout picture |
 | benches/ | ngspice testbenches that `signoff` runs, and the corners of the crossing runs |
 | sizing/ | the sizing sweeps behind the device sizes |
-| vaslo/ | measurement scripts (linearity, tau fit, probe), the model testbench and the datasheet generator with its gnuplot scripts |
+| vaslo/ | measurement scripts (linearity, tau fit, probe, sensitivity), the ramp and model testbenches and the datasheet generator with its gnuplot scripts |
 | tests/ | pytest tests of the measurement scripts, and the planted faults (tests/faults/) |
-| signoff/ | the locked limits, the configurations of the converter, the drawn slice and the drawn periphery, the pending list |
+| signoff/ | the locked limits, the configurations of the converter, the drawn core, slice and periphery, the pending list |
 | doc/ | datasheet, design review, records of the runs, notes on design failures |
