@@ -24,13 +24,15 @@ estimated capacitances.
 ## 1. Block diagram
 
 ```
- vaslo_core (drawn) ──────────────────────────────────────────┐
- │ VREFL ── R1 ── tap1 ── R2 ── ... ── tap15 ── R16 ── VREFH    │  vaslo_ladder
- │               │                      │                      │
- │ VIN ──► slice 1 ... slice 15 (vin, vref, ckl, vbn) ─────────┼─ t1..t15 ──► vaslo_logic (kit cells):
- │   dummy ─┘  preamp -> StrongARM -> buffers -> SR latch └─ dummy   │   ones count, TM/SEL mux, 4-bit
- │ IBIAS ─► vaslo_bias ─ vbn        CK ─► vaslo_clkdrv ─ ckl   ├─ ckd ──────► register on CK fall ──► D[3:0]
- └─────────────────────────────────────────────────────────────┘            RST_N, TM, SEL[3:0]
+ ┌───────────────────────────────────────────────────────────────────┐
+ │ vaslo_core, drawn                                                 │
+ │                                                                   │
+ │ VREFL ─ R1 ─ tap1 ─ R2 ─ ... ─ tap15 ─ R16 ─ VREFH   vaslo_ladder │
+ │            │                      │                               │
+ │ VIN ──► slice 1   ...    slice 15         preamp -> StrongARM ->  ├─ t1..t15 ─► vaslo_logic (kit cells): ones count,
+ │   dummy              (x15)            dummy  buffers -> SR latch  │             TM/SEL mux, 4-bit register on CK fall
+ │ IBIAS ─► vaslo_bias ─► vbn   CK ─► vaslo_clkdrv ─► ckl            ├─ ckd ─────► RST_N, TM, SEL[3:0]            ─► D[3:0]
+ └───────────────────────────────────────────────────────────────────┘
 ```
 
 The core is 388 x 79 um. The slices abut on a 20 um pitch, the ladder runs
