@@ -36,7 +36,9 @@ LADDER_AT  = (VREF_X - TAP_X0, -19.0)
 BIAS_AT    = (LEFT, 0.0)
 CLOCK_AT   = (-34.0, 36.5)
 TRUNK_Y    = 57.7                             # ckl on met5 over the vdd bus
-SPINE_X    = 8 * PITCH                        # the array's centre
+CENTRE_X   = 8 * PITCH                        # the array's centre, slice 8
+SPINE_X    = CENTRE_X + HALF_WIDTH            # over the vss strap of slices 8, 9
+DROP_X     = CENTRE_X + 5.0                   # slice 8's own ckl riser
 Q_X        = -0.9                             # slice output riser
 VBN_DROP_X = PITCH - 6.0                      # into slice 1's vbn line
 BIAS_VDD_X = LEFT + 6.5
@@ -226,6 +228,10 @@ def place_clock(b, cell, ckl_x, ckd_x):
     b.pin("met3", "ckd", x - 0.2, TOP - 0.6, x + 0.2, TOP)
 
     # ckl up to met5, along the top, down the spine at the array's centre
+    # The spine comes down over the vss strap between slices 8 and 9 and
+    # reaches the ckl line through slice 8's own clock riser. Run down the
+    # middle of slice 8, it moved comparator 8's threshold by -0.3 to -0.7 mV
+    # against its neighbours.
     x = x0 + ckl_x
     y = y0 + (CLK_N_TOP + CLK_P_BOTTOM) / 2
     via3_array(b, x - 1.0, x + 1.0, y0 + CLK_N_TOP, y0 + CLK_P_BOTTOM)
@@ -234,9 +240,8 @@ def place_clock(b, cell, ckl_x, ckd_x):
     b.hwire("met5", x - 0.8, SPINE_X + 0.8, TRUNK_Y, width=1.6)
     b.vwire("met5", SPINE_X, LINES["ckl"], TRUNK_Y + 0.8, width=1.6)
     via4(b, SPINE_X, LINES["ckl"])
-    b.via3(SPINE_X, LINES["ckl"])
-    b.via2(SPINE_X, LINES["ckl"])
-    met3_pad(b, SPINE_X, LINES["ckl"])
+    b.hwire("met4", DROP_X, SPINE_X, LINES["ckl"], width=0.6)
+    b.via3(DROP_X, LINES["ckl"])
     trunk_um = (TRUNK_Y - y) + (SPINE_X - x) + (TRUNK_Y - LINES["ckl"])
 
     # supplies: vdd rail up to the vdd bus, vss rail across to dummy 0
@@ -263,7 +268,7 @@ def vss_drop(edges):
     """
     width = VSS_BUS[1] - VSS_BUS[0]
     per_um = SHEET["met4"] / width
-    pin = SPINE_X
+    pin = CENTRE_X
     diode = BIAS_AT[0] + 28.0
     current = {}
     for position in range(1, SLICES + 1):
@@ -296,17 +301,24 @@ def vss_drop(edges):
 def ckl_delay(trunk_um):
     """Elmore delay of ckl from the driver to slices 1, 8 and 15, in ps.
 
-    The met5 trunk feeds the ckl line at slice 8, and each pitch of the
-    line carries the load of every slice beyond it.
+    The met5 trunk feeds the met2 ckl line at slice 8's clock riser, and each
+    piece of the line carries the load of every slice beyond it.
     """
     trunk = SHEET["met5"] * trunk_um / 1.6
-    line = SHEET["met2"] * PITCH / 0.3
+    per_um = SHEET["met2"] / 0.3
     load = LATCH_CLOCK_FF * 1e-15
+    slices = [slice_x(p) for p in range(1, SLICES + 1)]
     delays = {}
     for target in (1, 8, 15):
         total = trunk * SLICES * load
-        for step in range(abs(target - 8)):
-            total += line * (7 - step) * load
+        way = 1 if slice_x(target) > DROP_X else -1
+        points = sorted((x for x in slices if 0 < (x - DROP_X) * way <= (slice_x(target) - DROP_X) * way),
+                        key=lambda x: (x - DROP_X) * way)
+        here = DROP_X
+        for point in points:
+            beyond = sum(1 for x in slices if (x - point) * way >= 0)
+            total += per_um * abs(point - here) * load * beyond
+            here = point
         delays[target] = total * 1e12
     return delays
 
@@ -326,8 +338,8 @@ def core(slice_block, ladder_block, bias_block, clock_block, ckl_x, ckd_x):
 
     # ports on the buses
     b.pin("met4", "vin", LEFT, VIN_BUS[0], LEFT + 1.0, VIN_BUS[1])
-    b.pin("met4", "vss", SPINE_X - 0.5, VSS_BUS[0], SPINE_X + 0.5, VSS_BUS[1])
-    b.pin("met4", "vdd", SPINE_X - 0.5, VDD_BUS[0], SPINE_X + 0.5, VDD_BUS[1])
+    b.pin("met4", "vss", CENTRE_X - 0.5, VSS_BUS[0], CENTRE_X + 0.5, VSS_BUS[1])
+    b.pin("met4", "vdd", CENTRE_X - 0.5, VDD_BUS[0], CENTRE_X + 0.5, VDD_BUS[1])
     return b, edges, trunk
 
 

@@ -104,10 +104,10 @@ run A of the README (commit 9c14844).
 Cell            Size (um)       Drawing                         LVS          Wiring
                                                                              (fF)
 ==============  ==============  ==============================  ===========  =========
-vaslo_ladder    101.0 x 10.7    48 strips of 1.41 x 2.5 um in    48 devices   52.2
-                                one row with a dummy at each     match
-                                end, segments alternating so
-                                taps share head straps
+vaslo_ladder    326.0 x 8.3     48 strips of 1.41 x 2.5 um in    48 devices   LADDER_FF
+                                16 segments of three, one        match
+                                segment every 20 um, taps on
+                                one line at the slice pitch
 vaslo_bias      43.7 x 33.2     diode, five 17 um strips in      3 devices    95.2
                                 series, 30 x 30 um MIM           match
 vaslo_clkdrv    19.0 x 18.9     two rows of fingers, ckl on a    12 devices   72.1
@@ -118,8 +118,10 @@ All three have no violation in KLayout's sky130 deck and Magic's full DRC,
 and ``make extract CELL=...`` gives 0 errors and a netgen match for each.
 The ckl rise and fall into 0.4 pF are 128 ps at worst (ss_1v62_m40, -40 C
 for the rise and 125 C for the fall) against the 150 ps of their own rows.
-The top level is not drawn, and its routes stay estimated capacitances in
-``cells/vaslo_adc.py``.
+The ladder was first drawn as one 101 um row with alternating segments; it
+is now drawn at the slice pitch for the core (section 5), and the sizes,
+LVS and wiring of the ladder in the table are those of run D of the README.
+The bias and the clock driver are unchanged since run A.
 
 5. Analog core
 ==============
