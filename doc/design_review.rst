@@ -315,8 +315,8 @@ been made, and where its figures are recorded.
        met4 bus under the array, whose pin is at its centre. The layout
        script computes from the drawn geometry the vss drop between each
        tail and the bias diode (largest 0.30 mV, at slice 8, against 0.7
-       mV) and the ckl wire's Elmore delay (3.9 ps to slices 1 and 15,
-       0.8 ps to slice 8). The tails testbench puts those drops under 15
+       mV) and the ckl wire's Elmore delay (4.2 and 3.8 ps to slices 1
+       and 15, 1.0 ps to slice 8). The tails testbench puts those drops under 15
        preamps and the drawn bias and compares their tail currents.
      - ``make layout``; the own row tail_spread (at most 1 %), every corner
      - yes, layout records, section 5; tail spread 0.41 % at tt_1v80_27

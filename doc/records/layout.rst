@@ -156,7 +156,8 @@ vss            the slices' vss straps, merged at each boundary, drop into a
 vdd            the slices' vdd straps rise into a 3 um met4 bus over the
                array
 ckl            1.6 um met5 from the clock driver over the vdd bus to a spine
-               down the centre of slice 8, into the abutted ckl line
+               over the vss strap between slices 8 and 9, then met4 into
+               slice 8's clock riser and the abutted ckl line
 vbn            met4 from the bias capacitor's top plate into slice 1's vbn
                line, then the abutted line
 t1..t15, ckd   met3 straight up to the edge that faces the logic
@@ -203,10 +204,10 @@ which run in parallel with the bus. The ckl delay is the Elmore delay of
 the met5 trunk and the abutted met2 line into 13.5 fF a slice.
 
 ==============================================  ================  ================
-Figure (``make layout``, commit e3f8c13)        Slice 1, 15       Slice 8
+Figure (``make layout``, commit 22364d8)        Slice 1, 15       Slice 8
 ==============================================  ================  ================
 vss of the tail less that of the bias diode     0.03, -0.03 mV    -0.30 mV
-ckl Elmore delay from the clock driver          3.9 ps            0.8 ps
+ckl Elmore delay from the clock driver          4.2, 3.8 ps       1.0 ps
 ==============================================  ================  ================
 
 The largest drop, 0.30 mV at slice 8, is within the 0.7 mV that keeps every
