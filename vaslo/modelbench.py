@@ -33,7 +33,7 @@ SEARCH_SPAN = 1.6e-3
 SINE_SAMPLES = 4096
 SINE_CYCLES = 127
 SINE_DRAWS = 20
-WORKERS = 3
+WORKERS = 2                                   # block runs beside the search
 THRESHOLDS_NAME = "thresholds.txt"
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -100,17 +100,34 @@ def compose(deck, header, netlist, params=None, seed=None):
     return "\n".join([title, head, f".include {netlist}", rest, ""])
 
 
-def run_deck(folder, deck, header, netlist, params=None, seed=None):
-    """Run one deck in its own folder; return its figures and log lines."""
+def start_deck(folder, deck, header, netlist, params=None, seed=None):
+    """Start one deck in its own folder; return the folder and the process."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(compose(deck, header, netlist, params, seed))
-    result = subprocess.run(["ngspice", "-b", "run.sp", "-o", "run.log"], cwd=folder,
-                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    process = subprocess.Popen(["ngspice", "-b", "run.sp", "-o", "run.log"], cwd=folder,
+                               stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    return folder, process
+
+
+def run_deck(folder, deck, header, netlist, params=None, seed=None):
+    """Run one deck in its own folder; return its figures and log lines."""
+    return finish_deck(*start_deck(folder, deck, header, netlist, params, seed))
+
+
+def stop_deck(started):
+    _, process = started
+    process.kill()
+    process.wait()
+
+
+def finish_deck(folder, process):
+    """Wait for a started deck; return its figures and log lines."""
+    code = process.wait()
     log = (folder / "run.log").read_text(errors="replace").splitlines() \
         if (folder / "run.log").exists() else []
-    if result.returncode != 0:
-        raise BenchError(f"{folder}: ngspice exited with {result.returncode}")
+    if code != 0:
+        raise BenchError(f"{folder}: ngspice exited with {code}")
     figures = {}
     for line in log:
         match = FIGURE.match(line)
@@ -346,16 +363,19 @@ def main(argv=None):
     lsb = (refh - refl) / 16
 
     # A testbench that met an error voids the figures that need it; a
-    # simulation that failed stops the command.
+    # simulation that failed stops the command. The transistor search runs
+    # beside the block runs and is stopped when one of them met an error,
+    # because a converter whose comparators miss their own taps on their own
+    # outputs would only run the search's 110 cycles to an error.
     transistors = model = values = None
     sndr = draws = None
+    searching = None
     try:
+        if search:
+            searching = start_deck(work / "search", "benches/search.sp", header, netlist,
+                                   params={"halvings": SEARCH_HALVINGS,
+                                           "span": f"{SEARCH_SPAN * 1e3}m"})
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            transistor_job = None
-            if search:
-                transistor_job = pool.submit(
-                    run_deck, work / "search", "benches/search.sp", header, netlist,
-                    params={"halvings": SEARCH_HALVINGS, "span": f"{SEARCH_SPAN * 1e3}m"})
             jobs = block_runs(work, header, netlist, pool)
             binary = build_model(work)
 
@@ -363,6 +383,10 @@ def main(argv=None):
                 values = parameters(jobs, work)
             except MeasurementError as error:
                 print(f"no figure: the model's parameters are incomplete ({error})")
+                if searching is not None:
+                    stop_deck(searching)
+                    searching = None
+                    print("no figure: the transistor search was stopped after that error")
             if values is not None:
                 params = work / "model_params.txt"
                 write_parameters(params, values, corner)
@@ -380,8 +404,9 @@ def main(argv=None):
                     print(f"no figure: {error}")
                 sndr, draws = model_sine(binary, params, work, values["sigma_offset"])
 
-            if transistor_job is not None:
-                _, log = transistor_job.result()
+            if searching is not None:
+                _, log = finish_deck(*searching)
+                searching = None
                 try:
                     transistors = comparators(log, work / "search" / "run.log")
                     write_thresholds(work / THRESHOLDS_NAME, transistors, corner)
@@ -391,6 +416,9 @@ def main(argv=None):
         print(f"modelbench: {error}", file=sys.stderr)
         print("no figure: a simulation or the model's build failed")
         return 1
+    finally:
+        if searching is not None:
+            stop_deck(searching)
 
     # Figures
     for k in range(1, 16):
