@@ -68,8 +68,9 @@ pytest:
 signoff: all
 	$(MAKE) -k -j $(words $(RUNS)) --output-sync=target $(RUNS)
 
+# The flow's own make must not inherit this make's job server and -k.
 $(RUNS): signoff-%:
-	$(SIGNOFF) run signoff/$*.toml
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL $(SIGNOFF) run signoff/$*.toml
 
 # ----------------------------------------------------------------------------
 # Slice layout

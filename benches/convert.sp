@@ -25,6 +25,7 @@ vsel3  sel3    0 0
 .tran 0.1n 1400n 0 0.5n
 
 .control
+save v(d0) v(d1) v(d2) v(d3) v(vin) xadc.xcore.tap8
 * Node vectors of the same names hide the parameters once a run exists.
 let supply = vdd
 let refl   = vrefl

@@ -25,6 +25,7 @@ vsel3  sel3    0 0
 .tran 0.1n 1780n 0 0.5n
 
 .control
+save vdd#branch vrh#branch vrl#branch
 * Node vectors of the same names hide the parameters once a run exists.
 let supply = vdd
 let refl   = vrefl

@@ -1,13 +1,11 @@
-* VASLO seltiming: test mode reads with SEL changing at CK rise and at CK fall
+* VASLO seltiming: test mode reads with SEL changing at CK rise
 * ----------------------------------------------------------------------------
-* seltiming.sp : test mode reads of the whole converter against SEL timing
+* seltiming.sp : test mode reads of the whole converter, SEL at CK rise
 * ----------------------------------------------------------------------------
 * VIN holds comparators 1 to 5 at 1 and 6 to 15 at 0. SEL alternates between
-* 5 and 6 each cycle, so the right reads alternate 1, 0, 1, 0. The first run
-* changes SEL at CK rise, as the ports table of the README asks; the second
-* changes it at CK fall, with the same 200 ps edge as CK, which is the moment
-* the register takes the bit. The second run is printed, not judged: it shows
-* why SEL must not change there.
+* 5 and 6 each cycle at CK rise, as the ports table of the README asks, so
+* the right reads alternate 1, 0, 1, 0. SEL changing at CK fall and its lead
+* before that fall are read by the sellead testbench.
 
 .include $ROOT/benches/adc_fixture.spice
 
@@ -43,12 +41,11 @@ let ncycle = 10
 
 * Cycle c decides at the CK rise at 40c + 20 ns and its bit is taken on the
 * CK fall at 40(c+1) ns. SEL is 5 in even cycles and 6 in odd ones, so bits 0
-* and 1 of SEL change every cycle: at the CK rise of the cycle in the first
-* run, at the CK fall that ends the cycle before it in the second. Each SEL
-* edge runs from 100 ps before the nominal instant to 100 ps after it, as
-* the clock's do, so its midpoint is the clock edge's: cycle c's level holds
+* and 1 of SEL change at the CK rise of every cycle. Each SEL edge runs from
+* 100 ps before the nominal instant to 100 ps after it, as the clock's do,
+* so its midpoint is the clock edge's: cycle c's level holds
 * from the end of its own edge to the start of the next one.
-foreach offset 20n 0
+foreach offset 20n
   let wave0 = vector(4 * ncycle)
   let wave1 = vector(4 * ncycle)
   let c = 0
@@ -88,72 +85,10 @@ foreach offset 20n 0
   let ckd_lag_ps = 1e12 * (tckd - tck)
   echo "sel changes $offset after the cycle's start: ckd_lag_ps $&ckd_lag_ps reads $&good of 9"
   * Plain variables outlive the run's plot.
-  if $offset eq 0
-    set fall = "$&good"
-  else
-    set rise = "$&good"
-  end
-end
-
-* SEL lead that still reads right
-* SEL is 5 through the CK fall at 80 ns and 6 through the one at 120 ns, and
-* each change leads its CK fall by lead, so the right reads are 1 then 0. A
-* bisection finds, to 25 ps, the largest lead below 1.6 ns at which both are
-* still right: the hold slack of SEL against CK at the pins.
-set lo = 0
-set hi = 1.6n
-set probe = 1.6n
-repeat 7
-  let lead = $probe
-  let t1 = 80n - lead - 100p
-  let t2 = 120n - lead - 100p
-  let w0 = vector(6)
-  let w0[0] = 0
-  let w0[1] = supply
-  let w0[2] = t1
-  let w0[3] = supply
-  let w0[4] = t1 + 200p
-  let w0[5] = 0
-  let w1 = w0
-  let w1[1] = 0
-  let w1[3] = 0
-  let w1[5] = supply
-  let w0b = vector(10)
-  let w1b = vector(10)
-  let i = 0
-  while i lt 6
-    let w0b[i] = w0[i]
-    let w1b[i] = w1[i]
-    let i = i + 1
-  end
-  let w0b[6] = t2
-  let w0b[7] = 0
-  let w0b[8] = t2 + 200p
-  let w0b[9] = supply
-  let w1b[6] = t2
-  let w1b[7] = supply
-  let w1b[8] = t2 + 200p
-  let w1b[9] = 0
-  alter @vsel0[pwl] = w0b
-  alter @vsel1[pwl] = w1b
-  tran 0.05n 160n 0 0.2n
-  meas tran r1 find v(d0) at=110n
-  meas tran r2 find v(d0) at=150n
-  let right = (r1 gt half) * (r2 lt half)
-  if right
-    set lo = "$probe"
-  else
-    set hi = "$probe"
-  end
-  let mid = ($lo + $hi) / 2
-  set probe = "$&mid"
+  set rise = "$&good"
 end
 
 let rise_reads = $rise
-let fall_reads = $fall
-let sel_lead_ps = 1e12 * $lo
 print rise_reads
-print fall_reads
-print sel_lead_ps
 .endc
 .end

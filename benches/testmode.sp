@@ -30,6 +30,9 @@ rsel3  sel3_src sel3 50
 .options reltol=1e-3
 
 .control
+save v(d0) v(d1) v(d2) v(d3) v(vin) xadc.xcore.ckl
+save xadc.xcore.tap1 xadc.xcore.tap2 xadc.xcore.tap3 xadc.xcore.tap4 xadc.xcore.tap5 xadc.xcore.tap6 xadc.xcore.tap7
+save xadc.xcore.tap8 xadc.xcore.tap9 xadc.xcore.tap10 xadc.xcore.tap11 xadc.xcore.tap12 xadc.xcore.tap13 xadc.xcore.tap14 xadc.xcore.tap15
 * Node vectors of the same names hide the parameters once a run exists.
 let supply = vdd
 let refl   = vrefl

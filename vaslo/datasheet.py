@@ -926,18 +926,22 @@ class Datasheet:
         table = []
         testmode = self.run_per_corner("testmode")
         seltiming = self.run_per_corner("seltiming")
+        sellead = self.run_per_corner("sellead")
         for corner in self.corners:
             log = testmode[corner] / "run.log"
             printed = read_figures(log)
             read_ok = figure(printed, "read_ok", self.relative(log))
             sel_zero = figure(printed, "sel_zero_ok", self.relative(log))
             log = seltiming[corner] / "run.log"
+            rise = figure(read_figures(log), "rise_reads", self.relative(log))
+            log = sellead[corner] / "run.log"
             printed = read_figures(log)
             table.append([corner, f"{read_ok:g}", "yes" if sel_zero == 1 else "no",
-                          f"{figure(printed, 'rise_reads', self.relative(log)):g}",
+                          f"{rise:g}",
                           f"{figure(printed, 'fall_reads', self.relative(log)):g}",
                           f"{figure(printed, 'sel_lead_ps', self.relative(log)):g}"])
-        sources = {bench_source(self.run, "testmode"), bench_source(self.run, "seltiming")}
+        sources = {bench_source(self.run, "testmode"), bench_source(self.run, "seltiming"),
+                   bench_source(self.run, "sellead")}
         sigmas = self.corner_values("offset_sigma")
         samples = self.spec_row("offset_sigma").get("samples")
         screen = []
