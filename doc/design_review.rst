@@ -10,7 +10,10 @@ requirements and the plan, each working concrete cases at the worst corner.
 A second review of the plan added two cases on test-mode timing and on the
 regen testbench, and a review of the first build added V1 to V5, the first
 of them confirmed by a simulation of all 15 slices on the shared VIN. A
-review of the model build added V6 to V10 and the figures F1 to F3. The
+review of the model build added V6 to V10 and the figures F1 to F3. A
+review of the plan for the drawn core, power-down and the macro added C1 to
+C5, of which C3 to C5 belong to the drawn core and stand here; C1 and C2
+come with power-down. The
 following table keeps every finding, the fix taken and
 the testbench or run that covers it. The last column says whether that run has
 been made, and where its figures are recorded.
@@ -306,6 +309,21 @@ been made, and where its figures are recorded.
        testbench folder, and scales the differences linearly to 10 Ohm.
      - sensitivity runs at every corner
      - yes, commit 659138d, model records, section 9
+   * - C3
+     - The drawn core, live dummies, window searches and power-down rows
+       would add about 110 CPU-minutes to the 174 that CI took, against a
+       budget of 200 and an aim of 30 minutes of wall time.
+     - the 200 CPU-minute budget, the 30-minute aim
+     - The end dummies are tied off and no window search is run. The ramp
+       runs as four parallel parts and the model testbench stops its
+       transistor search once a block run met an error, which shortens the
+       tap-order fault. The convert, testmode and power testbenches save
+       only the nodes they read, SEL at CK fall and its lead are read on the
+       clock driver and logic with the core's ckl load, and the core's own
+       row runs at the typical corner. The four configurations are signed
+       off side by side.
+     - the timed .ci/run on a clean clone
+     - yes, CI records, CI_FIGURES
    * - C4
      - With a C-only extraction every wire is one node, so VSS drop and ckl
        skew read zero. Fed from one end through the slices' own met1 rails,
