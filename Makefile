@@ -43,10 +43,10 @@ cells/vaslo_adc.spice: cells/vaslo_adc.py
 sizing:
 	$(PYTHON) sizing/vaslo_sizing.py
 
-RAMP_RECORD = build/signoff/vaslo.sim.ramp/spec/ramp/$(CORNER)/ramp_codes.txt
+RAMP_RECORD = build/signoff/vaslo.sim.ramp/spec/ramp/$(CORNER)_workers_4.0/ramp_codes.txt
 
 sim: all
-	$(SIGNOFF) sim signoff/vaslo.toml ramp --corner $(CORNER)
+	$(SIGNOFF) sim signoff/vaslo.toml ramp --corner $(CORNER) --at workers=4
 	$(PYTHON) -m vaslo.linearity --table $(RAMP_RECORD)
 	@echo "code of every ramp step: $(RAMP_RECORD)"
 

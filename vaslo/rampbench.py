@@ -113,8 +113,16 @@ def main(argv=None):
         print(f"rampbench: {missing} not set; run it through signoff", file=sys.stderr)
         return 2
 
+    # The sign-off runs the three corners side by side with the other
+    # testbenches, so its parts run two at a time; make sim asks for four.
     plan = split(STEPS, PARTS)
-    count = min(workers(), len(plan))
+    try:
+        wanted = int(float(os.environ.get("SIGNOFF_WORKERS", "2")))
+    except ValueError:
+        print(f"rampbench: SIGNOFF_WORKERS={os.environ['SIGNOFF_WORKERS']!r} is no count",
+              file=sys.stderr)
+        return 2
+    count = max(1, min(workers(), wanted, len(plan)))
     print(f"ramp of {STEPS} steps in {len(plan)} parts, {count} at a time")
 
     # The whole deck is kept beside the parts as the record of what they simulate.
