@@ -286,7 +286,9 @@ been made, and where its figures are recorded.
        the ramp's in the datasheet. At most 0.0044 LSB DNL and 0.0095 LSB INL
        over the corners, at the search's resolution.
      - model testbench, every corner; datasheet, section 4.2
-     - yes, model testbench runs of commit 659138d, model records, section 8
+     - yes, model testbench runs of commit 659138d, model records, section 8;
+       on the drawn core (run of 0403f6b) 0.019 LSB DNL and 0.015 LSB INL
+       at ff_1v98_125, datasheet, section 4.2
    * - F2
      - Endpoint INL hides the transfer function's offset and gain errors.
        The ladder current through the 10 Ohm references pulls every tap
@@ -298,7 +300,9 @@ been made, and where its figures are recorded.
        14 LSB) at every corner, from the same thresholds: +0.28 to +0.53 mV
        and -1.39 to -1.53 mV (-0.056 to -0.061 LSB).
      - model testbench, every corner; datasheet, section 4.2
-     - yes, model testbench runs of commit 659138d, model records, section 8
+     - yes, model testbench runs of commit 659138d, model records, section 8;
+       on the drawn core (run of 0403f6b) +0.18 to +0.53 mV and -1.39 to
+       -1.53 mV, datasheet, section 4.2
    * - F3
      - The references' current and the thresholds' sensitivity to the
        reference and VIN source resistances were not stated.
@@ -323,7 +327,9 @@ been made, and where its figures are recorded.
        row runs at the typical corner. The four configurations are signed
        off side by side.
      - the timed .ci/run on a clean clone
-     - yes, CI records, CI_FIGURES
+     - yes, CI records: 186.7 CPU-minutes and 31.5 minutes of wall time
+       for the run of 0403f6b, 1.5 minutes over the aim, because the
+       model testbench's one-process searches start late in the run
    * - C4
      - With a C-only extraction every wire is one node, so VSS drop and ckl
        skew read zero. Fed from one end through the slices' own met1 rails,

@@ -41,12 +41,37 @@ first      107         15          0          first build, schematic only
 9b3939d    173.6       37.5        0          the same verdicts; the model
                                               testbench's period as one
                                               constant, an unused field gone
+34664c0    213.7       31.4        2          drawn core; core, periphery,
+                                              slice PASS; vaslo FAIL: the
+                                              flow stopped under make's job
+                                              server (note), and CPU over
+                                              the budget (note)
+3420a85    187.0       30.1        0          core PASS, periphery PASS,
+                                              slice PASS, vaslo PASS (30
+                                              rows, 3 faults caught)
+0458de0    206.9       32.9        0          the same verdicts; the model
+                                              testbench listed first (see
+                                              section 4)
+0403f6b    186.7       31.5        0          core PASS, periphery PASS,
+                                              slice PASS, vaslo PASS (30
+                                              rows, 3 faults caught)
 =========  ==========  ==========  =========  ===================================
 
-The CPU minutes are 8864 s of user and 92 s of system time for 3987006,
+Since 34664c0 the configurations are signed off side by side (core,
+periphery, slice and vaslo), and the runs from it on include the
+configuration of the drawn core. Their CPU minutes are 12700 s of user and
+124 s of system time for 34664c0, 11101 s and 120 s for 3420a85, 12298 s
+and 115 s for 0458de0, and 11092 s and 106 s for 0403f6b. The run of
+0403f6b, the last, stays within the 200-minute budget but took 31.5 minutes
+of wall time, 1.5 over the 30-minute aim, because the three transistor
+searches of the model testbench start about 12 minutes into the spec check
+and each runs as one process for 12 to 14 minutes. The CPU minutes of the
+earlier runs are 8864 s of user and 92 s of system time for 3987006,
 8750 s and 95 s for 9c14844, 9374 s and 98 s for 954e76f, 10107 s and
 116 s for 7547bea, 9901 s and 115 s for 94de29f, and 10294 s and 125 s for
-9b3939d. The same testbenches vary by about 7 % from run to run.
+9b3939d. The same testbenches vary by about 7 % from run to run, and by 11 % between
+the runs of 3420a85 and 0458de0, which differ only in the order of the
+testbenches in the configuration.
 The run of 7547bea took 35.9 minutes of wall time, over the 30-minute aim,
 because the model testbench's threshold search at each corner (about 14
 minutes) and then the fault of the reversed taps (about 10 minutes) each
@@ -107,3 +132,41 @@ comparators in place. The offset testbench's mismatch samples now seek only
 the trip after a 0, which took its 303 runs from 1542 s to 1040 s. The
 fault of the reversed taps reruns the model testbench at the typical corner
 alone. About 30 CPU-minutes are left within the 200-minute budget.
+
+4. The runs with the drawn core
+===============================
+
+Every whole-converter testbench holds the drawn core from 34664c0 on, and
+its wiring makes each of their transients about 12 % slower (convert at
+tt_1v80_27 took 4.5 CPU-minutes on the core against about 4 before). The run
+of 34664c0 went over the budget: the SEL timing testbench on the whole
+converter took about 26 CPU-minutes, the core's own row ran at three
+corners, and the convert, testmode and power testbenches saved every node of
+the flat core and logic (note on CI's CPU with the drawn core). The run of
+3420a85 took 187.0 CPU-minutes and 30.1 minutes of wall time. In it the
+model testbenches' transistor searches started 11.7 minutes after
+``.ci/run`` and set the end of the spec check. With the model testbench
+listed first in the configuration (0458de0) they started 12.5 minutes
+after ``.ci/run`` all the same, and the run took 206.9 CPU-minutes and 32.9
+minutes, so the order of 3420a85 came back in 0403f6b. There the ramp's
+parts also run two at a time in the sign-off, against four for ``make
+sim``, so that fewer processes than before share the cores while the
+other testbenches run.
+
+The following table gives single testbench runs at tt_1v80_27 by ``signoff
+sim`` on commit 3420a85, user time, with four other runs beside each.
+
+==============================  ===============
+Testbench                       CPU (min)
+==============================  ===============
+convert                         3.3
+testmode                        3.6
+power                           4.0
+seltiming (SEL at CK rise)      2.0
+sellead (SEL at CK fall, lead)  2.0
+==============================  ===============
+
+The core's own configuration took 475 s for its row at tt_1v80_27 in the run
+of 3420a85, beside the other three. The tap-order fault now stops its model
+testbench after about 3 minutes, once the in-place block run met its error,
+where it ran the whole search for about 10 minutes before.

@@ -99,6 +99,24 @@ five times that cost: a first cut in eight parts, three at a time, took
 (``taskset -c 0,1 make sim`` at commit 855d3e3), the testbench ran two parts
 at a time and gave the same record in 390 s.
 
+With the drawn core (commit 0403f6b) the comparison was made again at
+tt_1v80_27: ``make sim``, four parts at once, and one unbroken run of the
+whole deck that the ramp testbench writes beside its parts (``ngspice -b
+run.sp`` in a copy of its folder), side by side on the eight cores while three
+convert runs of the crossing records shared them.
+
+=======================  ========  ========  =======  ==============
+Run                      Commit    Wall (s)  CPU (s)  Codes
+=======================  ========  ========  =======  ==============
+One run of 129 cycles    0403f6b   657       529      128
+Four parts at once       0403f6b   243       889      128, the same
+Four parts, alone        0403f6b   239       850      128, the same
+=======================  ========  ========  =======  ==============
+
+The records are again identical line for line. The last row is ``make sim``
+again with nothing else running, and its wall time includes the extraction
+of the cells and the linearity table.
+
 The ramp runs at ngspice's default tolerance (reltol 1e-3), although a step
 can lie close to a threshold. At ff_1v98_125 tap 15 reads 1.274154 V and
 comparator 15's in-place offset is -0.35 mV (model records, section 3), so
@@ -171,40 +189,46 @@ the schematic.
 5. SEL timing
 =============
 
-The seltiming testbench holds the clock driver and the logic as kit cells,
-with ideal comparator outputs: comparators 1 to 5 read 1 and 6 to 15 read 0.
 TM is 1 and SEL alternates between 5 and 6 each cycle, so the right reads
-alternate 1 and 0. It runs three ways: SEL changing at CK rise, as the ports
-table of the README asks (9 reads, the own row testmode_sel_at_rise); SEL
-changing at CK fall with the same 200 ps edge as CK, the moment the register
-takes the bit (9 reads, printed, not judged); and a bisection, to 25 ps, of
-the largest lead of SEL before CK fall at which the register still takes the
-old comparator. That lead is the hold slack of SEL against CK at the pins:
-the mux path from SEL to the flip-flop, less the lag of the logic clock ckd
-behind CK, less the flip-flop's hold time.
+alternate 1 and 0. Two testbenches read it. The seltiming testbench holds
+the whole converter with the drawn core, VIN at the centre of code 5 so that
+comparators 1 to 5 read 1 and 6 to 15 read 0, and changes SEL at CK rise, as
+the ports table of the README asks (9 reads, the own row
+testmode_sel_at_rise). The sellead testbench holds the clock driver and the
+logic as kit cells with ideal comparator outputs and ckl loaded as in the
+drawn core (0.52 pF: 198 fF of extracted wire and the clocks of 15 latches).
+It changes SEL at CK fall with the same 200 ps edge as CK, the moment the
+register takes the bit (9 reads, the own row testmode_sel_at_fall), and
+bisects, to 25 ps, the largest lead of SEL before CK fall at which the
+register still takes the old comparator. That lead is the hold slack of SEL
+against CK at the pins: the mux path from SEL to the flip-flop, less the lag
+of the logic clock ckd behind CK, less the flip-flop's hold time.
 
-The testbench's largest time step is 0.2 ns (note on the SEL timing
-testbench's time-out), its SEL edges are centred on the clock's (note on the
-SEL timing testbench's early edges) and ckd carries the 15 fF wire of the
-top (note on the SEL timing testbench's missing ckd wire). The figures are
-those of run A.
+Both testbenches have a largest time step of 0.2 ns (note on the SEL timing
+testbench's time-out), SEL edges centred on the clock's (note on the SEL
+timing testbench's early edges) and the 15 fF ckd wire of the top (note on
+the SEL timing testbench's missing ckd wire). The SEL lead was bisected on
+the whole converter too while the core was being drawn (375 ps at
+tt_1v80_27), but that took 26 CPU-minutes over the three corners, and it
+left for the lighter testbench (note on CI's CPU with the drawn core). The
+following table gives the figures of run D of the README.
 
-===========  ========  ========  ==========  =============
-Corner       At rise   At fall   ckd lag     SEL lead that
-             (of 9)    (of 9)    (ps)        still reads (ps)
-===========  ========  ========  ==========  =============
-tt_1v80_27   9         9         292         400
-ss_1v62_m40  9         9         401         850
-ff_1v98_125  9         9         240         225
-===========  ========  ========  ==========  =============
+===========  ========  ==========  ========  ==========  =============
+Corner       At rise   ckd lag,    At fall   ckd lag,    SEL lead that
+             (of 9)    converter   (of 9)    sellead     still reads
+                       (ps)                  (ps)        (ps)
+===========  ========  ==========  ========  ==========  =============
+tt_1v80_27   9         292         9         291         400
+ss_1v62_m40  9         406         9         401         850
+ff_1v98_125  9         240         9         240         250
+===========  ========  ==========  ========  ==========  =============
 
-The drawn clock driver and the extracted kit cells lag ckd by 35 to 63 ps
-more than the schematics did (249, 338 and 205 ps), which widens the SEL
-leads from 300, 625 and 175 ps. A SEL that changes at CK fall still reads
-right at all three corners, but only because the mux path is longer than the
-clock lag: a tester whose SEL leads its CK fall by more than 225 ps at
-ff_1v98_125 takes the next comparator's bit and rejects a good comparator.
-Changing SEL at CK rise leaves about 20 ns of slack on both sides.
+The ckd lag of the lighter testbench stays within 5 ps of the whole
+converter's. A SEL that changes at CK fall still reads right at all three
+corners, but only because the mux path is longer than the clock lag: a
+tester whose SEL leads its CK fall by more than 250 ps at ff_1v98_125 takes
+the next comparator's bit and rejects a good comparator. Changing SEL at CK
+rise leaves about 20 ns of slack on both sides.
 
 6. Power
 ========

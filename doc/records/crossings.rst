@@ -5,8 +5,9 @@ VASLO crossing records
 The specification's ranges cross where slow transistors meet fast passives,
 fast transistors meet slow passives, and the fast corner runs at the lowest
 supply. Each block's shortest testbench ran once at those crossings, outside
-CI, on commit 9c14844 (run B of the README), with every drawn block
-extracted. ``benches/crossings.toml`` includes the sign-off configuration and
+CI, on commit 9c14844 with every drawn block extracted (sections 2 and 3),
+and the convert testbench ran again on the drawn core on commit 0403f6b
+(section 4, run E of the README). ``benches/crossings.toml`` includes the sign-off configuration and
 adds two corners, so CI never runs them.
 
 1. Corners
@@ -92,3 +93,31 @@ it further, so the kick of the preceding 100 mV VIN step had not died at the
 next decision. The strips were shortened to 2.5 um (note on the kickback
 offset in place), which gives the table above. No row judges the in-place
 hysteresis.
+
+4. The drawn core
+=================
+
+Once the analog core was drawn whole, the convert testbench, the shortest
+one that holds it, ran again at the three crossings on commit 0403f6b (run E
+of the README), with the core's C-only extraction in place of the estimated
+top-level wiring:
+
+    signoff sim benches/crossings.toml convert --corner ss_lowrc --out build/signoff/cross_ss_lowrc
+    signoff sim benches/crossings.toml convert --corner ff_highrc --out build/signoff/cross_ff_highrc
+    signoff sim benches/crossings.toml convert --corner ff_1v98_125 --at vdd=1.62 --out build/signoff/cross_ff162
+
+The following table gives their figures. Tap 8 and VIN are read at each
+rise of the bench clock, before ckl moves, against tap 8's ideal level and
+the level applied to VIN.
+
+==============  ====  ========  ==================  ==================
+Crossing        Temp  Codes     Largest tap 8       Largest VIN
+                (C)   right     error (mV)          error (mV)
+==============  ====  ========  ==================  ==================
+ss_lowrc        -40   16 of 16  0.005               0.024
+ff_highrc       125   16 of 16  0.013               0.031
+ff at 1.62 V    125   16 of 16  0.009               0.040
+==============  ====  ========  ==================  ==================
+
+The one-slice, preamp and in-place runs of sections 2 and 3 were not rerun
+on the drawn core.

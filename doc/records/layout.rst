@@ -104,8 +104,8 @@ run A of the README (commit 9c14844).
 Cell            Size (um)       Drawing                         LVS          Wiring
                                                                              (fF)
 ==============  ==============  ==============================  ===========  =========
-vaslo_ladder    326.0 x 8.3     48 strips of 1.41 x 2.5 um in    48 devices   LADDER_FF
-                                16 segments of three, one        match
+vaslo_ladder    326.0 x 8.3     48 strips of 1.41 x 2.5 um in    match        94.0
+                                16 segments of three, one
                                 segment every 20 um, taps on
                                 one line at the slice pitch
 vaslo_bias      43.7 x 33.2     diode, five 17 um strips in      3 devices    95.2
@@ -118,9 +118,9 @@ All three have no violation in KLayout's sky130 deck and Magic's full DRC,
 and ``make extract CELL=...`` gives 0 errors and a netgen match for each.
 The ckl rise and fall into 0.4 pF are 128 ps at worst (ss_1v62_m40, -40 C
 for the rise and 125 C for the fall) against the 150 ps of their own rows.
-The ladder was first drawn as one 101 um row with alternating segments; it
-is now drawn at the slice pitch for the core (section 5), and the sizes,
-LVS and wiring of the ladder in the table are those of run D of the README.
+The ladder was first drawn as one 101 um row with alternating segments. It
+is now drawn at the slice pitch for the core (section 5), and its size, LVS
+and wiring in the table are those of run D of the README.
 The bias and the clock driver are unchanged since run A.
 
 5. Analog core
@@ -164,7 +164,7 @@ t1..t15, ckd   met3 straight up to the edge that faces the logic
 =============  ===============================================================
 
 The following table gives the checks of the core from ``signoff run
-signoff/core.toml`` on commit e3f8c13 and from ``make extract
+signoff/core.toml`` in run D of the README and from ``make extract
 CELL=vaslo_core``.
 
 =========================================  ========================================
@@ -174,7 +174,7 @@ KLayout sky130 deck and Magic full DRC     no violation
 signoff LVS (Magic extraction, netgen)     700 devices and 335 nets match
 ``make extract``, Magic full DRC           0 errors
 ``make extract``, netgen LVS               netlists match
-C-only extraction                          2621.6 fF of wiring
+C-only extraction                          2624.9 fF of wiring
 planted fault core_jumpers_one_short       caught by LVS
 =========================================  ========================================
 

@@ -64,63 +64,74 @@ one LSB (25 mV) and the code centres lie at 0.9125 V + k 25 mV. TM and SEL must
 change at CK rise and stay stable through the following CK fall, because the
 test mux sits ahead of a register whose clock arrives late through the clock
 driver. A SEL edge at CK fall still reads right, but SEL may lead CK fall by
-only 225 ps at ff_1v98_125 (run C of section 3). VIN is meant to change at CK fall, 20 ns
-before the next decision.
+only 250 ps at ff_1v98_125 (run D of section 3). VIN is meant to change at
+CK fall, 20 ns before the next decision.
 
 ## 3. Results
 
-Run C is the whole sign-off run of commit 7547bea, `signoff run` on the
-three configurations in `signoff/` in a clean clone through `.ci/run`. In it
-the slice, the ladder, the bias and the clock driver are their C-only
-extracted layouts, the logic and the testbench loads are kit cells extracted
-from the kit's layouts, and the top-level wiring is estimated capacitance.
+Run D is the whole sign-off run of commit 0403f6b, `signoff run` on the four
+configurations in `signoff/` in a clean clone through `.ci/run`. In it every
+whole-converter testbench holds the analog core as its C-only extracted
+layout, drawn whole with the wiring between its blocks, and the one-slice
+testbenches hold the slice drawn alone. The logic and the testbench loads
+are kit cells extracted from the kit's layouts, and the 15 comparator
+outputs and ckd between the core and the logic are estimated capacitances.
 The preamp rows alone come from the preamp's schematic, held by its own
 testbench, and the model rows from the real-number model under Verilator.
-Run B is the crossing runs of commit 9c14844 (`benches/crossings.toml`,
-crossing records), whose circuits this landing left unchanged. The following
-table gives the worst figure of each row over the corners it names.
+Run E is the convert testbench of the same commit at the crossings of the
+specification's ranges (`benches/crossings.toml`, crossing records). The
+following table gives the worst figure of each row over the corners it
+names.
 
 | Row | Limit | Worst | Where | From | Run |
 |---|---|---|---|---|---|
-| Codes right at the 16 code centres, typical | at least 16 | 16 | tt_1v80_27 | extracted | C |
-| Codes right at the 16 code centres, every corner | at least 16 | 16 | every corner | extracted | C |
-| DNL, ramp in LSB/8 steps | at most 0.3 LSB | 0.000 LSB | every corner | extracted | C |
-| Endpoint INL, ramp in LSB/8 steps | at most 0.3 LSB | 0.000 LSB | every corner | extracted | C |
-| Offset sigma of one slice, 100 samples | at most 5 mV (stretch 3.5 mV) | 3.43 mV | ff_1v98_125 | extracted | C |
-| Systematic offset of one slice, typical | within 2 mV | -0.21 mV | tt_1v80_27 | extracted | C |
-| Systematic offset of one slice, every corner | within 3 mV | -0.44 mV | ff_1v98_125 | extracted | C |
-| Systematic offset in place, all 15 comparators through test mode, typical (own row) | within 2 mV | -0.25 mV | tt_1v80_27 | extracted | C |
-| Systematic offset in place, all 15 comparators through test mode, every corner (own row) | within 3 mV | -0.55 mV | ff_1v98_125 | extracted | C |
-| Hysteresis of one slice (own row) | within 0.2 mV | 0.02 mV | every corner | extracted | C |
-| q glitch, 0.1 mV below the trip (own row) | below 162 mV | 1.36 mV | ff_1v98_125, 125 C | extracted | C |
-| Regeneration time constant, hot and cold | at most 100 ps | 69.6 ps | ss_1v62_m40, 125 C | extracted | C |
-| Decision delay at 1 mV, hot and cold | at most 4 ns | 1.27 ns | ss_1v62_m40, -40 C | extracted | C |
-| Test mode, tap plus and minus 6.25 mV | 15 comparators | 15 | every corner | extracted | C |
-| Test mode, SEL changing at CK rise (own row) | 9 reads of 9 | 9 | every corner | extracted | C |
-| Power at 25 MS/s, alternating input | at most 3 mW | 1.85 mW | tt_1v80_27 | extracted | C |
-| Model's 15 thresholds against the transistors' | at most 0.15 LSB | 0.0068 LSB | ss_1v62_m40 | model, extracted | C |
-| Model SNDR, sine 0.91 to 1.29 V, 20 mismatch draws (stretch) | at least 24 dB | 25.56 dB | ff_1v98_125 | model | C |
-| Preamp gain gm*R (own row) | at least 6 | 6.52 | ff_1v98_125 | schematic | C |
-| Preamp pair headroom, VIN within 2 LSB of tap 1 and 15 (own row) | VDS - VDSAT above 0 | 94 mV | ss_1v62_m40, 125 C | schematic | C |
-| Preamp input-referred noise, an estimate from .noise (own row) | at most 1 mV | 255 uV | ff_1v98_125 | schematic | C |
-| ckl edges into the latches' load (own rows) | at most 150 ps | 128 ps | ss_1v62_m40 | extracted | C |
-| Logic testbench failures, reset test unknown outputs | 0, 0 | 0, 0 | RTL, and gates for reset | logic | C |
-| Routed logic setup and hold slack, slow and fast, 5 % derate | at least 0 | 7.277 ns, 19.927 ns | slow | routed layout | C |
-| Routed logic routing and DRC violations | 0 | 0 | | routed layout | C |
-| Slice and periphery DRC, LVS | no error, match | no error, match | | layout | C |
-| Every row above but the model's and the logic's at the crossings | as above | all met | ss low RC, ff high RC, ff at 1.62 V | extracted | B |
+| Codes right at the 16 code centres, typical | at least 16 | 16 | tt_1v80_27 | extracted | D |
+| Codes right at the 16 code centres, every corner | at least 16 | 16 | every corner | extracted | D |
+| DNL, ramp in LSB/8 steps | at most 0.3 LSB | 0.000 LSB | every corner | extracted | D |
+| Endpoint INL, ramp in LSB/8 steps | at most 0.3 LSB | 0.000 LSB | every corner | extracted | D |
+| DNL and endpoint INL from the 15 thresholds bisected to 0.1 mV (no row) | | 0.019, 0.015 LSB | ff_1v98_125 | extracted | D |
+| Offset sigma of one slice, 100 samples | at most 5 mV (stretch 3.5 mV) | 3.10 mV | ff_1v98_125 | extracted | D |
+| Systematic offset of one slice, typical | within 2 mV | -0.22 mV | tt_1v80_27 | extracted | D |
+| Systematic offset of one slice, every corner | within 3 mV | -0.46 mV | ff_1v98_125 | extracted | D |
+| Systematic offset in place, all 15 comparators through test mode, typical (own row) | within 2 mV | -0.25 mV | tt_1v80_27 | extracted | D |
+| Systematic offset in place, all 15 comparators through test mode, every corner (own row) | within 3 mV | -0.65 mV | ff_1v98_125 | extracted | D |
+| Core alone: comparators 1, 8 and 15 on their own outputs, typical (own row) | within 2 mV | -0.25 mV | tt_1v80_27 | extracted | D |
+| Tail spread with the drawn core's vss drops (own row) | at most 1 % | 0.48 % | ss_1v62_m40 | schematic preamps, extracted bias | D |
+| Hysteresis of one slice (own row) | within 0.2 mV | 0.02 mV | every corner | extracted | D |
+| q glitch, 0.1 mV below the trip (own row) | below 162 mV | 1.37 mV | ff_1v98_125, 125 C | extracted | D |
+| Regeneration time constant, hot and cold | at most 100 ps | 69.6 ps | ss_1v62_m40, 125 C | extracted | D |
+| Decision delay at 1 mV, hot and cold | at most 4 ns | 1.27 ns | ss_1v62_m40, -40 C | extracted | D |
+| Test mode on nominal devices, tap plus and minus 6.25 mV | 15 comparators | 15 | every corner | extracted | D |
+| Test mode, SEL changing at CK rise, whole converter (own row) | 9 reads of 9 | 9 | every corner | extracted | D |
+| Test mode, SEL changing at CK fall, clock driver and logic (own row) | 9 reads of 9 | 9 | every corner | extracted | D |
+| Power at 25 MS/s, alternating input | at most 3 mW | 1.85 mW | tt_1v80_27 | extracted | D |
+| Model's 15 thresholds against the transistors' | at most 0.15 LSB | 0.0136 LSB | ff_1v98_125 | model, extracted | D |
+| Model SNDR, sine 0.91 to 1.29 V, 20 mismatch draws (stretch) | at least 24 dB | 25.64 dB | ff_1v98_125 | model | D |
+| Preamp gain gm*R (own row) | at least 6 | 6.73 | ff_1v98_125 | schematic | D |
+| Preamp pair headroom, VIN within 2 LSB of tap 1 and 15 (own row) | VDS - VDSAT above 0 | 72 mV | ss_1v62_m40, 125 C | schematic | D |
+| Preamp input-referred noise, an estimate from .noise (own row) | at most 1 mV | 252 uV | ff_1v98_125 | schematic | D |
+| ckl edges into the latches' load (own rows) | at most 150 ps | 128 ps | ss_1v62_m40 | extracted | D |
+| Logic testbench failures, reset test unknown outputs | 0, 0 | 0, 0 | RTL, and gates for reset | logic | D |
+| Routed logic setup and hold slack, slow and fast, 5 % derate | at least 0 | 7.277 ns, 19.927 ns | slow | routed layout | D |
+| Routed logic routing and DRC violations | 0 | 0 | | routed layout | D |
+| Core, slice and periphery DRC, LVS | no error, match | no error, match | | layout | D |
+| Codes right at the 16 code centres at the crossings | at least 16 | 16 | ss low RC, ff high RC, ff at 1.62 V | extracted | E |
 
 In `build/signoff/vaslo/spec/table.md` every row whose testbench holds only
 drawn blocks and kit cells reads "met", and none reads "met on the
-schematic". The offset sigma meets the stretch limit with little room,
-because the small StrongARM input pair that cuts the kickback carries more
-of its own offset: 18.7 mV at the fast corner, over the plan's 15 mV latch
-budget, which `make sizing` reports as its one failure and
-`signoff/pending` lists. The datasheet (`doc/datasheet.rst`, written by
-`make datasheet`) gives the same run's figures with their corners. The
-records of the runs, with every corner, are in `doc/records/`, the timing
-of every CI run in its CI records, and the design review's findings with the
-runs that cover them in `doc/design_review.rst`.
+schematic". The test-mode row runs on nominal devices and is no production
+screen. At the measured sigma a go/no-go screen at each tap plus and minus
+6.25 mV would reject 16 % (tt) to 49 % (ff) of good dies, so a tester reads
+each threshold from two-level counts with vaslo.probe and sets its limits
+from the measured sigma (datasheet, section 5). The offset sigma meets the
+stretch limit, although the small StrongARM input pair that cuts the
+kickback carries more of its own offset: 18.7 mV at the fast corner, over
+the plan's 15 mV latch budget, which `make sizing` reports as its one
+failure and `signoff/pending` lists. The datasheet (`doc/datasheet.rst`,
+written by `make datasheet`) gives the same run's figures with their
+corners. The records of the runs, with every corner, are in `doc/records/`,
+the timing of every CI run in its CI records, and the design review's
+findings with the runs that cover them in `doc/design_review.rst`.
 
 ## 4. Use
 
@@ -133,12 +144,14 @@ and prints its codes, DNL and INL:
 It runs the 128 steps as four parts of 32, each in its own folder and each
 starting from reset on the step before its first, so every step follows the
 same step as in one unbroken ramp. The parts run side by side on up to four
-cores (190 s at tt_1v80_27 on eight cores, against 641 s as one run, with
-the same code at every step). It prints each code's transition, DNL and INL,
-and the path of the record that holds the code of every ramp step.
+cores (239 s at tt_1v80_27 on eight cores with the drawn core, against
+657 s as one run, with the same code at every step, whole-converter records,
+section 3). It prints each code's transition, DNL and INL, and the path of
+the record that holds the code of every ramp step.
 
 The second runs the tests: the measurement scripts' unit tests under pytest,
-then `signoff run` on each configuration in `signoff/`:
+then `signoff run` on each configuration in `signoff/`, the four side by
+side:
 
     make test
 
