@@ -410,7 +410,12 @@ the decks of its four parts from the same header and netlist as the model
 testbench, runs them side by side and prints DNL and INL through
 ``vaslo.linearity`` only when every part read all of its own steps.
 
+The model testbench now also stops its transistor search when a block run
+met an error, and then prints none of the figures that need the search.
+
 The drawn blocks are judged in configurations of kind analog:
 ``signoff/slice.toml`` (DRC, LVS, extraction and the slice's offset at every
-corner) and ``signoff/periphery.toml`` (DRC, LVS, extraction and the ckl
-edges of the clock driver).
+corner), ``signoff/periphery.toml`` (DRC, LVS, extraction and the ckl
+edges of the clock driver) and ``signoff/core.toml`` (DRC, LVS, extraction,
+the in-place offsets of comparators 1, 8 and 15 on their own outputs at the
+typical corner, and the planted fault of jumpers one short).
