@@ -366,7 +366,7 @@ def main(argv=None):
     # simulation that failed stops the command. The transistor search runs
     # beside the block runs and is stopped when one of them met an error,
     # because a converter whose comparators miss their own taps on their own
-    # outputs would only run the search's 110 cycles to an error.
+    # outputs would only run the search's 77 cycles to an error.
     transistors = model = values = None
     sndr = draws = None
     searching = None
