@@ -11,36 +11,54 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 export TMPDIR ?= /tmp
 
-.PHONY: all logic netlist sizing sim test pytest signoff clean \
+.PHONY: all setup logic netlist sizing sim test pytest signoff clean \
         layout extract picture model probe datasheet logic-bench flow \
         sensitivity
 
 all: logic netlist layout
 
 # ----------------------------------------------------------------------------
-# Logic, synthesised to kit cells
+# Python packages
 # ----------------------------------------------------------------------------
+# pip leaves pinned packages that are already there alone, so this costs a
+# second or two once they are installed.
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore \
+		-r requirements.txt
+
+# ----------------------------------------------------------------------------
+# Logic, through the stock flow once
+# ----------------------------------------------------------------------------
+# The flow's final netlist, after its port buffers, repairs and clock tree, is
+# the one gate netlist that every testbench simulates.
+FLOW_RESULTS := build/flow/orfs/results/sky130hd/vaslo_logic/base
+
 logic: build/logic/vaslo_logic.spice
 
-# Yosys scripts can't expand $$PDK_ROOT, so the Liberty is linked in first.
-build/logic/vaslo_logic.spice: rtl/vaslo_logic.sv rtl/synth.ys rtl/gates_to_spice.py
+# The flow's own make must not inherit this make's job server.
+$(FLOW_RESULTS)/6_final.v: rtl/vaslo_logic.sv flow/build.sh flow/config.mk \
+                           flow/constraint.sdc flow/timing.tcl
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL bash flow/build.sh
+
+build/logic/vaslo_logic.v: $(FLOW_RESULTS)/6_final.v
 	mkdir -p build/logic
-	ln -sf $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib build/logic/
-	yosys -q -l build/logic/synth.log -s rtl/synth.ys
-	$(PYTHON) rtl/gates_to_spice.py build/logic/vaslo_logic.json -o $@
+	cp $< $@
+
+build/logic/vaslo_logic.spice: build/logic/vaslo_logic.v rtl/gates_to_spice.py | setup
+	$(PYTHON) rtl/gates_to_spice.py $< -o $@
 
 # ----------------------------------------------------------------------------
 # Top-level netlist, typed out by its generator
 # ----------------------------------------------------------------------------
 netlist: cells/vaslo_adc.spice
 
-cells/vaslo_adc.spice: cells/vaslo_adc.py
+cells/vaslo_adc.spice: cells/vaslo_adc.py | setup
 	$(PYTHON) cells/vaslo_adc.py $@
 
 # ----------------------------------------------------------------------------
 # Design
 # ----------------------------------------------------------------------------
-sizing:
+sizing: setup
 	$(PYTHON) sizing/vaslo_sizing.py
 
 RAMP_RECORD = build/signoff/vaslo.sim.ramp/spec/ramp/$(CORNER)_workers_4.0/ramp_codes.txt
@@ -58,11 +76,11 @@ sim: all
 RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
 .PHONY: $(RUNS)
 
-test: all
+test: all setup
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) -k -j $(words $(RUNS)) --output-sync=target $(RUNS)
 
-pytest:
+pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
@@ -82,13 +100,13 @@ LAYOUT     := build/layout
 
 layout: $(LAYOUT)/vaslo_slice.gds $(LAYOUT)/vaslo_periphery.gds $(LAYOUT)/vaslo_core.gds
 
-$(LAYOUT)/vaslo_slice.gds: layout/vaslo_slice.py
+$(LAYOUT)/vaslo_slice.gds: layout/vaslo_slice.py | setup
 	$(PYTHON) layout/vaslo_slice.py $@
 
-$(LAYOUT)/vaslo_periphery.gds: layout/vaslo_periphery.py layout/vaslo_slice.py
+$(LAYOUT)/vaslo_periphery.gds: layout/vaslo_periphery.py layout/vaslo_slice.py | setup
 	$(PYTHON) layout/vaslo_periphery.py $@
 
-$(LAYOUT)/vaslo_core.gds: layout/vaslo_core.py layout/vaslo_periphery.py layout/vaslo_slice.py
+$(LAYOUT)/vaslo_core.gds: layout/vaslo_core.py layout/vaslo_periphery.py layout/vaslo_slice.py | setup
 	$(PYTHON) layout/vaslo_core.py $@
 
 # The ladder, bias and clock driver are drawn in vaslo_periphery.gds.
@@ -138,7 +156,7 @@ model: all
 probe:
 	$(PYTHON) -m vaslo.modelprobe $(MODEL_RUN)
 
-datasheet:
+datasheet: setup
 	$(PYTHON) -m vaslo.datasheet
 
 # ----------------------------------------------------------------------------
@@ -147,8 +165,8 @@ datasheet:
 logic-bench: logic
 	bash rtl/logic_bench.sh
 
-flow:
-	bash flow/run.sh
+flow: logic
+	bash flow/report.sh
 
 clean:
 	rm -rf build

@@ -1,21 +1,24 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# gates_to_spice.py : gate netlist to kit-cell SPICE
+# gates_to_spice.py : flow's gate netlist to kit-cell SPICE
 # ----------------------------------------------------------------------------
 
 import argparse
-import json
 import os
+import re
 import sys
 
 TOP = "vaslo_logic"
 PREFIX = "sky130_fd_sc_hd__"
 SUPPLY_PINS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
-LOAD_PER_FANOUT_FF = 1.5
+KIT = "sky130A/libs.ref/sky130_fd_sc_hd"
 
 PORT_ORDER = ([f"t{k}" for k in range(1, 16)] + ["tm"]
               + [f"sel{k}" for k in range(4)] + ["ck", "rst_n"]
               + [f"d{k}" for k in range(4)])
+
+# Escaped names run to the next white space; plain ones may carry a bit.
+NAME = r"(?:\\\S+|[A-Za-z_][A-Za-z0-9_$]*(?:\s*\[\d+\])?)"
 
 
 class MappingError(Exception):
@@ -23,10 +26,10 @@ class MappingError(Exception):
 
 
 # ----------------------------------------------------------------------------
-# Kit cell ports
+# Kit views
 # ----------------------------------------------------------------------------
 def read_kit_ports(path):
-    """Return {cell: [pins]} from the .subckt lines of the kit's cell SPICE."""
+    """{cell: [pins]} from the .subckt lines of the kit's cell SPICE."""
     if not os.path.isfile(path):
         raise MappingError(f"kit cell SPICE not found: {path}")
 
@@ -51,120 +54,181 @@ def read_kit_ports(path):
     return ports
 
 
-# ----------------------------------------------------------------------------
-# Netlist reading
-# ----------------------------------------------------------------------------
-def port_bit_names(module):
-    """Map each port bit to its flat name (t[3] -> t3) and check the set."""
-    names = {}
+def read_directions(path, cells):
+    """{cell: {pin: direction}} from the kit's Liberty, for the cells asked."""
+    if not os.path.isfile(path):
+        raise MappingError(f"kit Liberty not found: {path}")
+
     directions = {}
-    for port, info in module["ports"].items():
-        bits = info["bits"]
-        offset = info.get("offset", 0)
-        if info.get("upto"):
-            raise MappingError(f"port {port} is declared ascending")
-        for index, bit in enumerate(bits):
-            name = port if len(bits) == 1 else f"{port}{offset + index}"
-            if not isinstance(bit, int):
-                raise MappingError(f"port {name} is tied to constant {bit!r}")
-            if bit in names:
-                raise MappingError(f"ports {names[bit]} and {name} share one net")
-            names[bit] = name
-            directions[name] = info["direction"]
+    cell = pin = None
+    cell_line = re.compile(r'^\s*cell\s*\(\s*"?([^")\s]+)"?\s*\)')
+    pin_line = re.compile(r'^\s*pin\s*\(\s*"?([^")\s]+)"?\s*\)')
+    direction_line = re.compile(r'^\s*direction\s*:\s*"?(\w+)"?\s*;')
+    with open(path) as handle:
+        for line in handle:
+            found = cell_line.match(line)
+            if found:
+                cell = found.group(1) if found.group(1) in cells else None
+                pin = None
+                continue
+            if cell is None:
+                continue
+            found = pin_line.match(line)
+            if found:
+                pin = found.group(1)
+                continue
+            found = direction_line.match(line)
+            if found and pin is not None:
+                directions.setdefault(cell, {})[pin] = found.group(1)
+                pin = None
 
-    found = sorted(directions)
-    if found != sorted(PORT_ORDER):
-        missing = sorted(set(PORT_ORDER) - set(found))
-        extra = sorted(set(found) - set(PORT_ORDER))
-        raise MappingError(f"port set differs: missing {missing}, unexpected {extra}")
-    return names, directions
+    missing = sorted(set(cells) - set(directions))
+    if missing:
+        raise MappingError(f"no Liberty cell for {', '.join(missing)}")
+    return directions
 
 
-def net_name(bit, port_names):
-    if bit in port_names:
-        return port_names[bit]
-    return f"n{bit}"
+# ----------------------------------------------------------------------------
+# Verilog reading
+# ----------------------------------------------------------------------------
+def flat(name):
+    """t[3] -> t3, an escaped name without its backslash."""
+    name = re.sub(r"\s+", "", name.lstrip("\\"))
+    return re.sub(r"\[(\d+)\]$", r"\1", name)
 
 
-def build(netlist_path, kit_path):
-    with open(netlist_path) as handle:
-        try:
-            design = json.load(handle)
-        except json.JSONDecodeError as error:
-            raise MappingError(f"{netlist_path}: not a Yosys JSON netlist ({error})")
+def read_module(text):
+    """Ports, their directions and the instances of the one module TOP."""
+    text = re.sub(r"//[^\n]*", "", text)
+    text = re.sub(r"/\*.*?\*/", "", text, flags=re.S)
+    modules = re.findall(r"^\s*module\s+(\S+?)\s*\(", text, re.M)
+    if modules != [TOP]:
+        raise MappingError(f"modules {modules}, not the one module {TOP}")
+    body = text[text.index("module"):]
+    if "endmodule" not in body:
+        raise MappingError("no endmodule")
+    body = body[:body.index("endmodule")]
+    statements = [s.strip() for s in body.split(";")][1:]
 
-    if TOP not in design.get("modules", {}):
-        raise MappingError(f"{netlist_path}: no module {TOP}")
-    module = design["modules"][TOP]
-    kit = read_kit_ports(kit_path)
-    port_names, port_directions = port_bit_names(module)
-
-    # ------------------------------------------------------------------------
-    # Instances
-    # ------------------------------------------------------------------------
+    directions = {}
     instances = []
-    drivers = {}
-    fanout = {}
-    for port, direction in port_directions.items():
-        if direction == "input":
-            drivers[port] = [f"port {port}"]
-        elif direction == "output":
-            fanout[port] = fanout.get(port, 0) + 1
-        else:
-            raise MappingError(f"port {port} has direction {direction}")
-
-    for number, (cell_name, cell) in enumerate(sorted(module["cells"].items()), 1):
-        kind = cell["type"]
-        if not kind.startswith(PREFIX):
-            raise MappingError(f"cell {cell_name} of type {kind} is not a kit standard cell")
-        if kind not in kit:
-            raise MappingError(f"cell type {kind} has no subckt in the kit SPICE")
-        instance = f"x{number}"
-
-        pins = {}
-        for pin, bits in cell["connections"].items():
-            if len(bits) != 1:
-                raise MappingError(f"{cell_name}.{pin} is {len(bits)} bits wide")
-            bit = bits[0]
-            if not isinstance(bit, int):
-                raise MappingError(f"{cell_name}.{pin} is tied to constant {bit!r} "
-                                   "(constants must come from tie cells)")
-            if pin not in kit[kind]:
-                raise MappingError(f"{kind} has no pin {pin}")
-            direction = cell.get("port_directions", {}).get(pin)
-            if direction not in ("input", "output"):
-                raise MappingError(f"{cell_name}.{pin} has unknown direction {direction!r}")
-            net = net_name(bit, port_names)
-            pins[pin] = net
-            if direction == "output":
-                drivers.setdefault(net, []).append(f"{instance}.{pin}")
+    for statement in statements:
+        if not statement:
+            continue
+        words = statement.split(None, 1)
+        if words[0] in ("input", "output", "inout"):
+            found = re.fullmatch(r"(input|output|inout)\s*(?:\[(\d+):(\d+)\])?\s*(\w+)",
+                                 statement)
+            if not found:
+                raise MappingError(f"unread declaration: {statement}")
+            kind, high, low, name = found.groups()
+            if kind == "inout":
+                raise MappingError(f"port {name} is inout")
+            if high is None:
+                bits = [name]
             else:
-                fanout[net] = fanout.get(net, 0) + 1
+                high, low = int(high), int(low)
+                if high < low:
+                    raise MappingError(f"port {name} is declared ascending")
+                bits = [f"{name}{k}" for k in range(low, high + 1)]
+            for bit in bits:
+                directions[bit] = kind
+        elif words[0] == "wire":
+            continue
+        elif words[0] == "assign":
+            raise MappingError(f"assign in the gate netlist: {statement}")
+        else:
+            instances.append(read_instance(statement))
 
+    if sorted(directions) != sorted(PORT_ORDER):
+        missing = sorted(set(PORT_ORDER) - set(directions))
+        extra = sorted(set(directions) - set(PORT_ORDER))
+        raise MappingError(f"port set differs: missing {missing}, unexpected {extra}")
+    return directions, instances
+
+
+def read_instance(statement):
+    found = re.fullmatch(rf"(\S+)\s+({NAME})\s*\((.*)\)", statement, re.S)
+    if not found:
+        raise MappingError(f"unread statement: {statement[:80]}")
+    kind, name, body = found.groups()
+    pins = {}
+    for pin, net in re.findall(rf"\.(\w+)\s*\(\s*({NAME})?\s*\)", body):
+        if pin in pins:
+            raise MappingError(f"{name} connects {pin} twice")
+        pins[pin] = net
+    rest = re.sub(rf"\.(\w+)\s*\(\s*({NAME})?\s*\)", "", body)
+    if rest.replace(",", "").strip():
+        raise MappingError(f"{name}: unread connection {rest.strip()[:60]}")
+    return kind, name.strip(), pins
+
+
+# ----------------------------------------------------------------------------
+# Mapping
+# ----------------------------------------------------------------------------
+def build(verilog, kit_spice, kit_liberty):
+    directions, instances = read_module(verilog)
+    kinds = sorted({kind for kind, _, _ in instances})
+    for kind in kinds:
+        if not kind.startswith(PREFIX):
+            raise MappingError(f"cell type {kind} is not a kit standard cell")
+    ports = read_kit_ports(kit_spice)
+    for kind in kinds:
+        if kind not in ports:
+            raise MappingError(f"cell type {kind} has no subckt in the kit SPICE")
+    pin_directions = read_directions(kit_liberty, kinds)
+
+    def node(net):
+        name = flat(net)
+        if name in directions:
+            return name
+        name = re.sub(r"[^A-Za-z0-9]", "_", name)
+        return name if name[0].isalpha() and name not in ("vdd", "vss") else "n" + name
+
+    drivers = {port: [f"port {port}"] for port, kind in directions.items() if kind == "input"}
+    loads = {port: 1 for port, kind in directions.items() if kind == "output"}
+    origin = {}
+    cells = []
+    for kind, name, pins in instances:
+        instance = "x" + re.sub(r"[^A-Za-z0-9]", "_", name.lstrip("\\").strip())
+        if instance in {cell[0] for cell in cells}:
+            raise MappingError(f"instances map to one name {instance}")
         nodes = []
-        for pin in kit[kind]:
+        for pin in ports[kind]:
             if pin in SUPPLY_PINS:
                 if pin in pins:
-                    raise MappingError(f"{cell_name} connects supply pin {pin} in the netlist")
+                    raise MappingError(f"{name} connects supply pin {pin} in the netlist")
                 nodes.append(SUPPLY_PINS[pin])
-            elif pin in pins:
-                nodes.append(pins[pin])
-            elif cell.get("port_directions", {}).get(pin) == "output":
+                continue
+            direction = pin_directions[kind].get(pin)
+            if direction not in ("input", "output"):
+                raise MappingError(f"{kind}.{pin} has direction {direction!r}")
+            net = pins.get(pin)
+            if net is None:
+                if direction == "input":
+                    raise MappingError(f"{name} ({kind}) leaves input {pin} unconnected")
                 nodes.append(f"{instance}_{pin.lower()}_open")
+                continue
+            spice = node(net)
+            if origin.setdefault(spice, flat(net)) != flat(net):
+                raise MappingError(f"nets {origin[spice]} and {flat(net)} map to one node")
+            if direction == "output":
+                drivers.setdefault(spice, []).append(f"{name}.{pin}")
             else:
-                raise MappingError(f"{cell_name} ({kind}) leaves pin {pin} unconnected")
-        instances.append((instance, nodes, kind))
+                loads[spice] = loads.get(spice, 0) + 1
+            nodes.append(spice)
+        unknown = set(pins) - set(ports[kind])
+        if unknown:
+            raise MappingError(f"{kind} has no pin {', '.join(sorted(unknown))}")
+        cells.append((instance, name, nodes, kind))
 
-    # ------------------------------------------------------------------------
-    # Net checks
-    # ------------------------------------------------------------------------
-    for net in sorted(set(drivers) | set(fanout)):
+    for net in sorted(set(drivers) | set(loads)):
         count = len(drivers.get(net, []))
         if count == 0:
             raise MappingError(f"net {net} has no driver")
         if count > 1:
             raise MappingError(f"net {net} has {count} drivers: {', '.join(drivers[net])}")
-    return instances, fanout
+    return cells
 
 
 # ----------------------------------------------------------------------------
@@ -182,61 +246,52 @@ def wrap(words, first, width=100):
     return lines
 
 
-def write(instances, fanout, netlist_path, out_path):
+def write(cells, source, out_path):
     lines = [
         "* " + "-" * 76,
         "* vaslo_logic.spice : logic as kit standard cells",
         "* " + "-" * 76,
-        f"* Generated by rtl/gates_to_spice.py from {netlist_path}. Do not edit.",
-        "* The kit cells are supplied at simulation time.",
+        "* Generated by rtl/gates_to_spice.py from the flow's final netlist. Do not",
+        "* edit. The kit cells are supplied at simulation time, and no wire load is",
+        "* added.",
+        f"* source: {source}",
         "",
     ]
     lines += wrap(PORT_ORDER + ["vdd", "vss"], f".subckt {TOP}")
     lines.append("")
-
-    lines.append("* kit cells")
-    for instance, nodes, kind in instances:
+    for instance, _, nodes, kind in cells:
         lines += wrap(nodes + [kind], instance)
-    lines.append("")
-
-    lines.append(f"* estimated wire loads, {LOAD_PER_FANOUT_FF} fF per fan-out")
-    for net in sorted(fanout, key=lambda n: (n.startswith("n"), len(n), n)):
-        farads = LOAD_PER_FANOUT_FF * fanout[net]
-        lines.append(f"cw_{net} {net} vss {farads:g}f")
-    lines.append("")
-    lines.append(f".ends {TOP}")
-
+    lines += ["", f".ends {TOP}"]
     with open(out_path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write the logic as kit-cell SPICE.")
-    parser.add_argument("netlist", help="Yosys JSON gate netlist")
-    parser.add_argument("output", nargs="?", help="SPICE file to write")
-    parser.add_argument("-o", dest="output_option", help="SPICE file to write")
-    parser.add_argument("--kit", help="kit cell SPICE (default from $PDK_ROOT)")
+    parser = argparse.ArgumentParser(description="Write the flow's gate netlist as kit-cell SPICE.")
+    parser.add_argument("netlist", help="structural Verilog of vaslo_logic")
+    parser.add_argument("-o", dest="output", required=True, help="SPICE file to write")
+    parser.add_argument("--kit", help="kit cell library folder (default from $PDK_ROOT)")
     args = parser.parse_args(argv)
-    args.output = args.output or args.output_option
-    if not args.output:
-        parser.error("no output file given")
 
-    kit_path = args.kit
-    if kit_path is None:
+    kit = args.kit
+    if kit is None:
         root = os.environ.get("PDK_ROOT")
         if not root:
             print("gates_to_spice: PDK_ROOT is not set and --kit is not given", file=sys.stderr)
             return 2
-        kit_path = os.path.join(root, "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+        kit = os.path.join(root, KIT)
 
     try:
-        instances, fanout = build(args.netlist, kit_path)
+        with open(args.netlist) as handle:
+            verilog = handle.read()
+        cells = build(verilog, os.path.join(kit, "spice", "sky130_fd_sc_hd.spice"),
+                      os.path.join(kit, "lib", "sky130_fd_sc_hd__tt_025C_1v80.lib"))
     except (MappingError, OSError) as error:
         print(f"gates_to_spice: {error}", file=sys.stderr)
         return 1
 
-    write(instances, fanout, args.netlist, args.output)
-    print(f"gates_to_spice: {len(instances)} cells, {len(fanout)} loaded nets -> {args.output}")
+    write(cells, args.netlist, args.output)
+    print(f"gates_to_spice: {len(cells)} cells -> {args.output}")
     return 0
 
 

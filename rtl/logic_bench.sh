@@ -25,7 +25,7 @@ else
     trap 'rm -rf "$work"' EXIT
 fi
 
-[[ -f $NETLIST ]] || fail "$NETLIST is missing (make logic)"
+[[ -f $NETLIST ]] || fail "$NETLIST, the flow's final netlist, is missing (make logic)"
 for model in primitives.v sky130_fd_sc_hd.v; do
     [[ -f $KIT_MODELS/$model ]] || fail "$KIT_MODELS/$model is missing"
 done
@@ -64,24 +64,32 @@ simulate() {
 # ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
+# The gate runs hold the flow's final netlist with 10 ps a cell, so the clock
+# tree, register and output buffer settle well inside the testbench's 1 ns
+# read after CK fall. The testbench is read first so that its timescale also
+# covers the netlist.
+gates=(-DFUNCTIONAL -DUNIT_DELAY=#0.01 "$NETLIST"
+       "$KIT_MODELS/primitives.v" "$KIT_MODELS/sky130_fd_sc_hd.v")
+
 value=
-simulate self_check failures \
+simulate self_check_rtl failures \
     rtl/vaslo_logic_tb.sv rtl/vaslo_logic_ref.sv rtl/vaslo_logic.sv
-failures=$value
+failures_rtl=$value
+
+simulate self_check_gates failures \
+    rtl/vaslo_logic_tb.sv rtl/vaslo_logic_ref.sv "${gates[@]}"
+failures_gates=$value
 
 simulate reset_rtl unknown_outputs \
     rtl/vaslo_logic_reset_tb.sv rtl/vaslo_logic.sv
 unknown_rtl=$value
 
-# The testbench is read first so that its timescale also covers the netlist.
 simulate reset_gates unknown_outputs \
-    -DFUNCTIONAL -DUNIT_DELAY=#1 \
-    rtl/vaslo_logic_reset_tb.sv "$NETLIST" \
-    "$KIT_MODELS/primitives.v" "$KIT_MODELS/sky130_fd_sc_hd.v"
+    rtl/vaslo_logic_reset_tb.sv "${gates[@]}"
 unknown_gates=$value
 
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
-echo "failures = $failures"
+echo "failures = $((failures_rtl + failures_gates))"
 echo "unknown_outputs = $((unknown_rtl + unknown_gates))"

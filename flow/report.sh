@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ----------------------------------------------------------------------------
-# run.sh : stock flow of the logic, final slack and DRC
+# report.sh : final slack, routing and DRC of the logic's flow
 # ----------------------------------------------------------------------------
 set -euo pipefail
 
@@ -12,26 +12,29 @@ fail() {
 # ----------------------------------------------------------------------------
 # Folders
 # ----------------------------------------------------------------------------
-root=$PWD
-run=${SIGNOFF_DIR:-build/flow}
+# The build runs the flow once (make logic), and this testbench judges that
+# run in its own folder.
+flow=$PWD/build/flow/orfs
+run=${SIGNOFF_DIR:-build/flow/report}
 mkdir -p "$run"
 run=$(cd "$run" && pwd)
-work=$run/orfs
-rm -rf "$work" "$run/drc.gds" "$run/drc.lyrdb"
+rm -f "$run/drc.gds" "$run/drc.lyrdb"
 
-results=$work/results/sky130hd/vaslo_logic/base
-reports=$work/reports/sky130hd/vaslo_logic/base
-logs=$work/logs/sky130hd/vaslo_logic/base
-
-orfs=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk"
-      WORK_HOME="$work" NUM_CORES=2)
+results=$flow/results/sky130hd/vaslo_logic/base
+reports=$flow/reports/sky130hd/vaslo_logic/base
+logs=$flow/logs/sky130hd/vaslo_logic/base
 
 # ----------------------------------------------------------------------------
-# Flow to the final layout
+# Final layout and netlist
 # ----------------------------------------------------------------------------
-"${orfs[@]}" > "$run/flow.log" 2>&1 || fail "flow stopped, see $run/flow.log"
-[[ -f $results/6_final.odb && -f $results/6_final.gds && -f $results/6_final.spef ]] \
-    || fail "final layout incomplete in $results"
+for file in 6_final.odb 6_final.gds 6_final.spef 6_final.v; do
+    [[ -f $results/$file ]] || fail "$results/$file is missing (make logic)"
+done
+[[ -f $reports/7_slack.txt ]] || fail "no final timing in $reports (make logic)"
+
+# Every testbench simulates the netlist that the flow drew.
+cmp -s "$results/6_final.v" build/logic/vaslo_logic.v \
+    || fail "build/logic/vaslo_logic.v is not the flow's final netlist"
 
 # OpenSTA skips an SDC line that it can't apply with a warning alone.
 if grep -l '\[WARNING STA-' "$logs"/*.log >&2; then
@@ -41,10 +44,10 @@ fi
 # ----------------------------------------------------------------------------
 # Final slack, slow and fast
 # ----------------------------------------------------------------------------
-"${orfs[@]}" run RUN_SCRIPT="$root/flow/timing.tcl" RUN_LOG_NAME_STEM=7_timing \
-    > "$run/timing.log" 2>&1 || fail "timing stopped, see $run/timing.log"
-if grep -E '\[(WARNING|ERROR)' "$run/timing.log" >&2; then
-    fail "final timing warned, see $run/timing.log"
+timing=$logs/7_timing.log
+[[ -f $timing ]] || fail "no final timing log $timing"
+if grep -E '\[(WARNING|ERROR)' "$timing" >&2; then
+    fail "final timing warned, see $timing"
 fi
 
 number='^-?[0-9]+\.[0-9]+$'
