@@ -3,15 +3,17 @@
 * references.sp : operating point of the ladder, own reference resistance
 * ----------------------------------------------------------------------------
 
+.include $ROOT/build/layout/vaslo_core_references.spice
+
 .param rref = 10
 
 .csparam vrefl = {vrefl}
 .csparam vrefh = {vrefh}
 
 vrh     vrh_src  0        {vrefh}
-rrh     vrh_src  vrefh    {rref}
+rrh     vrh_src  vrefh    {rref + rwire_vrefh}
 vrl     vrl_src  0        {vrefl}
-rrl     vrl_src  vrefl    {rref}
+rrl     vrl_src  vrefl    {rref + rwire_vrefl}
 
 xladder vrefh vrefl tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11
 +       tap12 tap13 tap14 tap15 0 vaslo_ladder

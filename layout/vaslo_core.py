@@ -9,7 +9,7 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from vaslo_slice import (HALF_WIDTH, LAYER, PIN, POWER_X, POWER_WIDTH,  # noqa: E402
+from vaslo_slice import (CLOCK_X, HALF_WIDTH, LAYER, PIN, POWER_X, POWER_WIDTH,  # noqa: E402
                          SLICE_TOP, SRLATCH_Y, STRONGARM_Y, VIA3, VIN_Y, VREF_X, Block, cuts,
                          preamp, slice_cell, snap, srlatch, strongarm)
 from vaslo_periphery import (CLK_N_TOP, CLK_P_BOTTOM, LADDER_Y, LADDER_L,  # noqa: E402
@@ -18,7 +18,6 @@ from vaslo_periphery import (CLK_N_TOP, CLK_P_BOTTOM, LADDER_Y, LADDER_L,  # noq
 SLICES = 15
 PITCH  = 2 * HALF_WIDTH
 
-LAYER.update({"via4": (71, 44), "met5": (72, 20)})
 PIN.update({"met4": (71, 16)})
 
 # ----------------------------------------------------------------------------
@@ -30,15 +29,16 @@ VSS_BUS    = (-6.5, -1.0)                     # met4 under the array
 VIN_BUS    = (-9.5, -7.5)
 VDD_BUS    = (56.2, 59.2)                     # met4 over the array
 TOP        = 60.2                             # edge facing the logic
+BOTTOM     = -21.0                            # reference pins
 LEFT       = -56.5
-RIGHT      = 16 * PITCH + 11.5
+RIGHT      = 16 * PITCH + 15.5
 LADDER_AT  = (VREF_X - TAP_X0, -19.0)
 BIAS_AT    = (LEFT, 0.0)
 CLOCK_AT   = (-34.0, 36.5)
-TRUNK_Y    = 57.7                             # ckl on met5 over the vdd bus
 CENTRE_X   = 8 * PITCH                        # the array's centre, slice 8
-SPINE_X    = CENTRE_X + HALF_WIDTH            # over the vss strap of slices 8, 9
-DROP_X     = CENTRE_X + 5.0                   # slice 8's own ckl riser
+STRAP_W    = 1.0                              # ckl on met4 over every slice
+REF_RUN    = 3.0                              # reference wire, out from the ladder
+REF_WIDTH  = 2.0                              # and down to the edge
 Q_X        = -0.9                             # slice output riser
 VBN_DROP_X = PITCH - 6.0                      # into slice 1's vbn line
 BIAS_VDD_X = LEFT + 6.5
@@ -46,11 +46,13 @@ BIAS_VDD_X = LEFT + 6.5
 # ----------------------------------------------------------------------------
 # Sheet resistances (Ohm/sq, typical) and loads for the printed estimates
 # ----------------------------------------------------------------------------
-SHEET = {"met1": 0.125, "met2": 0.125, "met3": 0.047, "met4": 0.047, "met5": 0.0285}
+# Sheet and cut resistances are the kit's Magic technology file's.
+SHEET = {"met1": 0.125, "met2": 0.125, "met3": 0.047, "met4": 0.047}
+CUT   = {"via": 4.5, "via2": 3.41, "via3": 3.41}
 TAIL_UA       = 60.0
 LATCH_UA      = 4.5                           # average StrongARM and SR latch
 CLOCK_UA      = 40.0                          # clock driver at 25 MHz
-LATCH_CLOCK_FF = 13.5                         # ckl load of one slice
+CKL_LOAD_FF   = 520.0                         # whole ckl net, wire and latches
 
 
 def slice_x(position):
@@ -58,10 +60,10 @@ def slice_x(position):
 
 
 # ----------------------------------------------------------------------------
-# Vias up to met5
+# Vias up to met4
 # ----------------------------------------------------------------------------
 def via3_array(b, x1, x2, y1, y2):
-    """via3 cuts over a box, under one met3 and one met4 plate."""
+    """via3 cuts over a box, under one met3 and one met4 plate; returns the count."""
     h = VIA3 / 2
     xs = cuts(x1 + 0.09, x2 - 0.09, VIA3, 0.6)
     ys = cuts(y1 + 0.09, y2 - 0.09, VIA3, 0.6)
@@ -70,12 +72,7 @@ def via3_array(b, x1, x2, y1, y2):
             b.rect("via3", x - h, y - h, x + h, y + h)
     b.rect("met3", x1, y1, x2, y2)
     b.rect("met4", x1, y1, x2, y2)
-
-
-def via4(b, x, y):
-    b.rect("via4", x - 0.4, y - 0.4, x + 0.4, y + 0.4)
-    b.rect("met4", x - 0.59, y - 0.59, x + 0.59, y + 0.59)
-    b.rect("met5", x - 0.8, y - 0.8, x + 0.8, y + 0.8)
+    return len(xs) * len(ys)
 
 
 def supply_stack(b, x, y):
@@ -174,18 +171,27 @@ def place_ladder(b, cell):
         x = slice_x(position) + VREF_X
         b.vwire("met3", x, top, 0.6, width=0.4)
 
-    # references in at the ends, each on its own wide wire
-    b.hwire("met1", LEFT, x0 + TAP_X0, bottom, width=2.0)
-    b.hwire("met1", x0 + TAP_X0 + 16 * PITCH, RIGHT, top, width=2.0)
-    b.pin("met1", "vrefl", LEFT, bottom - 1.0, LEFT + 1.0, bottom + 1.0)
-    b.pin("met1", "vrefh", RIGHT - 1.0, top - 1.0, RIGHT, top + 1.0)
-
     # substrate rail up to the vss bus before the first tap
     # The rail already carries a met2 strap, so only via2 is added.
     rail_x = x0 + 0.6
     b.via2(rail_x, y0 + 0.5)
     b.vwire("met3", rail_x, y0 + 0.5, VSS_BUS[1], width=0.6)
     via3_array(b, rail_x - 0.3, rail_x + 0.3, VSS_BUS[0], VSS_BUS[1])
+
+    # references in from the bottom edge, each beside its own end
+    # vrefl leaves the ladder's bottom heads and vrefh its top heads, so the
+    # vrefh drop is longer and is drawn wider in proportion: both wires have
+    # the same squares of met1.
+    ends = {"vrefl": (x0 + 0.5, bottom, -1), "vrefh": (x0 + 16 * PITCH + 2 * TAP_X0 - 0.5, top, 1)}
+    squares = {}
+    for name, (pin_x, pin_y, side) in ends.items():
+        x = pin_x + side * REF_RUN
+        width = REF_WIDTH * (pin_y - BOTTOM) / (bottom - BOTTOM)
+        b.hwire("met1", min(pin_x, x), max(pin_x, x), pin_y, width=1.0)
+        b.vwire("met1", x, BOTTOM, pin_y + 0.5, width=width)
+        b.pin("met1", name, x - width / 2, BOTTOM, x + width / 2, BOTTOM + 1.0)
+        squares[name] = REF_RUN / 1.0 + (pin_y - BOTTOM) / width
+    return {name: SHEET["met1"] * count for name, count in squares.items()}
 
 
 def place_bias(b, cell):
@@ -227,22 +233,21 @@ def place_clock(b, cell, ckl_x, ckd_x):
     b.vwire("met3", x, y0 + CLK_P_BOTTOM, TOP, width=0.4)
     b.pin("met3", "ckd", x - 0.2, TOP - 0.6, x + 0.2, TOP)
 
-    # ckl up to met5, along the top, down the spine at the array's centre
-    # The spine comes down over the vss strap between slices 8 and 9 and
-    # reaches the ckl line through slice 8's own clock riser. Run down the
-    # middle of slice 8, it moved comparator 8's threshold by -0.3 to -0.7 mV
-    # against its neighbours.
+    # ckl down onto a met4 strap along the array
+    # The strap crosses every slice, dummies too, at the height of the
+    # slices' own ckl line and lands on both clock risers of each live slice,
+    # so every comparator sees the same clock wiring and no slice carries the
+    # array's clock current. A feed that came down inside the array moved the
+    # comparators beside it.
     x = x0 + ckl_x
-    y = y0 + (CLK_N_TOP + CLK_P_BOTTOM) / 2
-    via3_array(b, x - 1.0, x + 1.0, y0 + CLK_N_TOP, y0 + CLK_P_BOTTOM)
-    via4(b, x, y)
-    b.vwire("met5", x, y, TRUNK_Y + 0.8, width=1.6)
-    b.hwire("met5", x - 0.8, SPINE_X + 0.8, TRUNK_Y, width=1.6)
-    b.vwire("met5", SPINE_X, LINES["ckl"], TRUNK_Y + 0.8, width=1.6)
-    via4(b, SPINE_X, LINES["ckl"])
-    b.hwire("met4", DROP_X, SPINE_X, LINES["ckl"], width=0.6)
-    b.via3(DROP_X, LINES["ckl"])
-    trunk_um = (TRUNK_Y - y) + (SPINE_X - x) + (TRUNK_Y - LINES["ckl"])
+    y = LINES["ckl"]
+    feed = via3_array(b, x - 1.0, x + 1.0, y0 + CLK_N_TOP, y0 + CLK_P_BOTTOM)
+    b.vwire("met4", x, y - STRAP_W / 2, y0 + CLK_P_BOTTOM, width=2.0)
+    b.hwire("met4", x - 1.0, slice_x(SLICES + 1) + HALF_WIDTH, y, width=STRAP_W)
+    for position in range(1, SLICES + 1):
+        for side in (-1, 1):
+            b.via3(slice_x(position) + side * CLOCK_X, y)
+    drop = {"um": y0 + (CLK_N_TOP + CLK_P_BOTTOM) / 2 - y, "width": 2.0, "cuts": feed, "x": x}
 
     # supplies: vdd rail up to the vdd bus, vss rail across to dummy 0
     # Both rails carry met2 straps, so only via2 is added.
@@ -252,7 +257,7 @@ def place_clock(b, cell, ckl_x, ckd_x):
         via3_array(b, x0 + local_x - 0.2, x0 + local_x + 0.2, VDD_BUS[0], VDD_BUS[1])
         b.via2(x0 + local_x, y0 + 0.5)
     b.hwire("met3", x0 + 1.8, slice_x(0) - HALF_WIDTH + 0.2, y0 + 0.5, width=0.6)
-    return trunk_um
+    return drop
 
 
 # ----------------------------------------------------------------------------
@@ -264,7 +269,8 @@ def vss_drop(edges):
     Each slice's current leaves by its two edge straps into the met4 bus,
     and the bus returns it to the vss pin at its centre. The slices' own
     met1 rails, in parallel with the bus, are left out, which can only
-    overstate the drop.
+    overstate the drop. The single via and via2 cut that joins the preamp's
+    rail to each edge strap is counted; it adds the same drop to every tail.
     """
     width = VSS_BUS[1] - VSS_BUS[0]
     per_um = SHEET["met4"] / width
@@ -289,7 +295,7 @@ def vss_drop(edges):
     # strap: 0.8 um of met3 from the rail down to the bus middle
     strap = SHEET["met3"] * (0.24 - sum(VSS_BUS) / 2) / (2 * POWER_WIDTH)
     rail = SHEET["met1"] * HALF_WIDTH / 0.48 / 2
-    inside = (TAIL_UA / 2) * (strap + rail)
+    inside = (TAIL_UA / 2) * (strap + rail + CUT["via"] + CUT["via2"])
     drops = {}
     for position in range(1, SLICES + 1):
         bus = (potential(slice_x(position) - HALF_WIDTH)
@@ -298,27 +304,28 @@ def vss_drop(edges):
     return drops
 
 
-def ckl_delay(trunk_um):
-    """Elmore delay of ckl from the driver to slices 1, 8 and 15, in ps.
+def ckl_delay(drop):
+    """Elmore delay of ckl from the clock driver to slices 1, 8 and 15, in ps.
 
-    The met5 trunk feeds the met2 ckl line at slice 8's clock riser, and each
-    piece of the line carries the load of every slice beyond it.
+    The driver's output goes through its via3 array and a met4 drop onto
+    the strap, which reaches each live slice's two clock risers through one
+    via3 each. The whole net's load, wire and latches, is spread evenly over
+    the 30 risers.
     """
-    trunk = SHEET["met5"] * trunk_um / 1.6
-    per_um = SHEET["met2"] / 0.3
-    load = LATCH_CLOCK_FF * 1e-15
-    slices = [slice_x(p) for p in range(1, SLICES + 1)]
+    risers = sorted(slice_x(p) + side * CLOCK_X for p in range(1, SLICES + 1) for side in (-1, 1))
+    load = CKL_LOAD_FF * 1e-15 / len(risers)
+    per_um = SHEET["met4"] / STRAP_W
+    feed = CUT["via3"] / drop["cuts"] + SHEET["met4"] * drop["um"] / drop["width"]
     delays = {}
     for target in (1, 8, 15):
-        total = trunk * SLICES * load
-        way = 1 if slice_x(target) > DROP_X else -1
-        points = sorted((x for x in slices if 0 < (x - DROP_X) * way <= (slice_x(target) - DROP_X) * way),
-                        key=lambda x: (x - DROP_X) * way)
-        here = DROP_X
-        for point in points:
-            beyond = sum(1 for x in slices if (x - point) * way >= 0)
-            total += per_um * abs(point - here) * load * beyond
+        far = slice_x(target) + CLOCK_X
+        total = feed * load * len(risers)
+        here = drop["x"]
+        for point in (x for x in risers if x <= far):
+            beyond = sum(1 for x in risers if x >= point)
+            total += per_um * (point - here) * load * beyond
             here = point
+        total += CUT["via3"] * load
         delays[target] = total * 1e12
     return delays
 
@@ -332,21 +339,28 @@ def core(slice_block, ladder_block, bias_block, clock_block, ckl_x, ckd_x):
     edges = supplies(b)
     inputs(b)
     outputs(b)
-    place_ladder(b, ladder_block.cell)
+    references = place_ladder(b, ladder_block.cell)
     place_bias(b, bias_block.cell)
-    trunk = place_clock(b, clock_block.cell, ckl_x, ckd_x)
+    drop = place_clock(b, clock_block.cell, ckl_x, ckd_x)
 
     # ports on the buses
     b.pin("met4", "vin", LEFT, VIN_BUS[0], LEFT + 1.0, VIN_BUS[1])
     b.pin("met4", "vss", CENTRE_X - 0.5, VSS_BUS[0], CENTRE_X + 0.5, VSS_BUS[1])
     b.pin("met4", "vdd", CENTRE_X - 0.5, VDD_BUS[0], CENTRE_X + 0.5, VDD_BUS[1])
-    return b, edges, trunk
+    return b, edges, drop, references
 
 
 def write_drops(path, drops):
     """The tails' vss drops as ngspice parameters, for the tail testbench."""
     lines = ["* vss of each slice's tail above the bias diode's, typed out by vaslo_core.py"]
     lines += [f".param drop{k} = {drops[k] * 1e-3:.4e}" for k in sorted(drops)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_references(path, references):
+    """The reference wires' resistances, for the testbenches' sources."""
+    lines = ["* core wire of each reference, pin to ladder end, typed out by vaslo_core.py"]
+    lines += [f".param rwire_{name} = {ohms:.4f}" for name, ohms in sorted(references.items())]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -360,7 +374,7 @@ def main():
     ckl_x = clock.cell.labels[[l.text for l in clock.cell.labels].index("ckl")].origin[0]
     ckd_x = clock.cell.labels[[l.text for l in clock.cell.labels].index("ckd")].origin[0]
     blocks = (comparator, ladder(), bias(), clock)
-    top, edges, trunk = core(*blocks, ckl_x, ckd_x)
+    top, edges, drop, references = core(*blocks, ckl_x, ckd_x)
     library.add(top.cell, pre.cell, latch.cell, buffers.cell, *(b.cell for b in blocks))
     library.write_gds(output)
 
@@ -370,8 +384,11 @@ def main():
     print(f"vss drop, tail less bias diode: largest {drops[worst]:.3f} mV at slice {worst}")
     for k in (1, 8, 15):
         print(f"vss drop at slice {k:<2d} {drops[k]:7.3f} mV")
-    for k, delay in ckl_delay(trunk).items():
+    for k, delay in ckl_delay(drop).items():
         print(f"ckl RC to slice {k:<2d} {delay:6.2f} ps")
+    write_references(output.with_name("vaslo_core_references.spice"), references)
+    for name, ohms in sorted(references.items()):
+        print(f"{name} wire, pin to ladder end: {ohms * 1000:.0f} mOhm")
 
 
 if __name__ == "__main__":
