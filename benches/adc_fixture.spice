@@ -7,13 +7,14 @@
 .include $ROOT/cells/vaslo_slice.spice
 .include $ROOT/cells/vaslo_adc.spice
 .include $ROOT/build/logic/vaslo_logic.spice
+.include $ROOT/build/layout/vaslo_core_references.spice
 
-* supply and references
+* supply, references through the core's wires, bias
 vdd     vdd      0        {vdd}
 vrh     vrh_src  0        {vrefh}
-rrh     vrh_src  vrefh    10
+rrh     vrh_src  vrefh    {10 + rwire_vrefh}
 vrl     vrl_src  0        {vrefl}
-rrl     vrl_src  vrefl    10
+rrl     vrl_src  vrefl    {10 + rwire_vrefl}
 ibias   vdd      ibias    dc 10u
 
 * clock, reset

@@ -20,10 +20,11 @@ rck     ck_src   ck       50
 vrst    rst_src  0        pwl(0 0 5n 0 5.2n {vdd})
 rrst    rst_src  rst_n    50
 
-* clock driver, its latch clock loaded as in the drawn core: 198 fF of
-* extracted wire and the clocks of 15 latches
+* clock driver, its latch clock loaded with the lumped 400 fF whose rise
+* matches the drawn core's ckl net (clkedge testbench of the core
+* configuration at tt_1v80_27, 377 to 426 fF over the corners)
 xclk    ck ckl ckd vdd 0 vaslo_clkdrv
-ckl     ckl      0        0.52p
+ckl     ckl      0        400f
 * the wire from the clock driver to the logic, as in the top
 cckd    ckd      0        15f
 

@@ -7,15 +7,16 @@
 .include $ROOT/cells/vaslo_ladder.spice
 .include $ROOT/cells/vaslo_bias.spice
 .include $ROOT/cells/vaslo_clkdrv.spice
+.include $ROOT/build/layout/vaslo_core_references.spice
 
 * ----------------------------------------------------------------------------
-* Supply, references, bias
+* Supply, references through the core's wires, bias
 * ----------------------------------------------------------------------------
 vdd     vdd      0        {vdd}
 vrh     vrh_src  0        {vrefh}
-rrh     vrh_src  vrefh    10
+rrh     vrh_src  vrefh    {10 + rwire_vrefh}
 vrl     vrl_src  0        {vrefl}
-rrl     vrl_src  vrefl    10
+rrl     vrl_src  vrefl    {10 + rwire_vrefl}
 ibias   vdd      ibias    dc 10u
 
 xladder vrefh vrefl tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11
@@ -29,12 +30,14 @@ cwvbn   vbn      0        100f
 * ----------------------------------------------------------------------------
 * Clock
 * ----------------------------------------------------------------------------
-* CK rises at 2 ns and 42 ns. The capacitor stands for the ckl pins and wire
-* of the other 14 slices, the other for the logic's clock pins and wire.
+* CK rises at 2 ns and 42 ns. cothers stands for 14 of the 15 slices' share
+* of the core's ckl net, whose rise matches a lumped 400 fF (clkedge
+* testbench of the core configuration at tt_1v80_27, 377 to 426 fF over the
+* corners), and cckd for the logic's clock pins and wire.
 vck     ck_src   0        pulse(0 {vdd} 2n 200p 200p 19.8n 40n)
 rck     ck_src   ck       50
 xclock  ck ckl ckd vdd 0 vaslo_clkdrv
-cothers ckl      0        350f
+cothers ckl      0        373f
 cckd    ckd      0        60f
 
 * ----------------------------------------------------------------------------

@@ -17,8 +17,8 @@ xp2 ck2  ckb1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.5  l=0.15 ad=1.31 as=1.31 pd=9
 * ----------------------------------------------------------------------------
 xn3 cklb ck2  vss vss sky130_fd_pr__nfet_01v8 w=8    l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2  $ fanout of 4 into the last stage; the 3 um finger bin fails at ff
 xp3 cklb ck2  vdd vdd sky130_fd_pr__pfet_01v8 w=18   l=0.15 nf=2 ad=2.61 as=5.22 pd=18.6 ps=37.2  $ strong pull-up for the last stage's fall
-xn4 ckl  cklb vss vss sky130_fd_pr__nfet_01v8 w=20   l=0.15 nf=4 ad=2.90 as=4.35 pd=23.2 ps=34.8  $ ckl fall under 120 ps into 0.4 pF
-xp4 ckl  cklb vdd vdd sky130_fd_pr__pfet_01v8 w=64   l=0.15 nf=8 ad=9.28 as=11.6 pd=70.3 ps=87.9  $ ckl rise 121 ps into 0.4 pF at ss, -40 C
+xn4 ckl  cklb vss vss sky130_fd_pr__nfet_01v8 w=20   l=0.15 nf=4 ad=2.90 as=4.35 pd=23.2 ps=34.8  $ ckl fall 112 ps on the core's ckl net at ss, 125 C
+xp4 ckl  cklb vdd vdd sky130_fd_pr__pfet_01v8 w=64   l=0.15 nf=8 ad=9.28 as=11.6 pd=70.3 ps=87.9  $ ckl rise 121 ps on the core's ckl net at ss, -40 C
 
 * ----------------------------------------------------------------------------
 * Logic clock

@@ -52,7 +52,7 @@ CUT   = {"via": 4.5, "via2": 3.41, "via3": 3.41}
 TAIL_UA       = 60.0
 LATCH_UA      = 4.5                           # average StrongARM and SR latch
 CLOCK_UA      = 40.0                          # clock driver at 25 MHz
-CKL_LOAD_FF   = 520.0                         # whole ckl net, wire and latches
+CKL_LOAD_FF   = 400.0                         # ckl net's lumped load, clkedge testbench
 
 
 def slice_x(position):
