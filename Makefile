@@ -153,7 +153,7 @@ model: all
 	@grep -q "^sndr_db = " $(MODEL_SIM)/command.log
 	@echo "model runs and parameters: $(MODEL_SIM)"
 
-probe:
+probe: setup
 	$(PYTHON) -m vaslo.modelprobe $(MODEL_RUN)
 
 datasheet: setup
