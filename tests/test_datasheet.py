@@ -6,6 +6,7 @@ import hashlib
 import json
 import math
 import os
+import re
 import shutil
 import subprocess
 
@@ -499,3 +500,42 @@ def test_deadline_of_the_run(project, tmp_path):
     (folder / "command.log").write_text("setup_slack_ns = 7.277\n")
     with pytest.raises(datasheet.DatasheetError, match="prints no t_setup_slack_ns"):
         small_sheet(project, tmp_path).deadline()
+
+
+# ----------------------------------------------------------------------------
+# Error probability on a small run
+# ----------------------------------------------------------------------------
+@pytest.fixture
+def regen_run(project):
+    (project / "flow").mkdir()
+    (project / "flow" / "constraint.sdc").write_text(SDC)
+    spec = project / "build" / "signoff" / "vaslo" / "spec"
+    folder = spec / "flow" / "tt_1v80_27"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("setup_slack_ns = 7.277\nt_setup_slack_ns = 7.935\n")
+    for name, tau, t0, delay in (("tt_1v80_27_temp_-40", 33.0, 509.0, 0.737),
+                                 ("ss_1v62_m40_temp_125", 69.6, 673.9, 0.568)):
+        folder = run_folder(spec / "regen" / name, EXTRACTED, WIRING)
+        (folder / "post.log").write_text(f"tau_ps = {tau}\nt0_ps = {t0}\n")
+        (folder / "run.log").write_text(f"delay_ns = {delay}\n")
+        (folder / "regen_delays.txt").write_text("1 0.9\n0.1 1.0\n0.01 1.1\n")
+    return spec
+
+
+def test_deadline_adds_up_in_the_text(project, tmp_path, regen_run):
+    text = small_sheet(project, tmp_path).error_probability()
+    words = " ".join(text.split())
+    match = re.search(r"t\[15:1\] in ``flow/constraint\.sdc`` \((\S+) ns\) plus the setup slack"
+                      r".*? \((\S+) ns, t_setup_slack_ns .*?\), so T_r = (\S+) ns", words)
+    assert match
+    delay, slack, deadline = (float(value) for value in match.groups())
+    assert (delay, slack) == (4.0, 7.935)
+    assert delay + slack == pytest.approx(deadline, abs=5e-4)
+    assert "| 0.568 " in next(line for line in text.splitlines()
+                             if line.startswith("| ss_1v62_m40, 125 C"))
+
+
+def test_deadline_without_its_constraint_fails(project, tmp_path, regen_run):
+    (project / "flow" / "constraint.sdc").write_text(SDC.replace("{t[*]}", "{q[*]}"))
+    with pytest.raises(datasheet.DatasheetError, match="0 -max input delays of t"):
+        small_sheet(project, tmp_path).error_probability()

@@ -1041,7 +1041,8 @@ class Datasheet:
             printed = read_figures(post)
             tau = figure(printed, "tau_ps", self.relative(post)) * 1e-12
             t0 = figure(printed, "t0_ps", self.relative(post)) * 1e-12
-            delay = figure(read_figures(path / "run.log"), "delay_ns", self.relative(path / "run.log"))
+            log = path / "run.log"
+            decision = figure(read_figures(log), "delay_ns", self.relative(log))
             try:
                 delays = taufit.read_points(path / taufit.FILE_NAME)
             except taufit.FitError as error:
@@ -1049,7 +1050,7 @@ class Datasheet:
             window = window_log10(tau, t0, deadline)
             chance = error_log10(tau, t0, self.lsb, deadline)
             label = run_label(corner, settings)
-            table.append([label, f"{tau * 1e12:.1f}", f"{t0 * 1e12:.0f}", f"{delay:.3f}",
+            table.append([label, f"{tau * 1e12:.1f}", f"{t0 * 1e12:.0f}", f"{decision:.3f}",
                           scientific(window), scientific(chance)])
             if worst is None or chance > worst[0]:
                 worst = (chance, label)
