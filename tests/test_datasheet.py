@@ -95,6 +95,36 @@ def test_missing_or_garbled_input_delay_fails(text, message):
 
 
 # ----------------------------------------------------------------------------
+# Comparators in place
+# ----------------------------------------------------------------------------
+def test_neighbour_distance_of_a_step():
+    offsets = [0.0] * 15
+    offsets[7] = -0.6e-3
+    expected = [0.0] * 13
+    expected[5:8] = [0.3e-3, -0.6e-3, 0.3e-3]
+    assert datasheet.neighbour_distances(offsets) == pytest.approx(expected, abs=1e-15)
+
+
+@pytest.mark.parametrize("offsets, distance", [([0.1, 0.5, -0.3], 0.6), ([-0.3, 0.5, 0.1], 0.6),
+                                               ([2.0, 1.0, 4.0], -2.0), ([4.0, 1.0, 2.0], -2.0)])
+def test_neighbour_distance_of_unequal_neighbours(offsets, distance):
+    assert datasheet.neighbour_distances(offsets) == pytest.approx([distance])
+
+
+def test_even_change_along_the_array_is_left_out():
+    slope = [0.2e-3 + 0.05e-3 * k for k in range(15)]
+    assert datasheet.neighbour_distances(slope) == pytest.approx([0.0] * 13, abs=1e-15)
+    bowed = [1e-5 * k * k for k in range(15)]
+    assert datasheet.neighbour_distances(bowed) == pytest.approx([-1e-5] * 13)
+    assert datasheet.neighbour_distances(bowed[::-1]) == pytest.approx([-1e-5] * 13)
+
+
+def test_neighbours_of_too_few_comparators_fail():
+    with pytest.raises(datasheet.DatasheetError, match="fewer than 3"):
+        datasheet.neighbour_distances([0.1e-3, 0.2e-3])
+
+
+# ----------------------------------------------------------------------------
 # Test-mode screen
 # ----------------------------------------------------------------------------
 @pytest.mark.parametrize("sigma, comparator, die", [(2.80e-3, 0.0256, 0.32), (2.49e-3, 0.0121, 0.17),
@@ -437,16 +467,26 @@ def test_plot_without_points_fails(tmp_path):
 # ----------------------------------------------------------------------------
 # Sections on a small run
 # ----------------------------------------------------------------------------
-def write_thresholds(folder, levels):
+def write_thresholds(folder, levels, taps=None):
     folder.mkdir(parents=True, exist_ok=True)
+    taps = taps or [0.9 + k * LSB for k in range(1, 16)]
     lines = ["# comparator tap_v threshold_v"]
-    lines += [f"{k} {0.9 + k * LSB:.7f} {level:.7f}" for k, level in enumerate(levels, 1)]
+    lines += [f"{k} {tap:.7f} {level:.7f}" for k, (tap, level) in enumerate(zip(taps, levels), 1)]
     (folder / "thresholds.txt").write_text("\n".join(lines) + "\n")
 
 
 def small_sheet(project, tmp_path):
     return datasheet.Datasheet(project, project / "build" / "signoff" / "vaslo",
                                tmp_path / "doc", tmp_path / "data")
+
+
+def table_row(text, first):
+    """Cells of the first grid table row that starts with the given cell."""
+    for line in text.splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if line.startswith("|") and cells[0] == first:
+            return cells
+    raise AssertionError(f"no table row {first}")
 
 
 @pytest.fixture
@@ -475,6 +515,41 @@ def test_thresholds_section(project, tmp_path, thresholds_run):
     assert "| 0.062 " in ramp or "| 0.063 " in ramp
     row_15 = next(line for line in lines if line.startswith("| 15 "))
     assert "| -1.20 " in row_15 and "| +0.00 " in row_15
+    assert table_row(text, "2")[4:] == ["-0.40", "+0.00"]
+    assert table_row(text, "14")[4:] == ["+0.60", "+0.00"]
+
+
+def test_distance_from_the_neighbours(project, tmp_path, thresholds_run):
+    taps = [0.9 + k * LSB for k in range(1, 16)]
+    taps[2] -= 0.2e-3
+    taps[7] += 0.3e-3
+    for corner, (left, right) in (("tt_1v80_27", (-0.1e-3, -0.3e-3)),
+                                  ("ss_1v62_m40", (-0.3e-3, -0.1e-3))):
+        offsets = [0.0] * 15
+        offsets[6:9] = [left, -0.6e-3, right]
+        write_thresholds(thresholds_run / "model" / corner,
+                         [tap + offset for tap, offset in zip(taps, offsets)], taps)
+    text = small_sheet(project, tmp_path).thresholds()
+
+    rows = {k: table_row(text, str(k)) for k in range(1, 16)}
+    assert rows[8][2:] == ["-0.30", "-0.30", "-0.40", "-0.40"]
+    assert rows[7][4:] == ["+0.20", "+0.00"]
+    assert rows[9][4:] == ["+0.00", "+0.20"]
+    assert rows[6][4:] == ["+0.05", "+0.15"]
+    assert rows[10][4:] == ["+0.15", "+0.05"]
+    assert rows[3][2:] == ["-0.20", "-0.20", "+0.00", "+0.00"]
+    assert rows[1][4:] == rows[15][4:] == ["\\-", "\\-"]
+    assert ("The largest distance from the neighbours is -0.40 mV at tt_1v80_27 (comparator 8) "
+            "and -0.40 mV at ss_1v62_m40 (comparator 8).") in " ".join(text.split())
+
+
+def test_thresholds_of_a_missing_comparator_fail(project, tmp_path, thresholds_run):
+    path = thresholds_run / "model" / "ss_1v62_m40" / "thresholds.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(line for line in lines if not line.startswith("8 ")) + "\n")
+    with pytest.raises(datasheet.DatasheetError,
+                       match=r"ss_1v62_m40/thresholds.txt: no threshold of comparators \[8\]"):
+        small_sheet(project, tmp_path).thresholds()
 
 
 def test_thresholds_of_a_missing_corner_fail(project, tmp_path, thresholds_run):

@@ -388,6 +388,16 @@ def screen_rejection(sigma, limit, comparators=2 ** BITS - 1):
     return comparator, 1 - (1 - comparator) ** comparators
 
 
+# ----------------------------------------------------------------------------
+# Comparators in place
+# ----------------------------------------------------------------------------
+def neighbour_distances(offsets):
+    """Each inner offset less the mean of the offsets on either side of it."""
+    if len(offsets) < 3:
+        raise DatasheetError(f"{len(offsets)} offsets, fewer than 3")
+    return [offsets[k] - (offsets[k - 1] + offsets[k + 1]) / 2 for k in range(1, len(offsets) - 1)]
+
+
 def signed(value, digits):
     """A value with its sign, where a rounded zero reads +0."""
     return f"{round(value, digits) + 0.0:+.{digits}f}"
@@ -412,7 +422,9 @@ def title(text, rule="="):
 
 def escape(text):
     """Text with the characters that start inline markup escaped."""
-    return re.sub(r"([\\*|`])", r"\\\1", str(text))
+    text = re.sub(r"([\\*|`])", r"\\\1", str(text))
+    # A lone dash would open an empty bullet list.
+    return "\\-" if text == "-" else text
 
 
 def grid_table(header, rows, widths):
@@ -436,6 +448,12 @@ def grid_table(header, rows, widths):
                 for cell, width in zip(wrapped, widths)) + " |")
         lines.append(rule.replace("-", "=") if number == 0 else rule)
     return "\n".join(lines) + "\n"
+
+
+def listing(items):
+    """Items joined as in a sentence: a, b and c."""
+    items = list(items)
+    return items[0] if len(items) == 1 else f"{', '.join(items[:-1])} and {items[-1]}"
 
 
 def paragraph(text):
@@ -800,10 +818,12 @@ class Datasheet:
         linearity_rows = []
         error_rows = []
         shifts = {}
+        distances = {}
         for corner in self.corners:
             path = self.spec / "model" / corner / THRESHOLDS_NAME
             try:
-                levels = [level for _, level in linearity.read_thresholds(str(path))]
+                found = linearity.read_thresholds(str(path))
+                levels = [level for _, level in found]
                 offset, gain = linearity.transfer_errors(levels, self.vrefl, self.lsb)
                 dnl = linearity.worst(linearity.dnl(levels))
                 inl = linearity.worst(linearity.inl(levels))
@@ -815,9 +835,22 @@ class Datasheet:
                                signed(gain * 1e3, 2), signed(gain / self.lsb, 3)])
             shifts[corner] = [level - (self.vrefl + k * self.lsb)
                               for k, level in enumerate(levels, 1)]
+            offsets = [level - tap for tap, level in found]
+            distances[corner] = [None, *neighbour_distances(offsets), None]
+
+        def distance(corner, k):
+            value = distances[corner][k - 1]
+            return "-" if value is None else signed(value * 1e3, 2)
+
         shift_rows = [[str(k), f"{self.vrefl + k * self.lsb:.4f}"]
                       + [signed(shifts[corner][k - 1] * 1e3, 2) for corner in self.corners]
+                      + [distance(corner, k) for corner in self.corners]
                       for k in range(1, 2 ** BITS)]
+        largest = []
+        for corner in self.corners:
+            inner = distances[corner][1:-1]
+            k = max(range(len(inner)), key=lambda index: abs(inner[index])) + 2
+            largest.append(f"{signed(inner[k - 2] * 1e3, 2)} mV at {corner} (comparator {k})")
         folder = self.relative(self.spec / "model")
         return "\n".join([
             paragraph(
@@ -839,14 +872,22 @@ class Datasheet:
             grid_table(["Corner", "Offset error (mV)", "Offset error (LSB)", "Gain error (mV)",
                         "Gain error (LSB)"], error_rows, [12, 10, 10, 10, 10]),
             paragraph(
-                f"The following table gives each threshold less its ideal level, in mV. The "
-                f"ladder current through the 10 Ohm references pulls every tap toward tap 8 in "
+                f"The ladder current through the 10 Ohm references pulls every tap toward tap 8 in "
                 f"proportion to its distance from it, so an input just below the ideal level of "
-                f"comparator 15 can already read code 15. The search resolves each threshold to "
-                f"0.1 mV, so a DNL of 0.004 LSB is at its resolution. "
+                f"comparator 15 can already read code 15. A comparator's distance from its "
+                f"neighbours is its threshold less its own tap, less the mean of the same figure "
+                f"of comparators k - 1 and k + 1, which leaves out the ladder's pull and any "
+                f"offset that changes evenly along the array. The following table gives each "
+                f"threshold less its ideal level and, for comparators 2 to 14, its distance from "
+                f"its neighbours, in mV. Comparators 1 and 15 have one neighbour each and show a "
+                f"dash in those columns. The search resolves each threshold to 0.1 mV, so a DNL "
+                f"of 0.004 LSB is at its resolution. "
                 f"Data: ``{folder}/<corner>/{THRESHOLDS_NAME}``."),
-            grid_table(["k", "Ideal (V)"] + [f"{corner} (mV)" for corner in self.corners],
-                       shift_rows, [3, 8] + [12] * len(self.corners)),
+            grid_table(["k", "Ideal (V)"]
+                       + [f"Less ideal, {corner} (mV)" for corner in self.corners]
+                       + [f"From neighbours, {corner} (mV)" for corner in self.corners],
+                       shift_rows, [3, 8] + [11] * (2 * len(self.corners))),
+            paragraph(f"The largest distance from the neighbours is {listing(largest)}."),
         ])
 
     def offset_plot(self):
