@@ -614,3 +614,51 @@ def test_deadline_without_its_constraint_fails(project, tmp_path, regen_run):
     (project / "flow" / "constraint.sdc").write_text(SDC.replace("{t[*]}", "{q[*]}"))
     with pytest.raises(datasheet.DatasheetError, match="0 -max input delays of t"):
         small_sheet(project, tmp_path).error_probability()
+
+
+# ----------------------------------------------------------------------------
+# Test mode on a small run
+# ----------------------------------------------------------------------------
+OFFSET_SIGMA_ROW = """
+[[spec]]
+name = "offset_sigma"
+figure = "offset.offset_mv"
+statistic = "sigma"
+samples = 100
+max = 5
+about = "Offset sigma of one slice"
+"""
+
+
+@pytest.fixture
+def test_mode_run(project):
+    config = project / "signoff" / "vaslo.toml"
+    config.write_text(config.read_text() + OFFSET_SIGMA_ROW)
+    spec = project / "build" / "signoff" / "vaslo" / "spec"
+    with open(spec / "values.csv", "a") as handle:
+        handle.write('offset_sigma,"tt_1v80_27, sigma of 100 samples",2.48,mV,configured\n'
+                     'offset_sigma,"ss_1v62_m40, sigma of 100 samples",2.18,mV,configured\n')
+    for corner, lead in (("tt_1v80_27", 400), ("ss_1v62_m40", 850)):
+        folder = run_folder(spec / "testmode" / corner, EXTRACTED, WIRING)
+        shutil.copy(os.path.join(CASES, "datasheet_testmode.log"), folder / "run.log")
+        folder = run_folder(spec / "sellead" / corner, EXTRACTED, WIRING)
+        (folder / "run.log").write_text(f"fall_reads = 9.000000e+00\nsel_lead_ps = {lead}\n")
+    return spec
+
+
+def test_test_mode_reads_at_rise_from_the_testmode_runs(project, tmp_path, test_mode_run):
+    assert not (test_mode_run / "seltiming").exists()
+    text = small_sheet(project, tmp_path).test_mode()
+    assert table_row(text, "tt_1v80_27")[:6] == ["tt_1v80_27", "15", "yes", "9", "9", "400"]
+    assert table_row(text, "ss_1v62_m40")[:6] == ["ss_1v62_m40", "15", "yes", "9", "9", "850"]
+    assert "more than 400 ps at tt_1v80_27" in " ".join(text.split())
+    assert "seltiming" not in text
+
+
+def test_test_mode_without_reads_at_rise_fails(project, tmp_path, test_mode_run):
+    log = test_mode_run / "testmode" / "ss_1v62_m40" / "run.log"
+    log.write_text("".join(line for line in log.read_text().splitlines(keepends=True)
+                           if not line.startswith("rise_reads")))
+    with pytest.raises(datasheet.DatasheetError,
+                       match="testmode/ss_1v62_m40/run.log: prints no rise_reads"):
+        small_sheet(project, tmp_path).test_mode()

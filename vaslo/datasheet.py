@@ -966,23 +966,20 @@ class Datasheet:
     def test_mode(self):
         table = []
         testmode = self.run_per_corner("testmode")
-        seltiming = self.run_per_corner("seltiming")
         sellead = self.run_per_corner("sellead")
         for corner in self.corners:
             log = testmode[corner] / "run.log"
             printed = read_figures(log)
             read_ok = figure(printed, "read_ok", self.relative(log))
             sel_zero = figure(printed, "sel_zero_ok", self.relative(log))
-            log = seltiming[corner] / "run.log"
-            rise = figure(read_figures(log), "rise_reads", self.relative(log))
+            rise = figure(printed, "rise_reads", self.relative(log))
             log = sellead[corner] / "run.log"
             printed = read_figures(log)
+            fall = figure(printed, "fall_reads", self.relative(log))
+            lead = figure(printed, "sel_lead_ps", self.relative(log))
             table.append([corner, f"{read_ok:g}", "yes" if sel_zero == 1 else "no",
-                          f"{rise:g}",
-                          f"{figure(printed, 'fall_reads', self.relative(log)):g}",
-                          f"{figure(printed, 'sel_lead_ps', self.relative(log)):g}"])
-        sources = {bench_source(self.run, "testmode"), bench_source(self.run, "seltiming"),
-                   bench_source(self.run, "sellead")}
+                          f"{rise:g}", f"{fall:g}", f"{lead:g}"])
+        sources = {bench_source(self.run, "testmode"), bench_source(self.run, "sellead")}
         sigmas = self.corner_values("offset_sigma")
         samples = self.spec_row("offset_sigma").get("samples")
         screen = []
@@ -1001,9 +998,10 @@ class Datasheet:
             paragraph(
                 f"The following table gives, at each corner, how many comparators read right at "
                 f"their tap plus and minus {SCREEN * 1e3:g} mV on nominal devices, whether SEL = 0 "
-                f"reads 0 while every comparator decides 1, the right reads of 9 with SEL changing at CK rise and at CK fall, and "
-                f"the largest lead of SEL before CK fall at which the register still takes the old "
-                f"comparator ({' and '.join(sorted(sources))})."),
+                f"reads 0 while every comparator decides 1, the right reads of 9 with SEL "
+                f"changing at CK rise and at CK fall, and the largest lead of SEL before CK fall "
+                f"at which the register still takes the old comparator "
+                f"({' and '.join(sorted(sources))})."),
             grid_table(["Corner", "Comparators (of 15)", "SEL = 0 reads 0", "At CK rise (of 9)",
                         "At CK fall (of 9)", "SEL lead (ps)"], table, [12, 11, 8, 9, 9, 7]),
             paragraph(
