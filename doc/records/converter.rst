@@ -2,15 +2,29 @@
 VASLO whole-converter records
 ====================================
 
-Unless a table names another command, every figure on this page comes from
-the whole sign-off run of commit 9c14844, ``signoff run signoff/vaslo.toml``
-in a clean clone through ``.ci/run`` (run A of the README), whose runs are
-kept in ``build/signoff/vaslo/spec/``. The 15 slices, the ladder, the bias and
-the clock driver are their C-only extracted layouts, the logic is the kit's
-standard cells extracted from the kit's own layouts, and the top-level wiring
-is the estimated capacitance that ``cells/vaslo_adc.py`` writes. The figures
-of the first build, all from the schematic, are kept in the git history of
-this page.
+Each section of this page names the run behind its figures. Most come from
+two whole sign-off runs, ``signoff run signoff/vaslo.toml`` in a clean clone
+through ``.ci/run``, which the following table describes. In both the logic
+is the kit's standard cells extracted from the kit's own layouts. A table
+that names another command or commit comes from that command alone. The
+figures of the first build, all from the schematic, are kept in the git
+history of this page.
+
+=========  ===================  =============================================
+Commit     Name in the README   Analog blocks
+=========  ===================  =============================================
+9c14844    none                 the 15 slices, the ladder, the bias and the
+                                clock driver drawn one by one as C-only
+                                extracted layouts, joined by the estimated
+                                capacitance that ``cells/vaslo_adc.py`` wrote
+0403f6b    run D                the analog core drawn whole, with the wiring
+                                between its blocks, as its C-only extracted
+                                layout
+=========  ===================  =============================================
+
+The run of 9c14844 came before the core was drawn. Each section that gives
+its figures says which of them run D repeated and which of run D's figures
+this page does not record.
 
 1. Testbench fixture
 ====================
@@ -29,7 +43,9 @@ code-0 centre or above the window.
 
 The convert testbench applies the 16 code centres, two cycles each. It also
 prints how far tap 8 and VIN lie from their settled values at the bench
-clock's rise before each decision, the design review's settling check.
+clock's rise before each decision, the design review's settling check. The
+following table gives the run of 9c14844. Run D read 16 of 16 at every
+corner as well, and its tap-8 and VIN errors are not recorded here.
 
 ===========  ========  ===========  ===========
 Corner       Codes     Tap-8 error  VIN error
@@ -41,10 +57,11 @@ ff_1v98_125  16 of 16  0.004        0.019
 ===========  ========  ===========  ===========
 
 The plan allows 0.1 mV of tap error. The first ladder, single 2 kOhm
-segments, left 0.99 mV at tt_1v80_27 and 1.45 mV at ss_1v62_m40 (note on
-ladder settling), and the ladder of three 2 kOhm strips a segment 0.045 mV
-at ss_1v62_m40. The strips are now 2.5 um long (note on the kickback
-offset in place).
+segments, left 0.99 mV at tt_1v80_27 and 1.45 mV at ss_1v62_m40 on the
+schematic (note on ladder settling, which does not give the run's commit).
+The ladder of three 2 kOhm strips a segment left 0.045 mV at ss_1v62_m40 in
+the schematic sign-off run of commit dc3fcd9. The strips are now 2.5 um
+long (note on the kickback offset in place).
 
 3. Static linearity
 ===================
@@ -54,7 +71,9 @@ every ideal threshold lies midway between two steps, and
 ``python3 -m vaslo.linearity`` takes transition k midway between the last step
 below code k and the first at or above it. Each transition therefore reads to
 LSB/16, and one grid step moves a DNL by 0.125 LSB. DNL and endpoint INL are in
-units of the mean step.
+units of the mean step. The following table gives the run of 9c14844. Run D
+gave the same DNL and INL at every corner (datasheet, section 4.2), and its
+transitions are not recorded here.
 
 ===========  =========  =========  ==================================
 Corner       DNL (LSB)  INL (LSB)  Transitions off the ideal grid
@@ -118,14 +137,15 @@ again with nothing else running, and its wall time includes the extraction
 of the cells and the linearity table.
 
 The ramp runs at ngspice's default tolerance (reltol 1e-3), although a step
-can lie close to a threshold. At ff_1v98_125 tap 15 reads 1.274154 V and
-comparator 15's in-place offset is -0.35 mV (model records, section 3), so
-the step at 1.2734375 V lies 0.36 mV below its threshold. The ramp was
-therefore run at ff_1v98_125 at both tolerances with the split testbench of
-commit 583340f, four parts at once. The 1e-3 run is ``signoff sim``. The
-1e-4 run took the deck without its options line, so the sign-off header's
-1e-4 held, and the header and netlist that signoff wrote for the 1e-3 run,
-and ran ``vaslo.rampbench`` outside signoff.
+can lie close to a threshold. At ff_1v98_125 tap 15 read 1.274154 V in the
+run of 9c14844 (section 4) and comparator 15's in-place offset -0.35 mV in
+the run of 7547bea (model records, section 3), so the step at 1.2734375 V
+lay 0.36 mV below its threshold. The ramp was therefore run at ff_1v98_125
+at both tolerances with the split testbench of commit 583340f, four parts at
+once. The 1e-3 run is ``signoff sim``. The 1e-4 run took the deck without
+its options line, so the sign-off header's 1e-4 held, and the header and
+netlist that signoff wrote for the 1e-3 run, and ran ``vaslo.rampbench``
+outside signoff.
 
 ======  ========  ========  =======  ==============  =========  =========
 reltol  Commit    Wall (s)  CPU (s)  Codes           DNL (LSB)  INL (LSB)
@@ -147,6 +167,9 @@ sets TM = 1 and reads comparator k at that voltage plus and minus 6.25 mV,
 SEL changing at CK rise. It also checks that SEL = 0 reads 0 while every
 comparator decides 1. The margin is VIN less the tap, both taken at the latch
 clock's rise of each read, so it includes the kick of the latch clock edge.
+The tables of this section give the run of 9c14844. Run D read 15 of 15 at
+every corner as well, and its tap voltages and margins are not recorded
+here.
 
 ===========  ========  ==========  ===========  ============  ============
 Corner       Read      v(tap1)     v(tap15)     Least margin  Least margin
@@ -161,9 +184,10 @@ The taps sit 0.7 to 0.85 mV from their ideal voltages, because the ladder of
 2.5 um strips draws about 87 uA at tt_1v80_27 through the 10 Ohm reference
 sources. The
 testbench reads each tap's own voltage, so this drop does not enter the
-margins. The following table holds comparator 1's margins, the comparator
-whose in-place offset was largest on the first build (-1.93 mV at
-tt_1v80_27), and every margin at ff_1v98_125.
+margins. The following tables hold comparator 1's margins, the comparator
+whose in-place offset was largest on the first build's schematic (-1.93 mV
+at tt_1v80_27, note on the kickback offset in place, which does not give
+the run's commit), and every margin at ff_1v98_125.
 
 ===========  ======  ======
 Corner       + (mV)  - (mV)
@@ -183,35 +207,37 @@ Comparator  + (mV)  - (mV)  Comparator  + (mV)  - (mV)  Comparator  + (mV)  - (m
 5           5.66    -6.79   10          6.18    -6.45   15          6.20    -6.27
 ==========  ======  ======  ==========  ======  ======  ==========  ======  ======
 
-The first build gave 4.98 and -7.60 mV for comparator 1 at ff_1v98_125 on
-the schematic.
+The schematic sign-off run of commit dc3fcd9 gave 4.98 and -7.60 mV for
+comparator 1 at ff_1v98_125.
 
 5. SEL timing
 =============
 
 TM is 1 and SEL alternates between 5 and 6 each cycle, so the right reads
-alternate 1 and 0. Two testbenches read it. The seltiming testbench holds
-the whole converter with the drawn core, VIN at the centre of code 5 so that
-comparators 1 to 5 read 1 and 6 to 15 read 0, and changes SEL at CK rise, as
-the ports table of the README asks (9 reads, the own row
+alternate 1 and 0. In run D two testbenches read it. The seltiming testbench
+held the whole converter with the drawn core, VIN at the centre of code 5 so
+that comparators 1 to 5 read 1 and 6 to 15 read 0, and changed SEL at CK
+rise, as the ports table of the README asks (9 reads, the own row
 testmode_sel_at_rise). The sellead testbench holds the clock driver and the
 logic as kit cells with ideal comparator outputs and ckl loaded as in the
-drawn core (0.52 pF: 198 fF of extracted wire and the clocks of 15 latches).
-It changes SEL at CK fall with the same 200 ps edge as CK, the moment the
-register takes the bit (9 reads, the own row testmode_sel_at_fall), and
-bisects, to 25 ps, the largest lead of SEL before CK fall at which the
-register still takes the old comparator. That lead is the hold slack of SEL
-against CK at the pins: the mux path from SEL to the flip-flop, less the lag
-of the logic clock ckd behind CK, less the flip-flop's hold time.
+drawn core (0.52 pF, that is 198 fF of extracted wire and the clocks of 15
+latches). It changes SEL at CK fall with the same 200 ps edge as CK, the
+moment the register takes the bit (9 reads, the own row
+testmode_sel_at_fall), and bisects, to 25 ps, the largest lead of SEL before
+CK fall at which the register still takes the old comparator. That lead is
+the hold slack of SEL against CK at the pins: the mux path from SEL to the
+flip-flop, less the lag of the logic clock ckd behind CK, less the
+flip-flop's hold time.
 
-Both testbenches have a largest time step of 0.2 ns (note on the SEL timing
+Both testbenches had a largest time step of 0.2 ns (note on the SEL timing
 testbench's time-out), SEL edges centred on the clock's (note on the SEL
 timing testbench's early edges) and the 15 fF ckd wire of the top (note on
 the SEL timing testbench's missing ckd wire). The SEL lead was bisected on
 the whole converter too while the core was being drawn (375 ps at
-tt_1v80_27), but that took 26 CPU-minutes over the three corners, and it
-left for the lighter testbench (note on CI's CPU with the drawn core). The
-following table gives the figures of run D of the README.
+tt_1v80_27, in a run whose commit is not recorded), but that took 26
+CPU-minutes over the three corners, and it left for the lighter testbench
+(note on CI's CPU with the drawn core). The following table gives the
+figures of run D.
 
 ===========  ========  ==========  ========  ==========  =============
 Corner       At rise   ckd lag,    At fall   ckd lag,    SEL lead that
@@ -237,7 +263,9 @@ The power testbench holds VIN at the code-15 centre for 22 cycles, then
 alternates it between the code-0 and code-15 centres, so that every SR latch
 and the logic toggle. Power is the supply's (IBIAS included, as it is drawn
 from VDD) plus the ladder's, (VREFH - VREFL) times its current, each averaged
-over 20 whole cycles at tt_1v80_27.
+over 20 whole cycles at tt_1v80_27. The following table gives the run of
+9c14844. Run D gave 1.8514 mW with the alternating input (datasheet, section
+4), and its figure at the code-15 centre is not recorded here.
 
 =====================  ==========
 Input                  Power (mW)
@@ -246,16 +274,16 @@ DC, code-15 centre     1.791
 Alternating            1.851
 =====================  ==========
 
-The limit is 3 mW. The ladder takes 35 uW of it, more than twice the first
-build's, because its strips are a third as long.
+The limit is 3 mW. In the run of 9c14844 the ladder took 35 uW of it, more
+than twice the first build's, because its strips are a third as long.
 
 7. Run time
 ===========
 
-The following table gives the wall time of each whole-converter run in
-run A, from the time stamps of its files, with eight runs sharing the eight
-cores. Every run is one ngspice thread, so its CPU time is close to its wall
-time. The time of every ``.ci/run`` is in the CI records.
+The following table gives the wall time of each whole-converter run in the
+run of 9c14844, from the time stamps of its files, with eight runs sharing
+the eight cores. Every run is one ngspice thread, so its CPU time is close
+to its wall time. The time of every ``.ci/run`` is in the CI records.
 
 =========  ===========  ===========  ===========  ======
 Testbench  tt_1v80_27   ss_1v62_m40  ff_1v98_125  Cycles
@@ -268,10 +296,13 @@ power      335          .            .            44
 seltiming  247          213          194          .
 =========  ===========  ===========  ===========  ======
 
-Since commit 583340f the ramp runs as four parts at once (section 3), which
-cuts its wall time to under a third of the figures above for about 9 %
-more CPU time. The in-place offset testbench, which holds the whole
-converter, is in the one-slice records. The codes testbenches run at ngspice's default
-tolerance, which halved their time against the sign-off options' 1e-4 (a
-scratch convert run at tt_1v80_27 took 134 s of CPU against 241 s, with the
-same codes).
+From commit 583340f the ramp ran as four parts at once (section 3), which
+cut its wall time to under a third of the figures above for about 9 % more
+CPU time. Since commit 0403f6b it runs two parts at a time in the sign-off
+and four for ``make sim`` (CI records, section 4). The in-place offset
+testbench, which holds the whole converter, is in the one-slice records.
+The codes testbenches run at ngspice's default tolerance, which halved
+their time against the sign-off options' 1e-4. A scratch convert run at
+tt_1v80_27 took 134 s of CPU against 241 s, with the same codes. That
+scratch run was first written down beside the run of 3987006, and its own
+commit is not known.
