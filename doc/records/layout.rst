@@ -98,7 +98,7 @@ slice script's helpers into ``build/layout/vaslo_periphery.gds``, so that
 every testbench simulates them extracted too. ``signoff run
 signoff/periphery.toml`` judges them, and its own rows hold the ckl edges of
 the clock driver. The following table gives each cell and its checks in
-run A of the README (commit 9c14844).
+the sign-off run of commit 9c14844.
 
 ==============  ==============  ==============================  ===========  =========
 Cell            Size (um)       Drawing                         LVS          Wiring
@@ -121,7 +121,7 @@ for the rise and 125 C for the fall) against the 150 ps of their own rows.
 The ladder was first drawn as one 101 um row with alternating segments. It
 is now drawn at the slice pitch for the core (section 5), and its size, LVS
 and wiring in the table are those of run D of the README.
-The bias and the clock driver are unchanged since run A.
+The bias and the clock driver are unchanged since the run of 9c14844.
 
 5. Analog core
 ==============

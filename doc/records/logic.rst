@@ -4,8 +4,9 @@ VASLO logic records
 
 Every figure on this page comes from the whole sign-off run of commit
 7547bea, ``signoff run signoff/vaslo.toml`` in a clean clone through
-``.ci/run`` (run C of the README). The logic testbench and the flow are
-command testbenches that no analog corner bears on, so each runs once.
+``.ci/run``, before the analog core was drawn. The logic testbench and the
+flow are command testbenches that no analog corner bears on, so each runs
+once.
 
 1. Self-checking testbench
 ==========================
@@ -26,8 +27,9 @@ shows. The testbench covers:
 - reset asserted and released while CK is high, while it is low, and
   asserted high and released low.
 
-``rtl/logic_bench.sh`` runs it in Icarus and prints the failures. Run C read
-``failures = 0`` over 71675 checks (row logic_bench, at most 0).
+``rtl/logic_bench.sh`` runs it in Icarus and prints the failures. The run
+of 7547bea read ``failures = 0`` over 71675 checks (row logic_bench, at most
+0).
 
 2. Reset test
 =============
@@ -37,8 +39,9 @@ every input driven, asserts RST_N before the first CK fall, and counts the
 bits of D that are x or z right after the assertion, while RST_N is low and
 through 33 cycles after its release. It runs in Icarus on the RTL and on the
 gate netlist that Yosys writes (``build/logic/vaslo_logic.v``) with the kit's
-Verilog cell models (``-DFUNCTIONAL -DUNIT_DELAY=#1``). Run C read
-``unknown_outputs = 0`` over 74 samples of each (row logic_reset, at most 0).
+Verilog cell models (``-DFUNCTIONAL -DUNIT_DELAY=#1``). The run of 7547bea
+read ``unknown_outputs = 0`` over 74 samples of each (row logic_reset, at
+most 0).
 
 3. Stock flow
 =============
@@ -65,7 +68,7 @@ derate                0.95 early, 1.05 late
 
 The output delay keeps half of the 20 ns between the register's fall and
 the controller's next rise for the controller itself. The following table
-lists the figures of run C.
+lists the figures of the run of 7547bea.
 
 ========================  =========  =========  ========
 Figure                    slow       fast       Limit
@@ -86,6 +89,6 @@ give D an edge of about 1 ns into 50 fF at the slow corner.
 
 ``tests/faults/test_mux_taps_shifted.patch`` puts the zero that stands for
 SEL = 0 at the wrong end of the test mux's vector, so every SEL reads the
-comparator above it. The fault check rebuilds the logic and reruns the
-logic testbench. In run C the testbench counted 1738 failures with the
-fault planted, so the row logic_bench caught it.
+comparator above it. The fault check rebuilds the logic and reruns the logic
+testbench. In the run of 7547bea the testbench counted 1738 failures with
+the fault planted, so the row logic_bench caught it.

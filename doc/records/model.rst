@@ -4,10 +4,10 @@ VASLO model records
 
 Every figure on this page comes from the whole sign-off run of commit
 7547bea, ``signoff run signoff/vaslo.toml`` in a clean clone through
-``.ci/run`` (run C of the README), unless a section names another command.
-Figures marked extracted simulate the drawn slice, ladder, bias and clock
-driver as their C-only extracted layouts. Figures marked model come from
-``model/vaslo_model.sv`` under Verilator.
+``.ci/run``, before the analog core was drawn, unless a section names
+another command. Figures marked extracted simulate the drawn slice, ladder,
+bias and clock driver as their C-only extracted layouts. Figures marked
+model come from ``model/vaslo_model.sv`` under Verilator.
 
 1. Model
 ========
@@ -56,7 +56,7 @@ sign-off header and netlist of that corner, and writes them to
   record; the decision does not use it.
 - tau and t0 from the regen testbench at the corner's own temperature.
 
-The following table lists the parameters of run C.
+The following table lists the parameters of the run of 7547bea.
 
 ===============  ===========  ===========  ===========
 Parameter        tt_1v80_27   ss_1v62_m40  ff_1v98_125
@@ -72,7 +72,7 @@ t0 (ps)          486          827          340
 window, T/2 (V)  1.1e-228     5.8e-133     4.2e-259
 ===============  ===========  ===========  ===========
 
-Run C took the window at T/2. Section 7 gives it at T_r.
+The run of 7547bea took the window at T/2. Section 7 gives it at T_r.
 
 The mismatch sigma of ten samples carries a statistical error of about
 24 %. The 100-sample rows of the one-slice records give the specification's
@@ -149,11 +149,11 @@ of the 20 draws in dBFS, which the datasheet plots.
 ``make probe`` (``python3 -m vaslo.modelprobe``) runs the model of the last
 sign-off run's typical corner at two DC levels, one noise sigma either side
 of comparator 8's threshold, 2000 trials each in test mode with noise on,
-and passes the counts to ``python3 -m vaslo.probe``. In run C, where
-``.ci/run`` calls it after the sign-off run, it read 308 and 1694 ones, an
-offset of -0.050 +- 0.004 mV and a noise of 0.173 +- 0.004 mV, against the
--0.050 mV and 0.177 mV that the model was given: 0.1 and 0.9 standard
-errors.
+and passes the counts to ``python3 -m vaslo.probe``. In the run of 7547bea,
+where ``.ci/run`` calls it after the sign-off run, it read 308 and 1694
+ones, an offset of -0.050 +- 0.004 mV and a noise of 0.173 +- 0.004 mV,
+against the -0.050 mV and 0.177 mV that the model was given: 0.1 and 0.9
+standard errors.
 
 6. Planted fault
 ================
@@ -166,9 +166,9 @@ vector counts), the threshold search printed "comparator k trips above its
 bracket" for every comparator but 8 and no offset_worst_mv or
 threshold_error_lsb, so offset_inplace_tt and model_agreement read "not
 measured". The fault entry reruns offset_inplace_tt at the typical corner
-alone. In run C the model testbench printed no offset_worst_mv with the
-fault planted, so the row offset_inplace_tt caught it. The other two faults
-of the configuration were caught too (CI records).
+alone. In the run of 7547bea the model testbench printed no offset_worst_mv
+with the fault planted, so the row offset_inplace_tt caught it. The other
+two faults of the configuration were caught too (CI records).
 
 7. Comparator deadline
 ======================
@@ -201,10 +201,10 @@ ff_1v98_125  33.0      340      4.1e-259         4.1e-153
 ===========  ========  =======  ===============  ===============
 
 The datasheet's P_E takes tau and t0 from the regen testbench at -40 and
-125 C. With run C's figures at ss_1v62_m40 and 125 C (tau 69.6 ps, t0
-674 ps) its largest P_E becomes 4.3e-69 at T_r, against 2.0e-119 at T/2.
-This is arithmetic on run C's figures, not a new sign-off run. Either figure
-is negligible.
+125 C. With the figures of the run of 7547bea at ss_1v62_m40 and 125 C
+(tau 69.6 ps, t0 674 ps) its largest P_E becomes 4.3e-69 at T_r, against
+2.0e-119 at T/2. This is arithmetic on that run's figures, not a new
+sign-off run. Either figure is negligible.
 
 8. Thresholds and transfer errors
 =================================
@@ -216,8 +216,8 @@ gives their DNL, endpoint INL and the transfer function's errors against the
 ideal levels VREFL + k LSB. The offset error is threshold 1 less its ideal
 level, and the gain error is threshold 15 less threshold 1 less 14 LSB. The
 following table gives them from the model testbench runs of commit 659138d
-(extracted, nominal devices), with the ramp's figures of run C, rounded to
-0.001 LSB, beside them.
+(extracted, nominal devices), with the ramp's figures of the run of
+7547bea, rounded to 0.001 LSB, beside them.
 
 ===========  ==========  ==========  ==========  ==========  ============  =============
 Corner       Ramp DNL    Thresholds  Ramp INL    Thresholds  Offset error  Gain error

@@ -4,11 +4,11 @@ VASLO one-slice records
 
 Unless a table names another command, every figure on this page comes from
 the whole sign-off run of commit 9c14844, ``signoff run signoff/vaslo.toml``
-in a clean clone through ``.ci/run`` (run A of the README). The slice, the
-ladder, the bias and the clock driver are their C-only extracted layouts and
-the kit cells are extracted from the kit's own layouts. The figures of the
-first build, all from the schematic, are kept in the git history of this
-page.
+in a clean clone through ``.ci/run``, before the analog core was drawn. The
+slice, the ladder, the bias and the clock driver are their C-only extracted
+layouts and the kit cells are extracted from the kit's own layouts. The
+figures of the first build, all from the schematic, are kept in the git
+history of this page.
 
 1. Testbench fixture
 ====================
@@ -147,8 +147,8 @@ other way. The offset is the mean of the two trips. The run is held at
 ngspice's default tolerance, which moved no trip by more than 0.04 mV
 against 1e-4 in a comparison at taps 1 and 8 of tt_1v80_27 and ff_1v98_125.
 
-The following table gives the offsets of run A. The own rows hold them within
-2 mV at tt_1v80_27 and 3 mV at every corner.
+The following table gives the offsets of the run of 9c14844. The own rows
+hold them within 2 mV at tt_1v80_27 and 3 mV at every corner.
 
 ===========  ==========  ==========  ==========  ===============
 Corner       Tap 1       Tap 8       Tap 15      Largest hyst.
@@ -206,8 +206,9 @@ regen         the same first-cycle errors, the trip below its bracket, no q
 8. Run time
 ===========
 
-The following table gives the wall time of each run in run A, from the time
-stamps of its files. Eight runs shared the eight cores, one thread each.
+The following table gives the wall time of each run in the run of 9c14844,
+from the time stamps of its files. Eight runs shared the eight cores, one
+thread each.
 
 ====================================  ==============
 Run                                   Time (s)
