@@ -6,6 +6,7 @@ import hashlib
 import json
 import math
 import os
+import re
 import shutil
 import subprocess
 
@@ -91,6 +92,36 @@ def test_input_delay_of_the_project():
 def test_missing_or_garbled_input_delay_fails(text, message):
     with pytest.raises(datasheet.DatasheetError, match=message):
         datasheet.input_delay(text)
+
+
+# ----------------------------------------------------------------------------
+# Comparators in place
+# ----------------------------------------------------------------------------
+def test_neighbour_distance_of_a_step():
+    offsets = [0.0] * 15
+    offsets[7] = -0.6e-3
+    expected = [0.0] * 13
+    expected[5:8] = [0.3e-3, -0.6e-3, 0.3e-3]
+    assert datasheet.neighbour_distances(offsets) == pytest.approx(expected, abs=1e-15)
+
+
+@pytest.mark.parametrize("offsets, distance", [([0.1, 0.5, -0.3], 0.6), ([-0.3, 0.5, 0.1], 0.6),
+                                               ([2.0, 1.0, 4.0], -2.0), ([4.0, 1.0, 2.0], -2.0)])
+def test_neighbour_distance_of_unequal_neighbours(offsets, distance):
+    assert datasheet.neighbour_distances(offsets) == pytest.approx([distance])
+
+
+def test_even_change_along_the_array_is_left_out():
+    slope = [0.2e-3 + 0.05e-3 * k for k in range(15)]
+    assert datasheet.neighbour_distances(slope) == pytest.approx([0.0] * 13, abs=1e-15)
+    bowed = [1e-5 * k * k for k in range(15)]
+    assert datasheet.neighbour_distances(bowed) == pytest.approx([-1e-5] * 13)
+    assert datasheet.neighbour_distances(bowed[::-1]) == pytest.approx([-1e-5] * 13)
+
+
+def test_neighbours_of_too_few_comparators_fail():
+    with pytest.raises(datasheet.DatasheetError, match="fewer than 3"):
+        datasheet.neighbour_distances([0.1e-3, 0.2e-3])
 
 
 # ----------------------------------------------------------------------------
@@ -436,16 +467,26 @@ def test_plot_without_points_fails(tmp_path):
 # ----------------------------------------------------------------------------
 # Sections on a small run
 # ----------------------------------------------------------------------------
-def write_thresholds(folder, levels):
+def write_thresholds(folder, levels, taps=None):
     folder.mkdir(parents=True, exist_ok=True)
+    taps = taps or [0.9 + k * LSB for k in range(1, 16)]
     lines = ["# comparator tap_v threshold_v"]
-    lines += [f"{k} {0.9 + k * LSB:.7f} {level:.7f}" for k, level in enumerate(levels, 1)]
+    lines += [f"{k} {tap:.7f} {level:.7f}" for k, (tap, level) in enumerate(zip(taps, levels), 1)]
     (folder / "thresholds.txt").write_text("\n".join(lines) + "\n")
 
 
 def small_sheet(project, tmp_path):
     return datasheet.Datasheet(project, project / "build" / "signoff" / "vaslo",
                                tmp_path / "doc", tmp_path / "data")
+
+
+def table_row(text, first):
+    """Cells of the first grid table row that starts with the given cell."""
+    for line in text.splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if line.startswith("|") and cells[0] == first:
+            return cells
+    raise AssertionError(f"no table row {first}")
 
 
 @pytest.fixture
@@ -474,6 +515,41 @@ def test_thresholds_section(project, tmp_path, thresholds_run):
     assert "| 0.062 " in ramp or "| 0.063 " in ramp
     row_15 = next(line for line in lines if line.startswith("| 15 "))
     assert "| -1.20 " in row_15 and "| +0.00 " in row_15
+    assert table_row(text, "2")[4:] == ["-0.40", "+0.00"]
+    assert table_row(text, "14")[4:] == ["+0.60", "+0.00"]
+
+
+def test_distance_from_the_neighbours(project, tmp_path, thresholds_run):
+    taps = [0.9 + k * LSB for k in range(1, 16)]
+    taps[2] -= 0.2e-3
+    taps[7] += 0.3e-3
+    for corner, (left, right) in (("tt_1v80_27", (-0.1e-3, -0.3e-3)),
+                                  ("ss_1v62_m40", (-0.3e-3, -0.1e-3))):
+        offsets = [0.0] * 15
+        offsets[6:9] = [left, -0.6e-3, right]
+        write_thresholds(thresholds_run / "model" / corner,
+                         [tap + offset for tap, offset in zip(taps, offsets)], taps)
+    text = small_sheet(project, tmp_path).thresholds()
+
+    rows = {k: table_row(text, str(k)) for k in range(1, 16)}
+    assert rows[8][2:] == ["-0.30", "-0.30", "-0.40", "-0.40"]
+    assert rows[7][4:] == ["+0.20", "+0.00"]
+    assert rows[9][4:] == ["+0.00", "+0.20"]
+    assert rows[6][4:] == ["+0.05", "+0.15"]
+    assert rows[10][4:] == ["+0.15", "+0.05"]
+    assert rows[3][2:] == ["-0.20", "-0.20", "+0.00", "+0.00"]
+    assert rows[1][4:] == rows[15][4:] == ["\\-", "\\-"]
+    assert ("The largest distance from the neighbours is -0.40 mV at tt_1v80_27 (comparator 8) "
+            "and -0.40 mV at ss_1v62_m40 (comparator 8).") in " ".join(text.split())
+
+
+def test_thresholds_of_a_missing_comparator_fail(project, tmp_path, thresholds_run):
+    path = thresholds_run / "model" / "ss_1v62_m40" / "thresholds.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(line for line in lines if not line.startswith("8 ")) + "\n")
+    with pytest.raises(datasheet.DatasheetError,
+                       match=r"ss_1v62_m40/thresholds.txt: no threshold of comparators \[8\]"):
+        small_sheet(project, tmp_path).thresholds()
 
 
 def test_thresholds_of_a_missing_corner_fail(project, tmp_path, thresholds_run):
@@ -499,3 +575,90 @@ def test_deadline_of_the_run(project, tmp_path):
     (folder / "command.log").write_text("setup_slack_ns = 7.277\n")
     with pytest.raises(datasheet.DatasheetError, match="prints no t_setup_slack_ns"):
         small_sheet(project, tmp_path).deadline()
+
+
+# ----------------------------------------------------------------------------
+# Error probability on a small run
+# ----------------------------------------------------------------------------
+@pytest.fixture
+def regen_run(project):
+    (project / "flow").mkdir()
+    (project / "flow" / "constraint.sdc").write_text(SDC)
+    spec = project / "build" / "signoff" / "vaslo" / "spec"
+    folder = spec / "flow" / "tt_1v80_27"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("setup_slack_ns = 7.277\nt_setup_slack_ns = 7.935\n")
+    for name, tau, t0, delay in (("tt_1v80_27_temp_-40", 33.0, 509.0, 0.737),
+                                 ("ss_1v62_m40_temp_125", 69.6, 673.9, 0.568)):
+        folder = run_folder(spec / "regen" / name, EXTRACTED, WIRING)
+        (folder / "post.log").write_text(f"tau_ps = {tau}\nt0_ps = {t0}\n")
+        (folder / "run.log").write_text(f"delay_ns = {delay}\n")
+        (folder / "regen_delays.txt").write_text("1 0.9\n0.1 1.0\n0.01 1.1\n")
+    return spec
+
+
+def test_deadline_adds_up_in_the_text(project, tmp_path, regen_run):
+    text = small_sheet(project, tmp_path).error_probability()
+    words = " ".join(text.split())
+    match = re.search(r"t\[15:1\] in ``flow/constraint\.sdc`` \((\S+) ns\) plus the setup slack"
+                      r".*? \((\S+) ns, t_setup_slack_ns .*?\), so T_r = (\S+) ns", words)
+    assert match
+    delay, slack, deadline = (float(value) for value in match.groups())
+    assert (delay, slack) == (4.0, 7.935)
+    assert delay + slack == pytest.approx(deadline, abs=5e-4)
+    assert "| 0.568 " in next(line for line in text.splitlines()
+                             if line.startswith("| ss_1v62_m40, 125 C"))
+
+
+def test_deadline_without_its_constraint_fails(project, tmp_path, regen_run):
+    (project / "flow" / "constraint.sdc").write_text(SDC.replace("{t[*]}", "{q[*]}"))
+    with pytest.raises(datasheet.DatasheetError, match="0 -max input delays of t"):
+        small_sheet(project, tmp_path).error_probability()
+
+
+# ----------------------------------------------------------------------------
+# Test mode on a small run
+# ----------------------------------------------------------------------------
+OFFSET_SIGMA_ROW = """
+[[spec]]
+name = "offset_sigma"
+figure = "offset.offset_mv"
+statistic = "sigma"
+samples = 100
+max = 5
+about = "Offset sigma of one slice"
+"""
+
+
+@pytest.fixture
+def test_mode_run(project):
+    config = project / "signoff" / "vaslo.toml"
+    config.write_text(config.read_text() + OFFSET_SIGMA_ROW)
+    spec = project / "build" / "signoff" / "vaslo" / "spec"
+    with open(spec / "values.csv", "a") as handle:
+        handle.write('offset_sigma,"tt_1v80_27, sigma of 100 samples",2.48,mV,configured\n'
+                     'offset_sigma,"ss_1v62_m40, sigma of 100 samples",2.18,mV,configured\n')
+    for corner, lead in (("tt_1v80_27", 400), ("ss_1v62_m40", 850)):
+        folder = run_folder(spec / "testmode" / corner, EXTRACTED, WIRING)
+        shutil.copy(os.path.join(CASES, "datasheet_testmode.log"), folder / "run.log")
+        folder = run_folder(spec / "sellead" / corner, EXTRACTED, WIRING)
+        (folder / "run.log").write_text(f"fall_reads = 9.000000e+00\nsel_lead_ps = {lead}\n")
+    return spec
+
+
+def test_test_mode_reads_at_rise_from_the_testmode_runs(project, tmp_path, test_mode_run):
+    assert not (test_mode_run / "seltiming").exists()
+    text = small_sheet(project, tmp_path).test_mode()
+    assert table_row(text, "tt_1v80_27")[:6] == ["tt_1v80_27", "15", "yes", "9", "9", "400"]
+    assert table_row(text, "ss_1v62_m40")[:6] == ["ss_1v62_m40", "15", "yes", "9", "9", "850"]
+    assert "more than 400 ps at tt_1v80_27" in " ".join(text.split())
+    assert "seltiming" not in text
+
+
+def test_test_mode_without_reads_at_rise_fails(project, tmp_path, test_mode_run):
+    log = test_mode_run / "testmode" / "ss_1v62_m40" / "run.log"
+    log.write_text("".join(line for line in log.read_text().splitlines(keepends=True)
+                           if not line.startswith("rise_reads")))
+    with pytest.raises(datasheet.DatasheetError,
+                       match="testmode/ss_1v62_m40/run.log: prints no rise_reads"):
+        small_sheet(project, tmp_path).test_mode()
