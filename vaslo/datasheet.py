@@ -27,7 +27,8 @@ PLOTS = Path(__file__).resolve().parent / "plots"
 CONFIG = "signoff/vaslo.toml"
 SDC = "flow/constraint.sdc"
 RUN = "build/signoff/vaslo"
-DRAWN_RUNS = (("slice", "signoff/slice.toml"), ("periphery", "signoff/periphery.toml"))
+DRAWN_RUNS = (("slice", "signoff/slice.toml"), ("periphery", "signoff/periphery.toml"),
+              ("core", "signoff/core.toml"))
 
 PERIOD = 40e-9
 WINDOW_SCALE = 1.0
@@ -1137,7 +1138,8 @@ class Datasheet:
         if not picture.is_file():
             raise DatasheetError(f"{picture}: no such file")
         sizes = []
-        for gds in ("build/layout/vaslo_slice.gds", "build/layout/vaslo_periphery.gds"):
+        for gds in ("build/layout/vaslo_slice.gds", "build/layout/vaslo_periphery.gds",
+                    "build/layout/vaslo_core.gds"):
             path = self.project / gds
             if not path.is_file():
                 raise DatasheetError(f"{path}: no such file")
@@ -1163,6 +1165,10 @@ class Datasheet:
                     checks.append([item["name"], check.upper(), item["status"], item["text"]])
             checks.append([name, "verdict", report["verdict"], f"signoff run {config}"])
         slice_row = next(row for row in sizes if row[0] == "vaslo_slice")
+        core_row = next((row for row in sizes if row[0] == "vaslo_core"), None)
+        if core_row is None:
+            raise DatasheetError("build/layout/vaslo_core.gds holds no vaslo_core")
+        wires = self.reference_wires()
         return "\n".join([
             paragraph(
                 f"The slice is drawn by ``layout/vaslo_slice.py`` with gdstk, {slice_row[1]} um "
@@ -1175,14 +1181,41 @@ class Datasheet:
                 f"parasitics would give a dynamic offset. Slices abut on a {slice_row[1]} um "
                 f"pitch."),
             image("slice_layout.png", 200),
+            paragraph(
+                f"The analog core (``vaslo_core``, {core_row[1]} by {core_row[2]} um) is drawn by "
+                f"``layout/vaslo_core.py``, which places the drawn slice, ladder, bias and clock "
+                f"driver and draws only the wiring between them. The 15 slices abut between two "
+                f"tied-off dummies, and the ladder runs under them at the slice pitch. ckl leaves "
+                f"the clock driver at the array's left end on a met4 strap that crosses every "
+                f"slice at the height of its ckl line and lands on both clock risers of each live "
+                f"slice, so every comparator sees the same clock wiring. VREFL and VREFH enter at "
+                f"the bottom edge, each beside its own end of the ladder, on "
+                f"{wires['vrefl'] * 1e3:.0f} and {wires['vrefh'] * 1e3:.0f} mOhm of met1. VSS "
+                f"must be taken from the core's pin at the centre of its vss bus, because the tail "
+                f"currents match only when the bus is fed there (row tail_spread)."),
+            image("core_layout.png", 560),
             "The following table gives the size of each drawn cell, the extent of its metal.\n",
             grid_table(["Cell", "Width (um)", "Height (um)", "Layout"], sizes, [14, 10, 11, 34]),
             paragraph(
                 "The following table gives the checks of the drawn cells from their own sign-off "
-                "runs, ``signoff run signoff/slice.toml`` and ``signoff run signoff/periphery.toml`` "
-                "on the same files."),
+                "runs, ``signoff run signoff/slice.toml``, ``signoff run signoff/periphery.toml`` "
+                "and ``signoff run signoff/core.toml`` on the same files."),
             grid_table(["Cell", "Check", "Status", "Result"], checks, [14, 7, 6, 50]),
         ])
+
+    def reference_wires(self):
+        """The core's reference wires in Ohm, as its layout script wrote them."""
+        path = self.project / "build/layout/vaslo_core_references.spice"
+        if not path.is_file():
+            raise DatasheetError(f"{self.relative(path)}: no such file (make layout)")
+        wires = {}
+        for line in read_text(path).splitlines():
+            found = re.match(r"^\.param\s+rwire_(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+            if found:
+                wires[found.group(1)] = float(found.group(2))
+        if sorted(wires) != ["vrefh", "vrefl"]:
+            raise DatasheetError(f"{self.relative(path)}: no vrefl and vrefh wires")
+        return wires
 
     # ---- assembly
     def section(self, heading, build, rule="="):
