@@ -13,11 +13,19 @@ LSB = 0.025
 TAPS = [0.9 + k * LSB for k in range(1, 16)]
 
 
-def search_log(offsets_mv, ok=True, taps=TAPS):
-    lines = [f"comparator {k} tap_v {tap:.6f} offset_mv {offset}"
+def search_log(offsets_mv, ok=True, taps=TAPS, beyond=()):
+    lines = [f"comparator {k} tap_v {tap:.6f} "
+             f"{'beyond' if k in beyond else 'offset'}_mv {offset}"
              for k, (tap, offset) in enumerate(zip(taps, offsets_mv), 1)]
     lines.append("search_ok = 1" if ok else "no figure: the search met an error")
     return lines
+
+
+def inplace_log(offsets_mv, beyond=()):
+    lines = [f"comparator {k} tap_v {TAPS[k - 1]:.6f} "
+             f"{'beyond' if k in beyond else 'offset'}_mv {offset}"
+             for k, offset in zip((1, 8, 15), offsets_mv)]
+    return lines + ["search_ok = 1", "worst_mv = 0"]
 
 
 # ----------------------------------------------------------------------------
@@ -78,13 +86,87 @@ def test_worst_keeps_the_sign_in_any_order(values):
     assert modelbench.worst(values) == -1.2
 
 
+@pytest.mark.parametrize("first, second", [(-0.25, 0.55), (0.55, -0.25)])
+def test_worst_offset_of_a_search_in_both_orders(first, second):
+    offsets = [0.0] * 15
+    offsets[2], offsets[11] = first, second
+    found = modelbench.comparators(search_log(offsets), "t")
+    assert modelbench.offset_worst_mv(found) == pytest.approx(0.55)
+
+
+@pytest.mark.parametrize("bound", [12.5, -12.5])
+def test_worst_offset_takes_a_bound_of_either_sign(bound):
+    offsets = [-0.25] * 15
+    offsets[6] = bound
+    found = modelbench.comparators(search_log(offsets, beyond=(7,)), "t")
+    assert modelbench.offset_worst_mv(found) == pytest.approx(bound)
+
+
+@pytest.mark.parametrize("bound", [12.5, -12.5])
+def test_bound_prints_the_worst_offset_and_no_agreement(bound):
+    offsets = [-0.15] * 15
+    offsets[0] = bound
+    transistors = modelbench.comparators(search_log(offsets, beyond=(1,)), "t")
+    model = modelbench.comparators(search_log([-0.15] * 15), "m")
+    lines = modelbench.figure_lines(model, transistors, None, None, None, LSB)
+    assert f"offset_worst_mv = {bound:.4f}" in lines
+    assert not any(line.startswith("threshold_error_lsb") for line in lines)
+    assert any(line.startswith("no figure:") and "comparator 1 beyond" in line
+               for line in lines)
+
+
+def test_measured_search_prints_every_figure():
+    transistors = modelbench.comparators(search_log([-0.15] * 15), "t")
+    model = modelbench.comparators(search_log([-0.05] * 15), "m")
+    lines = modelbench.figure_lines(model, transistors, None, None, None, LSB)
+    assert "offset_worst_mv = -0.1500" in lines
+    assert "threshold_error_lsb = 0.00400" in lines
+    assert not any(line.startswith("no figure") for line in lines)
+
+
+def test_thresholds_file_needs_every_threshold(tmp_path):
+    offsets = [0.0] * 15
+    offsets[14] = -12.5
+    found = modelbench.comparators(search_log(offsets, beyond=(15,)), "t")
+    with pytest.raises(modelbench.MeasurementError):
+        modelbench.write_thresholds(tmp_path / "thresholds.txt", found, "tt_1v80_27")
+    assert not (tmp_path / "thresholds.txt").exists()
+
+
 # ----------------------------------------------------------------------------
 # Logs and parameter files
 # ----------------------------------------------------------------------------
 def test_comparators_read_offsets_in_volts():
     found = modelbench.comparators(search_log([0.1 * k for k in range(15)]), "t")
-    assert found[1] == (pytest.approx(TAPS[0]), pytest.approx(0.0))
-    assert found[15][1] == pytest.approx(1.4e-3)
+    assert found[1] == (pytest.approx(TAPS[0]), pytest.approx(0.0), False)
+    assert found[15].offset == pytest.approx(1.4e-3)
+
+
+@pytest.mark.parametrize("bound", [12.5, -12.5])
+def test_comparators_read_a_bound_of_either_sign(bound):
+    offsets = [0.0] * 15
+    offsets[3] = bound
+    found = modelbench.comparators(search_log(offsets, beyond=(4,)), "t")
+    assert found[4].beyond and found[4].offset == pytest.approx(bound * 1e-3)
+    assert modelbench.beyond(found) == [4]
+
+
+def test_lines_of_a_wrong_read_are_not_comparator_figures():
+    log = search_log([0.0] * 15)
+    log.insert(3, "comparator 3 read 0 at its tap + LSB/2")
+    assert len(modelbench.comparators(log, "t")) == 15
+
+
+def test_inplace_offsets_in_volts():
+    offsets = modelbench.inplace_offsets(inplace_log([-0.25, -0.15, 0.35]), "t")
+    assert offsets[1] == pytest.approx(-0.25e-3)
+    assert offsets[15] == pytest.approx(0.35e-3)
+
+
+@pytest.mark.parametrize("bound", [12.5, -12.5])
+def test_inplace_bound_voids_the_model(bound):
+    with pytest.raises(modelbench.MeasurementError, match="comparator 15 beyond"):
+        modelbench.inplace_offsets(inplace_log([-0.25, -0.15, bound], beyond=(15,)), "t")
 
 
 def test_search_error_voids_the_figures():
@@ -95,6 +177,31 @@ def test_search_error_voids_the_figures():
 def test_missing_comparator_fails():
     with pytest.raises(modelbench.BenchError):
         modelbench.comparators(search_log([0.0] * 15)[1:], "t")
+
+
+def test_missing_inplace_comparator_fails():
+    with pytest.raises(modelbench.BenchError):
+        modelbench.inplace_offsets(inplace_log([-0.25, -0.15, 0.35])[1:], "t")
+
+
+@pytest.mark.parametrize("garbled", [
+    "comparator 5 tap_v 1.025 offset_mv",
+    "comparator 5 tap_v 1.025 offset_mv 0.1.5",
+    "comparator 5 tap_v 1.025 beyond_mv nan",
+    "comparator 5 tap_v 1.025 margin_mv 0.1",
+])
+def test_garbled_comparator_line_fails(garbled):
+    log = search_log([0.0] * 15)
+    log[4] = garbled
+    with pytest.raises(modelbench.BenchError, match="garbled"):
+        modelbench.comparators(log, "t")
+
+
+def test_comparator_read_twice_fails():
+    log = search_log([0.0] * 15)
+    log.insert(0, log[6])
+    with pytest.raises(modelbench.BenchError, match="twice"):
+        modelbench.comparators(log, "t")
 
 
 def test_parameter_file_round_trip(tmp_path):

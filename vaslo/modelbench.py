@@ -10,6 +10,7 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -37,7 +38,8 @@ WORKERS = 2                                   # block runs beside the search
 THRESHOLDS_NAME = "thresholds.txt"
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
-COMPARATOR = re.compile(r"^comparator (\d+) tap_v ([-+0-9.eE]+) offset_mv ([-+0-9.eE]+)\s*$")
+COMPARATOR_START = re.compile(r"^comparator\s+\d+\s+tap_v\b")
+COMPARATOR = re.compile(r"^comparator (\d+) tap_v (\S+) (offset|beyond)_mv (\S+)\s*$")
 
 
 class BenchError(Exception):
@@ -46,6 +48,13 @@ class BenchError(Exception):
 
 class MeasurementError(Exception):
     """A testbench that met an error: the figures that need it are not printed."""
+
+
+class Reading(NamedTuple):
+    """One comparator of a search, in volts. With beyond set, offset is a bound."""
+    tap: float
+    offset: float
+    beyond: bool
 
 
 # ----------------------------------------------------------------------------
@@ -143,17 +152,38 @@ def need(figures, name, folder):
 
 
 def comparators(log, source, expected=tuple(range(1, 16))):
-    """{k: (tap_v, offset_v)} from a search's comparator lines."""
+    """{k: Reading} from a search's comparator lines."""
     found = {}
     for line in log:
+        if not COMPARATOR_START.match(line):
+            continue
         match = COMPARATOR.match(line)
-        if match:
-            found[int(match.group(1))] = (float(match.group(2)), float(match.group(3)) * 1e-3)
+        if match is None:
+            raise BenchError(f"{source}: garbled line '{line.strip()}'")
+        try:
+            k, tap, offset = int(match.group(1)), float(match.group(2)), float(match.group(4))
+        except ValueError:
+            raise BenchError(f"{source}: garbled line '{line.strip()}'") from None
+        if not (math.isfinite(tap) and math.isfinite(offset)):
+            raise BenchError(f"{source}: garbled line '{line.strip()}'")
+        if k in found:
+            raise BenchError(f"{source}: comparator {k} read twice")
+        found[k] = Reading(tap, offset * 1e-3, match.group(3) == "beyond")
     if not any(line.strip() == "search_ok = 1" for line in log):
         raise MeasurementError(f"{source}: the search met an error")
     if sorted(found) != sorted(expected):
         raise BenchError(f"{source}: comparators {sorted(found)} read, {list(expected)} expected")
     return found
+
+
+def beyond(found):
+    """Comparators whose offset is only a bound, in order."""
+    return [k for k in sorted(found) if found[k].beyond]
+
+
+def describe_beyond(found):
+    return ", ".join(f"comparator {k} beyond {found[k].offset * 1e3:+.2f} mV"
+                     for k in beyond(found))
 
 
 # ----------------------------------------------------------------------------
@@ -183,8 +213,7 @@ def parameters(jobs, work):
     # In-place offsets at taps 1, 8 and 15, and the quadratic through them in
     # tap voltage for the other twelve comparators.
     _, log = jobs["inplace"].result()
-    inplace = {k: found[1] for k, found in
-               comparators(log, work / "tapoffsets" / "run.log", INPLACE_TAPS).items()}
+    inplace = inplace_offsets(log, work / "tapoffsets" / "run.log")
     curve = np.polyfit([tap[k - 1] for k in INPLACE_TAPS],
                        [inplace[k] for k in INPLACE_TAPS], 2)
     offset = [inplace.get(k, float(np.polyval(curve, tap[k - 1]))) for k in range(1, 16)]
@@ -213,6 +242,14 @@ def parameters(jobs, work):
         "tau": tau,
         "t0": t0,
     }
+
+
+def inplace_offsets(log, source):
+    """{k: offset} of the in-place block run; a bound instead of an offset voids them."""
+    found = comparators(log, source, INPLACE_TAPS)
+    if beyond(found):
+        raise MeasurementError(f"{source}: {describe_beyond(found)}")
+    return {k: found[k].offset for k in INPLACE_TAPS}
 
 
 def write_parameters(path, values, corner):
@@ -323,24 +360,57 @@ def worst(values):
     return max(values, key=abs)
 
 
+def offset_worst_mv(found):
+    """Largest offset of a search in mV, a bound beyond LSB/2 included."""
+    return worst([found[k].offset * 1e3 for k in sorted(found)])
+
+
 def write_thresholds(path, found, corner):
     """The 15 thresholds of a search, with the tap read in the same run."""
+    if beyond(found):
+        raise MeasurementError(f"{path}: not every threshold measured")
     lines = [f"# VASLO thresholds through test mode at {corner}, written by vaslo.modelbench",
              "# comparator tap_v threshold_v"]
     for k in range(1, 16):
-        tap, offset = found[k]
-        lines.append(f"{k:2d}  {tap:.7f}  {tap + offset:.7f}")
+        lines.append(f"{k:2d}  {found[k].tap:.7f}  {found[k].tap + found[k].offset:.7f}")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
 def agreement_lsb(transistors, model, lsb):
     """Largest |model threshold - transistor threshold| in LSB."""
+    if beyond(transistors) or beyond(model):
+        raise MeasurementError("not every threshold measured")
     errors = []
     for k in range(1, 16):
-        tap_t, offset_t = transistors[k]
-        tap_m, offset_m = model[k]
-        errors.append(abs((tap_m + offset_m) - (tap_t + offset_t)) / lsb)
+        threshold_t = transistors[k].tap + transistors[k].offset
+        threshold_m = model[k].tap + model[k].offset
+        errors.append(abs(threshold_m - threshold_t) / lsb)
     return max(errors)
+
+
+def figure_lines(model, transistors, values, sndr, draws, lsb):
+    """The command's closing lines: each comparator, then the figures or why not."""
+    lines = []
+    for k in range(1, 16):
+        line = f"comparator {k:2d}"
+        if model:
+            line += f" model_offset_mv {model[k].offset * 1e3:7.3f}"
+        if transistors:
+            name = "transistor_beyond_mv" if transistors[k].beyond else "transistor_offset_mv"
+            line += f" {name} {transistors[k].offset * 1e3:7.3f}"
+        lines.append(line)
+    if values is not None:
+        lines.append("sndr_draws_db " + " ".join(f"{value:.2f}" for value in draws))
+        lines.append(f"sigma_offset_mv = {values['sigma_offset'] * 1e3:.4f}")
+        lines.append(f"sndr_db = {sndr:.3f}")
+    if transistors:
+        lines.append(f"offset_worst_mv = {offset_worst_mv(transistors):.4f}")
+        if beyond(transistors):
+            lines.append("no figure: threshold_error_lsb and the thresholds file need every "
+                         f"threshold ({describe_beyond(transistors)})")
+    if transistors and model and not beyond(transistors) and not beyond(model):
+        lines.append(f"threshold_error_lsb = {agreement_lsb(transistors, model, lsb):.5f}")
+    return lines
 
 
 def main(argv=None):
@@ -363,10 +433,9 @@ def main(argv=None):
     lsb = (refh - refl) / 16
 
     # A testbench that met an error voids the figures that need it; a
-    # simulation that failed stops the command. The transistor search runs
-    # beside the block runs and is stopped when one of them met an error,
-    # because a converter whose comparators miss their own taps on their own
-    # outputs would only run the search's 77 cycles to an error.
+    # simulation that failed stops the command. The transistor search needs
+    # no block run, so it starts first and runs beside them to its end: its
+    # offset_worst_mv stands whatever the block runs found.
     transistors = model = values = None
     sndr = draws = None
     searching = None
@@ -382,11 +451,8 @@ def main(argv=None):
             try:
                 values = parameters(jobs, work)
             except MeasurementError as error:
-                print(f"no figure: the model's parameters are incomplete ({error})")
-                if searching is not None:
-                    stop_deck(searching)
-                    searching = None
-                    print("no figure: the transistor search was stopped after that error")
+                print("no figure: the model's parameters, threshold_error_lsb and sndr_db "
+                      f"need every in-place offset ({error})")
             if values is not None:
                 params = work / "model_params.txt"
                 write_parameters(params, values, corner)
@@ -409,9 +475,10 @@ def main(argv=None):
                 searching = None
                 try:
                     transistors = comparators(log, work / "search" / "run.log")
-                    write_thresholds(work / THRESHOLDS_NAME, transistors, corner)
                 except MeasurementError as error:
                     print(f"no figure: {error}")
+                if transistors and not beyond(transistors):
+                    write_thresholds(work / THRESHOLDS_NAME, transistors, corner)
     except BenchError as error:
         print(f"modelbench: {error}", file=sys.stderr)
         print("no figure: a simulation or the model's build failed")
@@ -420,22 +487,8 @@ def main(argv=None):
         if searching is not None:
             stop_deck(searching)
 
-    # Figures
-    for k in range(1, 16):
-        line = f"comparator {k:2d}"
-        if model:
-            line += f" model_offset_mv {model[k][1] * 1e3:7.3f}"
-        if transistors:
-            line += f" transistor_offset_mv {transistors[k][1] * 1e3:7.3f}"
+    for line in figure_lines(model, transistors, values, sndr, draws, lsb):
         print(line)
-    if values is not None:
-        print("sndr_draws_db " + " ".join(f"{value:.2f}" for value in draws))
-        print(f"sigma_offset_mv = {values['sigma_offset'] * 1e3:.4f}")
-        print(f"sndr_db = {sndr:.3f}")
-    if transistors:
-        print(f"offset_worst_mv = {worst([transistors[k][1] * 1e3 for k in range(1, 16)]):.4f}")
-    if transistors and model:
-        print(f"threshold_error_lsb = {agreement_lsb(transistors, model, lsb):.5f}")
     return 0
 
 
