@@ -3,12 +3,14 @@
 # ----------------------------------------------------------------------------
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from vaslo import modelbench
 
+CASES = Path(__file__).resolve().parent / "cases"
 LSB = 0.025
 TAPS = [0.9 + k * LSB for k in range(1, 16)]
 
@@ -155,6 +157,23 @@ def test_lines_of_a_wrong_read_are_not_comparator_figures():
     log = search_log([0.0] * 15)
     log.insert(3, "comparator 3 read 0 at its tap + LSB/2")
     assert len(modelbench.comparators(log, "t")) == 15
+
+
+def test_search_log_with_reversed_taps():
+    log = (CASES / "search_reversed_taps.log").read_text().splitlines()
+    found = modelbench.comparators(log, "case")
+    assert modelbench.beyond(found) == [k for k in range(1, 16) if k != 8]
+    assert found[8] == (pytest.approx(1.09993), pytest.approx(-0.25e-3), False)
+    assert found[3].offset == pytest.approx(12.5e-3)
+    assert found[12].offset == pytest.approx(-12.5e-3)
+    assert modelbench.offset_worst_mv(found) == pytest.approx(12.5)
+
+
+def test_inplace_log_with_reversed_taps():
+    log = (CASES / "tapoffsets_reversed_taps.log").read_text().splitlines()
+    with pytest.raises(modelbench.MeasurementError,
+                       match=r"comparator 1 beyond \+12.50 mV, comparator 15 beyond -12.50 mV"):
+        modelbench.inplace_offsets(log, "case")
 
 
 def test_inplace_offsets_in_volts():
