@@ -173,3 +173,79 @@ The core's own configuration took 475 s for its row at tt_1v80_27 in the run
 of 3420a85, beside the other three. The tap-order fault now stops its model
 testbench after about 3 minutes, once the in-place block run met its error,
 where it ran the whole search for about 10 minutes before.
+
+5. Testbench profile at tt_1v80_27
+==================================
+
+The reads with SEL changing at CK rise now run in the test-mode testbench's
+own transient, and the seltiming testbench left the configuration in
+0450a53. Six cycles were added to the 31 of the test-mode stimulus. After
+comparators 4, 8 and 12 two of them hold VIN at the centre of code k - 1
+and read comparators k - 1 and k + 2. Over these two cycles and the next,
+SEL changes at every CK rise and the right bit alternates, and a register
+that took the comparator of the cycle before would read wrong. These nine
+reads give the own row testmode_sel_at_rise. The reads at each tap plus and
+minus 6.25 mV keep their order, so each still follows the opposite decision
+of its own comparator. The tap-order fault now reruns the typical test-mode
+row (testmode_tt), in which only comparator 8 reads right.
+
+The following table compares the test-mode testbenches and the two targets
+of the tap-order fault at tt_1v80_27, each run by ``signoff sim``, in user
+plus system CPU time and wall time. The first run with the rise reads used
+the deck of 0450a53 before its comments were reworded, and the second ran
+under a heavier load on the machine.
+
+=================================  ========  ======  ========  ========
+Testbench                          Commit    Cycles  CPU (s)   Wall (s)
+=================================  ========  ======  ========  ========
+testmode, before                   22b8f44   33.5    363       365
+seltiming                          22b8f44   11      200       202
+testmode, with the rise reads      0450a53   39.5    437       439
+testmode, with the rise reads      ce689a4   39.5    497       503
+model, tap-order fault (before)    ce689a4   .       731       315
+testmode, tap-order fault (now)    ce689a4   39.5    415       417
+=================================  ========  ======  ========  ========
+
+The cycle counts include the 100 ns run that reads the tap voltages. The
+model testbench on the patched core stopped its transistor search once the
+in-place block run met its error, after its block runs had used up to three
+processes at once.
+
+The following table gives every testbench of CI at tt_1v80_27, timed with
+``/usr/bin/time`` around ``signoff sim`` on commit ce689a4 (convert on
+0789315, which holds the same testbenches). The runs shared the eight cores
+with the work of other branches, at a load average of 3 to 8, with at most
+two of them at once, except the model testbench, which ran alone. Each time
+includes the 15 to 20 s in which ``signoff sim`` extracts the drawn blocks
+and the kit cells, which a whole run does once for each configuration. The
+last column gives the runs that one CI run holds.
+
+=====================  =============  =====================  ========  ========  ======
+Testbench              Configuration  Runs timed             CPU (s)   Wall (s)  In CI
+=====================  =============  =====================  ========  ========  ======
+convert                vaslo          1                      356       357       3
+ramp                   vaslo          4 parts, 2 at a time   1311      671       3
+testmode               vaslo          1                      497       503       4
+power                  vaslo          1                      456       459       1
+sellead                vaslo          1                      264       265       3
+offset, nominal        vaslo          1                      16        17        3
+offset, one sample     vaslo          10, after the nominal  4.9       .         300
+regen                  vaslo          2 (-40 and 125 C)      139       74        6
+preamp                 vaslo          3 (27, -40, 125 C)     3         3         4 or 5
+noise                  vaslo          1                      2         2         3
+tails                  vaslo          1                      2         2         3
+model                  vaslo          1                      1695      1286      3
+tapoffsets             core           1                      320       323       1
+clkedge                periphery      2 (-40 and 125 C)      4         4         6
+make all, clean        .              .                      3.5       2.8       1
+flow                   .              ``bash flow/run.sh``   155       112       1
+=====================  =============  =====================  ========  ========  ======
+
+The offset sample is the difference between a run of the nominal and ten
+samples (64 s) and one of the nominal alone, over ten. In the model
+testbench the transistor search ran as one process for 21 minutes (77
+cycles), and beside it the in-place block run took 4.8 minutes, regen one
+minute and each of the ten offset samples about 6 s. The whole-converter
+transients took 10 to 13 s of CPU time a cycle (convert 10.2, ramp 9.9,
+power 10.2, testmode 11.1 and 12.6), and the search 16 s with its 0.2 ns
+largest step.
