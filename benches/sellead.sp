@@ -7,7 +7,8 @@
 * fall, with the same 200 ps edge as CK, which is the moment the register
 * takes the bit, and a bisection then finds how far SEL may lead CK fall.
 * The clock driver carries the drawn core's ckl load, so the whole converter,
-* which the seltiming testbench holds, is not needed here.
+* which the testmode testbench holds with SEL changing at CK rise, is not
+* needed here.
 
 .include $ROOT/build/logic/vaslo_logic.spice
 
