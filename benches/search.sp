@@ -8,8 +8,8 @@
 
 .include $ROOT/benches/adc_fixture.spice
 
-.param halvings = 5
-.param span = 1.6m
+.param halvings = 4
+.param span = 0.8m
 
 .csparam vdd = {vdd}
 .csparam vrefl = {vrefl}
@@ -280,7 +280,7 @@ while pass le 3
   * later. The last resume runs to the end, where the last two bits are
   * read. A failed measure keeps its vector's old value, so every measure is
   * preset out of range and a failed one voids the run.
-  tran 20p $&tend 0 200p
+  tran 0.1n $&tend 0 0.5n
   let c = first
   while c le ncycle + 1
     if c eq first

@@ -8,8 +8,8 @@
 
 .include $ROOT/benches/adc_fixture.spice
 
-.param halvings = 5
-.param span = 1.6m
+.param halvings = 4
+.param span = 0.8m
 
 .csparam vdd = {vdd}
 .csparam vrefl = {vrefl}
@@ -235,7 +235,7 @@ while pass le 2
   * At the start of cycle c the decision of cycle c - 1 has stood on its SR
   * latch for 20 ns. A failed measure keeps its vector's old value, so every
   * measure is preset out of range and a failed one voids the run.
-  tran 20p $&tend 0 200p
+  tran 0.1n $&tend 0 0.5n
   let c = 0
   while c le ncycle
     if pass eq 1

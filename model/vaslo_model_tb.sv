@@ -194,8 +194,8 @@ module vaslo_model_tb;
 
         case (mode)
             "search": begin
-                if (!$value$plusargs("halvings=%d", halvings)) halvings = 5;
-                if (!$value$plusargs("span=%f", span)) span = 1.6e-3;
+                if (!$value$plusargs("halvings=%d", halvings)) halvings = 4;
+                if (!$value$plusargs("span=%f", span)) span = 0.8e-3;
                 search(halvings, span, refl, refh);
             end
             "sine": begin
