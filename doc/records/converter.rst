@@ -30,7 +30,8 @@ this page does not record.
 ====================
 
 The whole-converter testbenches share ``benches/adc_fixture.spice``. The
-references come through 10 Ohm each, VIN through 1 kOhm, CK through 50 Ohm
+references come through 10 Ohm each (and, since commit eca2c90, the core's
+reference wires of 0.66 Ohm each), VIN through 1 kOhm, CK through 50 Ohm
 with 200 ps edges and a 40 ns period, and IBIAS is a 10 uA bench current drawn
 from the supply. RST_N clears the output register for the first 5 ns. Each
 output bit drives a kit ``buf_2`` input and 20 fF. VIN changes at CK fall,
@@ -306,3 +307,29 @@ their time against the sign-off options' 1e-4. A scratch convert run at
 tt_1v80_27 took 134 s of CPU against 241 s, with the same codes. That
 scratch run was first written down beside the run of 3987006, and its own
 commit is not known.
+
+8. In-place hysteresis on the drawn core
+========================================
+
+The in-place testbench (``benches/inplace.sp``) bisects one comparator on
+its own output in the whole converter, after a cycle that decided 0 and
+after one that decided 1, to 0.04 mV. It runs from the crossings
+configuration, ``signoff sim benches/crossings.toml inplace --corner
+tt_1v80_27,ff_1v98_125 --at tap=1,8,15 -j 6``, here on commit faab130 with
+the drawn core (C-only extraction, the ckl strap and the reference wires)
+and the flow's gate netlist. The following table gives its figures, in mV.
+
+===========  ====  ==========  ==========  ==========
+Corner       Tap   Tap shift   Offset      Hysteresis
+===========  ====  ==========  ==========  ==========
+tt_1v80_27   1     +0.815      -0.254      +0.039
+tt_1v80_27   8     0.000       -0.137      -0.039
+tt_1v80_27   15    -0.815      -0.176      +0.039
+ff_1v98_125  1     +0.902      -0.488      +0.039
+ff_1v98_125  8     0.000       -0.293      -0.039
+ff_1v98_125  15    -0.902      -0.371      -0.039
+===========  ====  ==========  ==========  ==========
+
+Every hysteresis is one bisection step of 0.04 mV, so none is resolved,
+against the 0.2 mV of the one-slice row hysteresis. The six runs took
+2258 CPU-seconds, side by side.

@@ -329,3 +329,39 @@ stepping between taps 1, 8 and 15, and the agreement row shows that they
 stay within the searches' 0.1 mV at every corner. The latch's own noise
 during its decision is not in sigma_n, which is an estimate from .noise of
 the preamp.
+
+11. Search step and bracket
+===========================
+
+The transistor searches (``benches/search.sp`` and the in-place block run
+``benches/tapoffsets.sp``) first ran with brackets of 1.6 mV either side of
+each tap, five halvings and a 0.2 ns largest step. They now start 0.8 mV
+either side, take four halvings to the same 0.1 mV and run at the 0.5 ns
+largest step of the other whole-converter testbenches, so the search runs
+62 cycles instead of 77. Every threshold found so far lay within 0.6 mV of
+its tap, and a comparator outside its bracket is read again at its tap plus
+and minus LSB/2 and bisected between them (section 3).
+
+Both plans ran the model testbench on the same circuit: the old one with
+``signoff sim`` on commit eca2c90 at tt_1v80_27 and ff_1v98_125 and on the
+searches' merge at ss_1v62_m40, the new one on commit faab130 at all three
+corners side by side. The following table gives the thresholds less own tap
+that differ, in mV. Every other comparator and every in-place offset of
+comparators 1 and 8 read the same.
+
+============  ==========  ==========  ==========
+Corner        Comparator  Old plan    New plan
+============  ==========  ==========  ==========
+ff_1v98_125   5           -0.25       -0.35
+ff_1v98_125   15          -0.45       -0.35
+ff_1v98_125   15 (own)    -0.45       -0.35
+============  ==========  ==========  ==========
+
+Each difference is one bisection step, where a trip lies within the
+solver's 0.04 mV of a step's edge, and the in-place offset of comparator 15
+moved with its searched threshold. threshold_error_lsb read 0.0064, 0.0072
+and 0.0030 LSB (tt, ss, ff) with the new plan against 0.0064, 0.0072 and
+0.0030 LSB with the old. The three corners took 59 CPU-minutes with the
+new plan, side by side beside a ramp of ``make sim``, against 32 to 35
+CPU-minutes a corner with the old, each beside other work, and 15.3
+minutes of wall time against about 25 a corner.

@@ -16,8 +16,9 @@ and offset over corners and mismatch. The analog core (`vaslo_core`) is
 drawn whole: the 15 slices between two tied-off end dummies, the ladder at
 the slice pitch, the bias, the clock driver and the wiring between them.
 Every whole-converter testbench simulates the core's extraction, and the
-one-slice testbenches the slice drawn alone. The logic is simulated as the
-kit's standard cells, extracted from the kit's own layouts. Only the 15
+one-slice testbenches the slice drawn alone. The logic is the stock OpenROAD
+flow's final netlist, with its port buffers and clock tree, simulated as the
+kit's standard cells extracted from the kit's own layouts. Only the 15
 comparator outputs and ckd, between the core and the logic, are still
 estimated capacitances.
 
@@ -35,11 +36,14 @@ estimated capacitances.
  └───────────────────────────────────────────────────────────────────┘
 ```
 
-The core is 388 x 79 um. The slices abut on a 20 um pitch, the ladder runs
+The core is 392 x 81 um. The slices abut on a 20 um pitch, the ladder runs
 under them with one segment between every two taps, so each tap reaches its
 slice by the same 12.6 um of wire, and VIN comes in on a met4 bus under the
-array. vss leaves on a wide met4 bus under the array and vdd on one over it.
-The clock driver feeds ckl down a spine at the array's centre, and the
+array. VREFL and VREFH enter at the bottom edge, each beside its own end of
+the ladder, on wires of the same 0.66 Ohm. vss leaves on a wide met4 bus
+under the array, whose one pin sits at its centre, and vdd on one over it.
+ckl runs from the clock driver at the array's left end on a met4 strap that
+crosses every slice alike and lands on both clock risers of each, and the
 comparator outputs and ckd leave at the top edge, which faces the logic.
 
 ![The analog core](doc/core_layout.png)
@@ -156,9 +160,11 @@ side:
     make test
 
 `make sizing` prints the gm/ID and delay tables of nfet_01v8_lvt and pfet_01v8
-from ngspice sweeps and the sizes chosen from them. `make logic` synthesises
-the logic with Yosys and types it out as a SPICE netlist of kit cells, and
-`make netlist` types out the top level.
+from ngspice sweeps and the sizes chosen from them. `make logic` takes the
+logic once through the stock OpenROAD flow of sky130hd (about two minutes)
+and types the flow's final netlist out as a SPICE netlist of kit cells with
+no wire load, which every testbench then simulates, and `make netlist` types
+out the top level.
 
 `make model` makes the model's block runs at one corner (ladder taps, the
 in-place offsets of comparators 1, 8 and 15, a ten-sample mismatch run of
@@ -175,8 +181,8 @@ the offset and noise that the model was given:
 prints an offset of 1.0 mV and a noise of 1.0 mV, each with its statistical
 error. `make datasheet` writes `doc/datasheet.rst` and its plots from the last
 sign-off run. `make logic-bench` runs the logic's self-checking testbench and
-its reset test in Icarus, and `make flow` takes the logic through the stock
-OpenROAD flow of sky130hd and prints its slack and violations.
+its reset test in Icarus, on the RTL and on the flow's netlist, and `make
+flow` prints the flow run's slack and violations.
 
 `make layout extract` draws the slice with `layout/vaslo_slice.py` into
 `build/layout/vaslo_slice.gds`, the ladder, bias and clock driver with
@@ -195,14 +201,18 @@ testbench folder at other reference and VIN source resistances.
 
 The project needs these tools on the PATH: ngspice 45, Yosys with read_slang,
 Magic, netgen, Icarus Verilog, Verilator 5, OpenROAD with its flow scripts
-in `$FLOW_HOME`, KLayout, gnuplot, Python 3 with numpy, scipy, gdstk and
-pytest, KLayout's Python module in `$PYTHON_EXE` for the layout picture, and
+in `$FLOW_HOME`, KLayout, gnuplot, Python 3 with pip, KLayout's Python
+module in `$PYTHON_EXE` for the layout picture, and
 `signoff`, the project's sign-off command, with the sky130A kit under
 `$PDK_ROOT`. `signoff` judges
 every row of the specification at the typical, slow and fast corners. Only a
 last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is listed in `signoff/pending`, which holds every unmet row and
 every part of the specification not built yet.
+
+`make sim` and `make test` install the Python packages that they use (numpy,
+scipy, gdstk and pytest, pinned in `requirements.txt`) into the Python that
+runs them, so a new virtual environment serves as it is.
 
 ## 5. Repository
 
@@ -211,9 +221,9 @@ The following table lists where each part lives.
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, the core's hand-written schematic among them; `vaslo_adc.spice` is typed out by `cells/vaslo_adc.py` |
-| rtl/ | the logic in SystemVerilog, its Yosys script, the gate-to-SPICE converter, its self-checking and reset testbenches |
+| rtl/ | the logic in SystemVerilog, the gate-to-SPICE converter, its self-checking and reset testbenches |
 | model/ | the real-number model of the converter and its Verilator testbench |
-| flow/ | the OpenROAD flow of the logic: configuration, constraints, script |
+| flow/ | the OpenROAD flow of the logic: configuration, constraints, the build script and the testbench that judges its run |
 | layout/ | the gdstk scripts of the slice, of the ladder, bias and clock driver and of the core, the Magic and netgen scripts, the layout picture |
 | benches/ | ngspice testbenches that `signoff` runs, and the corners of the crossing runs |
 | sizing/ | the sizing sweeps behind the device sizes |
