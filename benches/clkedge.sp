@@ -128,7 +128,7 @@ let half  = 0.5 * vdd
 set low   = "$&low"
 set high  = "$&high"
 set half  = "$&half"
-save xcore.ckl ck ckl_alone1 ckl_alone2 ckl_alone3 ckl_alone4 ckl_alone5 ckl_alone6 ckl_alone7 ckl_alone8 ckl_alone9 ckl_alone10 ckl_alone11 ckl_alone12 ckl_alone13 ckl_alone14 ckl_alone15 ckl_alone16
+save xcore.ckl ck t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 ckl_alone1 ckl_alone2 ckl_alone3 ckl_alone4 ckl_alone5 ckl_alone6 ckl_alone7 ckl_alone8 ckl_alone9 ckl_alone10 ckl_alone11 ckl_alone12 ckl_alone13 ckl_alone14 ckl_alone15 ckl_alone16
 
 * The latches start in reset, so the first cycle loads ckl as every other
 * does. A missing edge leaves its measure at -1, and the run prints no
@@ -182,10 +182,25 @@ else
   let ckl_load_ff = 1e15 * (loads[k] + share * (loads[k + 1] - loads[k]))
 end
 
+* thermometer of the first decision, held by the SR latches through reset
+* VIN sits at the centre of code 8, so comparators 1 to 8 must read 1 and 9
+* to 15 must read 0.
+let decisions_ok = 0
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let level = -1
+  meas tran level find v(t$k) at=23.5n
+  if level lt -0.5
+    echo "Error: t$k was not read"
+    set valid = 0
+  end
+  let decisions_ok = decisions_ok + ((level gt $half) eq ($k le 8))
+end
+
 if $valid = 1
   echo "rise_ps = $&rise_ps"
   echo "fall_ps = $&fall_ps"
   echo "ckl_load_ff = $&ckl_load_ff"
+  echo "decisions_ok = $&decisions_ok"
 else
   echo "no figure: the testbench met an error"
 end

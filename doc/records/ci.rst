@@ -186,8 +186,9 @@ SEL changes at every CK rise and the right bit alternates, and a register
 that took the comparator of the cycle before would read wrong. These nine
 reads give the own row testmode_sel_at_rise. The reads at each tap plus and
 minus 6.25 mV keep their order, so each still follows the opposite decision
-of its own comparator. The tap-order fault now reruns the typical test-mode
-row (testmode_tt), in which only comparator 8 reads right.
+of its own comparator. The tap-order fault was aimed at a typical-only copy
+of the test-mode row for the runs below, in which only comparator 8 reads
+right, and later at the core's own row core_decisions (section 6).
 
 The following table compares the test-mode testbenches and the two targets
 of the tap-order fault at tt_1v80_27, each run by ``signoff sim``, in user

@@ -86,10 +86,13 @@ transistors (``benches/search.sp``) and those of the model
 (``model/vaslo_model_tb.sv``) by the same plan. Two cycles read SEL = 0 at
 VREFH and at VREFL, then rounds of 15 cycles read one comparator a cycle
 through TM, SEL and D0, each halving the bracket of its comparator, which
-starts 1.6 mV either side of its own tap. Five rounds leave 0.1 mV. VIN
-moves at CK fall with 200 ps edges through 1 kOhm, and SEL at CK rise. A
-bracket that never moved, a D[3:1] high in test mode or SEL = 0 reading 1
-voids the search.
+starts 0.8 mV either side of its own tap. Four rounds leave 0.1 mV
+(section 11). VIN moves at CK fall with 200 ps edges through 1 kOhm, and
+SEL at CK rise. On transistors, a comparator whose bracket never moved is
+read again in a further transient at its tap plus and minus LSB/2, then
+bisected between those reads or printed as beyond LSB/2. In the model such
+a bracket still voids the model's search. A D[3:1] high in test mode or SEL
+= 0 reading 1 voids either search.
 
 The following table gives each comparator's threshold less its own tap, on
 transistors (extracted, tap read in the same run) and in the model (tap
@@ -158,17 +161,19 @@ standard errors.
 6. Planted fault
 ================
 
-``tests/faults/ladder_taps_reversed.patch`` makes the top-level generator
-number the taps from the VREFH end, so every comparator but 8 compares VIN
-with another tap. On a model testbench run of the patched netlist at
-tt_1v80_27 (``signoff sim``, before the tapoffsets fix of the bench note on
-vector counts), the threshold search printed "comparator k trips above its
-bracket" for every comparator but 8 and no offset_worst_mv or
-threshold_error_lsb, so offset_inplace_tt and model_agreement read "not
-measured". The fault entry reruns offset_inplace_tt at the typical corner
-alone. In the run of 7547bea the model testbench printed no offset_worst_mv
-with the fault planted, so the row offset_inplace_tt caught it. The other
-two faults of the configuration were caught too (CI records).
+``tests/faults/tap_order_reversed.patch`` numbers the core's comparators
+from the VREFH end, in its layout script and its schematic together, so the
+core still matches in LVS and every comparator but 8 compares VIN with
+another tap. On a model testbench run of the patched core at tt_1v80_27
+(``signoff sim`` in a scratch copy of commit d608c09), the in-place block
+run read comparator 1 at 0 at its tap plus LSB/2 and comparator 15 at 1 at
+its tap minus LSB/2 and printed them as beyond 12.5 mV and -12.5 mV, the
+search printed comparators 1 to 7 beyond 12.5 mV and 9 to 15 beyond
+-12.5 mV, and the testbench printed offset_worst_mv = 12.5 with no
+parameters, threshold_error_lsb or sndr_db. That run took 40 CPU-minutes,
+so CI aims the fault at the core's own row core_decisions, a first decision
+of the drawn core with VIN at the centre of code 8, which reads 1 of 15 under
+the patch in about a minute.
 
 7. Comparator deadline
 ======================
