@@ -43,7 +43,8 @@ destroy all
 * ----------------------------------------------------------------------------
 * Bisection after a 0, then after a 1
 * ----------------------------------------------------------------------------
-* Eleven halvings of the 80 mV bracket leave 0.04 mV. The trip after a 1 is
+* Ten halvings of the 40 mV bracket leave 0.04 mV, and the bracket spans
+* more than 6 sigma of the slice's offset either side. The trip after a 1 is
 * sought within 2.5 mV of the trip after a 0, and seven halvings leave
 * 0.04 mV, so the hysteresis reads to 0.04 mV. A first cycle decided the
 * wrong way or a bound that never moved voids every figure. A mismatch
@@ -52,9 +53,9 @@ destroy all
 foreach before 0 1
   if $before = 0
     alterparam dfirst = -0.05
-    let low = -0.04
-    let high = 0.04
-    let steps = 11
+    let low = -0.02
+    let high = 0.02
+    let steps = 10
   else
     alterparam dfirst = 0.05
     let low = trips[0] - 0.0025

@@ -22,7 +22,7 @@ vsel3  sel3    0 0
 * threshold at ff_1v98_125, read the same 128 codes there at reltol 1e-3 as at
 * the sign-off options' 1e-4 (whole-converter records, section 3).
 .options reltol=1e-3
-.tran 0.1n 1140n 0 0.5n
+.tran 0.1n 740n 0 0.5n
 
 .control
 save vdd#branch vrh#branch vrl#branch
@@ -34,10 +34,11 @@ let lsb    = (refh - refl) / 16
 let period = 40n
 
 * stimulus
-* Cycles 0 to 5 hold the code-15 centre, cycles 6 to 27 alternate between
+* Cycles 0 to 5 hold the code-15 centre, cycles 6 to 17 alternate between
 * the code-0 and code-15 centres, so every latch and the logic toggle. Every
-* cycle of the first part is alike, so four of them give its mean.
-let ncycle = 28
+* cycle of the first part is alike and the second repeats every two cycles,
+* so four and ten whole cycles give their means.
+let ncycle = 18
 let low    = refl + 0.5 * lsb
 let high   = refl + 15.5 * lsb
 let level  = vector(ncycle)
@@ -63,14 +64,14 @@ alter @vin[pwl] = wave
 
 run
 
-* power over 4 and 20 whole cycles, each after two cycles of settling
+* power over 4 and 10 whole cycles, each after two cycles of settling
 * Supply current, IBIAS (drawn from vdd) and the ladder through both references.
 meas tran idc_vdd avg i(vdd) from=80n  to=240n
 meas tran idc_vrh avg i(vrh) from=80n  to=240n
 meas tran idc_vrl avg i(vrl) from=80n  to=240n
-meas tran iac_vdd avg i(vdd) from=320n to=1120n
-meas tran iac_vrh avg i(vrh) from=320n to=1120n
-meas tran iac_vrl avg i(vrl) from=320n to=1120n
+meas tran iac_vdd avg i(vdd) from=320n to=720n
+meas tran iac_vrh avg i(vrh) from=320n to=720n
+meas tran iac_vrl avg i(vrl) from=320n to=720n
 let power_dc_mw = -1000 * (supply * idc_vdd + refh * idc_vrh + refl * idc_vrl)
 let power_mw    = -1000 * (supply * iac_vdd + refh * iac_vrh + refl * iac_vrl)
 let ladder_uw   = -1e6 * (refh * iac_vrh + refl * iac_vrl)

@@ -4,18 +4,28 @@
 * ----------------------------------------------------------------------------
 * Run by the model testbench (vaslo/modelbench.py), which reads the lines
 * "comparator K tap_v V offset_mv X", "comparator K tap_v V beyond_mv X" and
-* "search_ok = 1" from its log.
+* "search_ok = 1" from its log. One run searches comparators lowest to
+* highest and prints those from reported up, and the testbench runs two such
+* parts side by side, 1 to 8 and 8 to 15 printing 9 to 15. Each printed read
+* thus follows the read of the comparator below it, as in one run of all 15,
+* and comparator 1 follows the highest of its part, as it follows 15 there.
 
 .include $ROOT/benches/adc_fixture.spice
 
 .param halvings = 4
 .param span = 0.8m
+.param lowest = 1
+.param highest = 15
+.param reported = 1
 
 .csparam vdd = {vdd}
 .csparam vrefl = {vrefl}
 .csparam vrefh = {vrefh}
 .csparam nhalf = {halvings}
 .csparam bracket = {span}
+.csparam partlow = {lowest}
+.csparam parthigh = {highest}
+.csparam partfrom = {reported}
 
 * ----------------------------------------------------------------------------
 * Input, test mode on
@@ -55,6 +65,9 @@ let half    = supply/2
 let rounds  = nhalf
 let span    = bracket
 let first   = 2
+let bottom  = partlow
+let top     = parthigh
+let shown   = partfrom
 let ncycle  = 0
 let stopat  = 0
 let level   = 0
@@ -102,7 +115,7 @@ while k lt 16
   let high[k]   = span
   let movedl[k] = 0
   let movedh[k] = 0
-  let queue[k]  = 1
+  let queue[k]  = (k ge bottom) and (k le top)
   let listed[k] = 0
   let right[k]  = 0
   let above[k]  = 0
@@ -165,7 +178,7 @@ while pass le 3
   if pass eq 1
     let c = first
     while c lt ncycle
-      let pick[c] = c - first - 15*floor((c - first)/15) + 1
+      let pick[c] = c - first - needed*floor((c - first)/needed) + bottom
       let c = c + 1
     end
   end
@@ -382,7 +395,7 @@ while pass le 3
   while k lt 16
     if queue[k] eq 1
       if pass eq 1
-        let listed[k] = (movedl[k] eq 0) or (movedh[k] eq 0)
+        let listed[k] = ((movedl[k] eq 0) or (movedh[k] eq 0)) and (k ge shown)
         let queue[k]  = listed[k]
       end
       if pass eq 2
@@ -407,8 +420,8 @@ end
 * second bracket that never moved one side prints its last step there as
 * the bound.
 setplot const
-let k = 1
-while k lt 16
+let k = shown
+while k le top
   let tapv = refl + k*lsb + shift[k]
   let bound = 0
   if listed[k] eq 1

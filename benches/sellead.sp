@@ -92,9 +92,10 @@ foreach offset 0
   let wave1[0] = 0
   alter @vsel0[pwl] = wave0
   alter @vsel1[pwl] = wave1
-  * 0.2 ns largest step: every SEL and CK corner is a source breakpoint, and
-  * 0.05 ns gave the same reads but outran its time-out in CI.
-  tran 0.05n 440n 0 0.2n
+  * 0.5 ns largest step, as in the whole-converter testbenches: every SEL and
+  * CK corner is a source breakpoint, and 0.2 ns gave the same reads and the
+  * same SEL lead at tt_1v80_27 and ff_1v98_125 for a quarter more CPU time.
+  tran 0.1n 440n 0 0.5n
 
   * Cycle 0 starts from reset and is not counted.
   let good = 0
@@ -155,7 +156,7 @@ repeat 7
   let w1b[9] = 0
   alter @vsel0[pwl] = w0b
   alter @vsel1[pwl] = w1b
-  tran 0.05n 160n 0 0.2n
+  tran 0.1n 160n 0 0.5n
   meas tran r1 find v(d0) at=110n
   meas tran r2 find v(d0) at=150n
   let right = (r1 gt half) * (r2 lt half)

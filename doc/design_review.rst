@@ -13,7 +13,9 @@ of them confirmed by a simulation of all 15 slices on the shared VIN. A
 review of the model build added V6 to V10 and the figures F1 to F3. A
 review of the plan for the drawn core, power-down and the macro added C1 to
 C5, of which C3 to C5 belong to the drawn core and stand here; C1 and C2
-come with power-down. The
+come with power-down. A review of the drawn core added K1 to K4 and the
+lesser findings L1 to L5, and a review of the plan for the macro M1 to M5,
+of which M1 and M3 were repaired before the macro and stand here. The
 following table keeps every finding, the fix taken and
 the testbench or run that covers it. The last column says whether that run has
 been made, and where its figures are recorded.
@@ -361,6 +363,148 @@ been made, and where its figures are recorded.
      - LVS of the core and of the ladder; the faults tap_order_reversed and
        core_jumpers_one_short
      - yes, layout records, section 5
+   * - K1
+     - The ckl spine over the vss strap of slices 8 and 9 and its met4 stub
+       across slice 8 were the only clock wiring over any live slice. In run
+       D comparator 8 sat 0.40 mV (ff_1v98_125) and 0.20 mV (tt_1v80_27)
+       below the mean of comparators 7 and 9, less each tap's pull, and the
+       model, fitted through comparators 1, 8 and 15, spread that step to
+       the other twelve.
+     - a layout step of about 0.5 mV at code 8; a note that called it fixed
+     - ckl leaves the clock driver at the array's left end on a 1 um met4
+       strap that crosses every slice and both dummies at the height of the
+       slices' ckl line and lands by one via3 on both clock risers of each
+       live slice. No comparator carries more of ckl than its neighbours, so
+       the model's fit through 1, 8 and 15 touches no feed. The note on the
+       spine is corrected.
+     - the model testbench's search of all 15 comparators, every corner;
+       the thresholds table of the datasheet gives each comparator's
+       distance from the mean of its neighbours
+     - yes, @K1@
+   * - K2
+     - The ckl rise and fall rows loaded the clock driver with a lumped
+       0.4 pF chosen before the core existed, while the SEL-lead testbench
+       used 0.52 pF and the one-slice fixture 350 fF for 14 slices.
+     - rows called extracted that judged an estimate
+     - The clkedge testbench holds the extracted core with static inputs
+       and reads ckl on the core's own net, at every corner, -40 and
+       125 C, as the core configuration's own rows in place of the in-place
+       offsets. Beside the core, 16 drawn clock drivers on their own supply
+       drive 0.25 to 1 pF, and the load whose rise matches the core's is
+       printed (377 to 426 fF over the corners, 398 to 408 fF at
+       tt_1v80_27). The SEL-lead testbench, the one-slice fixture (14/15 of
+       it) and the layout script's estimate take 400 fF.
+     - ckl_rise, ckl_fall in ``signoff/core.toml``
+     - yes, @K2@
+   * - K3
+     - VREFL reached the ladder through about 4 Ohm of met1, VREFH through
+       0.2 Ohm, and no testbench carried either.
+     - published transfer errors off by 0.3 to 0.45 mV
+     - Both references enter at the core's bottom edge beside their own end
+       of the ladder on the same 5.25 squares of met1 (656 mOhm each,
+       printed by the layout script, which also writes them for the
+       testbenches). The taps, references, clkedge and both fixtures put
+       them in series with the bench's 10 Ohm. The periphery configuration
+       gains the own row tap_shift (at most 1 mV, the share of the test
+       mode's 6.25 mV left to the tap's shift).
+     - ``make layout``; tap_shift in ``signoff/periphery.toml``; the
+       datasheet's offset and gain errors
+     - yes, @K3@
+   * - K4
+     - With the taps reversed, tapoffsets.sp stopped on a comparator above
+       its bracket, so the fault was caught by a run that stopped.
+     - a fault that guarded nothing in particular
+     - The in-place block run first reads comparators 1, 8 and 15 at their
+       taps plus and minus LSB/2 and prints a wrong read as an offset beyond
+       LSB/2 (12.5 mV). The threshold search reads and bisects again, in
+       further transients, only the comparators that left their brackets,
+       so a good die costs no cycle more. The model testbench prints
+       offset_worst_mv with those bounds and withholds the figures that
+       need every threshold. The tap-order fault is aimed at the core's own
+       row core_decisions, one short run at the typical corner in which the
+       drawn core's first decision with VIN at the centre of code 8 reads
+       1 comparator of 15 right under the patch.
+     - the fault tap_order_reversed; tests/test_modelbench.py with the logs
+       of the searches on the reversed taps
+     - yes, @K4@
+   * - L1
+     - tapoffsets.sp and search.sp did not preset their measures, so a
+       failed measure reused the previous bit.
+     - a wrong read taken silently
+     - Every measure is preset to -1, and a failed one voids the run.
+     - both decks
+     - yes, @L1@
+   * - L2
+     - The tail-spread row assumed VSS fed at the bus centre and left out
+       the single via and via2 cut at each slice edge.
+     - a tail spread that could be larger than the row reads
+     - The core has one VSS pin, at the centre of its bus, and the
+       datasheet says VSS must be taken there. The layout script counts
+       the cut at each slice edge (4.5 and 3.41 Ohm, the kit's), which adds
+       the same 0.24 mV under every tail.
+     - ``make layout``; tail_spread
+     - yes, @L2@
+   * - L3
+     - The printed ckl delays left out the wire and the single via3 and
+       via2 into slice 8's riser, which carried the array's clock charge.
+     - an estimate of a few ps that could be several times larger
+     - No riser carries more than its own slice's clock now. The estimate
+       takes the net's lumped load from the clkedge testbench, the strap's
+       squares, the feed's 12-cut via3 array and each riser's via3.
+     - ``make layout``
+     - yes, @L3@
+   * - L4
+     - The datasheet printed the last regen run's decision delay (0.568 ns)
+       as the input delay of t[15:1], where the constraints give 4.0 ns.
+     - a sum in the timing section that did not add up
+     - The generator reads the input delay from the constraints alone, and
+       a test reads the three numbers back from its text.
+     - tests/test_datasheet.py; ``make datasheet``
+     - yes, @L4@
+   * - L5
+     - The converter records named the run before the core for several
+       figures, and the in-place hysteresis was unread on the drawn core.
+     - records that could not be traced to their runs
+     - Every section of the converter records names its run, and the
+       in-place testbench, now run from the crossings configuration, read
+       the hysteresis of comparators 1, 8 and 15 on the drawn core.
+     - converter records
+     - yes, @L5@
+   * - M1
+     - The macro's LVS would compare the flow's routed logic with the
+       project's own Yosys netlist, which also carried 1.5 fF ideal
+       capacitors a fan-out, so the testbenches would simulate a netlist
+       that is not drawn.
+     - LVS that cannot pass, or evidence of a netlist not shipped
+     - The stock flow runs once in the build (``make logic``). Its final
+       netlist, after its port buffers, repairs and clock tree, is copied
+       to build/logic/vaslo_logic.v and typed out to SPICE with no wire
+       load by ``rtl/gates_to_spice.py``. Every whole-converter testbench,
+       the SEL-lead testbench, the logic testbench's self-check (RTL and
+       gates) and its reset test (RTL and gates) simulate it, and the flow
+       testbench judges that run and fails if the typed netlist is not the
+       flow's.
+     - the flow and logic testbenches; tests/test_gates_to_spice.py checks
+       that every kit cell of the built netlist is listed with its layout
+     - yes, @M1@
+   * - M3
+     - The macro, K1, K2, K4 and power-down would add about 40 to 55
+       CPU-minutes to 182 to 187.
+     - over the 200 CPU-minute budget and the 30-minute aim
+     - The SEL-at-rise reads moved into the test-mode testbench's own
+       transient (six more cycles, 37 in all) and the seltiming testbench
+       left CI. The core's own row became the ckl edge pair, and the
+       tap-order fault is aimed at the core's one-run row core_decisions.
+       The flow runs once, in the build. The threshold searches start from
+       0.8 mV brackets in four halvings at the 0.5 ns largest step of the
+       other whole-converter testbenches, and the search runs as three
+       parts of five comparators side by side. The SEL-lead testbench runs
+       at that step too, the power testbench's DC part over four cycles and
+       its toggling part over ten, and the offset samples from a 40 mV
+       bracket in ten halvings, to the same 0.04 mV. Each testbench's CPU
+       time is recorded.
+     - the timed .ci/run on a clean clone
+     - @M3@
 
 2. Review of the configuration
 ==============================
@@ -377,8 +521,9 @@ analog core (``vaslo_core``) is listed with its layout too, so every
 whole-converter testbench simulates the core extracted whole, with its
 drawn wiring between the blocks, while the one-slice, ladder and preamp
 testbenches hold the blocks drawn alone, which the core places unchanged.
-The logic's gate netlist (typed out from Yosys's output) and the top level
-(typed out by ``cells/vaslo_adc.py``) are included by the testbenches, and
+The logic's gate netlist (the stock flow's final netlist, typed out by
+``rtl/gates_to_spice.py`` with no wire load) and the top level (typed out
+by ``cells/vaslo_adc.py``) are included by the testbenches, and
 the top level's estimated wire capacitances on the 15 comparator outputs
 and on ckd, between the core and the logic, are the only ideal elements
 between the blocks. The preamp's own testbenches include the preamp, latch
@@ -399,11 +544,14 @@ deck testbenches. It prints offset_worst_mv from the transistor search
 alone, threshold_error_lsb from that search and the model's, and sndr_db
 from the model. A run that ngspice or Verilator fails stops it with a
 non-zero exit, and a search that meets an error voids the figures that need
-it. The logic testbench runs the RTL and, for the reset test, also the gate
-netlist with the kit's Verilog models in Icarus. The flow script runs the
-stock flow, times the routed block at the slow and fast Liberty corners with
-the flow's one typical-RC extraction, and counts the router's and KLayout's
-DRC markers.
+it. The logic testbench runs the self-check and the reset test on the RTL
+and on the flow's final netlist with the kit's Verilog models in Icarus.
+The flow runs once in the build (``flow/build.sh``), which also times the
+routed block at the slow and fast Liberty corners with the flow's one
+typical-RC extraction. The flow testbench (``flow/report.sh``) judges that
+run: it fails when the netlist that the testbenches simulate is not the
+flow's, reads the slack, and counts the router's and KLayout's DRC
+markers.
 
 The ramp testbench became a command after that reading
 (``vaslo/rampbench.py``) and has not been read in the same way. It writes
@@ -411,12 +559,17 @@ the decks of its four parts from the same header and netlist as the model
 testbench, runs them side by side and prints DNL and INL through
 ``vaslo.linearity`` only when every part read all of its own steps.
 
-The model testbench now also stops its transistor search when a block run
-met an error, and then prints none of the figures that need the search.
+The model testbench no longer stops its transistor search when a block run
+met an error, because offset_worst_mv needs the search alone. A comparator
+outside its bracket, in the search or in the in-place block run, is read at
+its tap plus and minus LSB/2 and either bisected between those reads or
+printed as an offset beyond LSB/2, and the figures that need every threshold
+are then withheld. These changes came after that reading and have not been
+read in the same way.
 
 The drawn blocks are judged in configurations of kind analog:
 ``signoff/slice.toml`` (DRC, LVS, extraction and the slice's offset at every
-corner), ``signoff/periphery.toml`` (DRC, LVS, extraction and the ckl
-edges of the clock driver) and ``signoff/core.toml`` (DRC, LVS, extraction,
-the in-place offsets of comparators 1, 8 and 15 on their own outputs at the
-typical corner, and the planted fault of jumpers one short).
+corner), ``signoff/periphery.toml`` (DRC, LVS, extraction and the ladder's
+tap shift with the references' wires) and ``signoff/core.toml`` (DRC, LVS,
+extraction, the ckl rise and fall on the core's own ckl net at every
+corner, and the planted fault of jumpers one short).

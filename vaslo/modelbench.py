@@ -34,7 +34,8 @@ SEARCH_SPAN = 0.8e-3
 SINE_SAMPLES = 4096
 SINE_CYCLES = 127
 SINE_DRAWS = 20
-WORKERS = 2                                   # block runs beside the search
+SEARCH_PARTS = ((1, 8, 1), (8, 15, 9))       # lowest, highest, first printed
+WORKERS = 1                                   # block runs beside the search parts
 THRESHOLDS_NAME = "thresholds.txt"
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -441,9 +442,12 @@ def main(argv=None):
     searching = None
     try:
         if search:
-            searching = start_deck(work / "search", "benches/search.sp", header, netlist,
-                                   params={"halvings": SEARCH_HALVINGS,
-                                           "span": f"{SEARCH_SPAN * 1e3}m"})
+            searching = [start_deck(work / f"search{reported}", "benches/search.sp", header,
+                                    netlist, params={"halvings": SEARCH_HALVINGS,
+                                                     "span": f"{SEARCH_SPAN * 1e3}m",
+                                                     "lowest": lowest, "highest": highest,
+                                                     "reported": reported})
+                         for lowest, highest, reported in SEARCH_PARTS]
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             jobs = block_runs(work, header, netlist, pool)
             binary = build_model(work)
@@ -471,11 +475,19 @@ def main(argv=None):
                 sndr, draws = model_sine(binary, params, work, values["sigma_offset"])
 
             if searching is not None:
-                _, log = finish_deck(*searching)
+                logs = []
+                while searching:
+                    _, log = finish_deck(*searching.pop(0))
+                    logs.append(log)
                 searching = None
                 try:
-                    transistors = comparators(log, work / "search" / "run.log")
+                    transistors = {}
+                    for (_, highest, reported), log in zip(SEARCH_PARTS, logs):
+                        transistors.update(comparators(
+                            log, work / f"search{reported}" / "run.log",
+                            tuple(range(reported, highest + 1))))
                 except MeasurementError as error:
+                    transistors = None
                     print(f"no figure: {error}")
                 if transistors and not beyond(transistors):
                     write_thresholds(work / THRESHOLDS_NAME, transistors, corner)
@@ -484,8 +496,8 @@ def main(argv=None):
         print("no figure: a simulation or the model's build failed")
         return 1
     finally:
-        if searching is not None:
-            stop_deck(searching)
+        for deck in searching or []:
+            stop_deck(deck)
 
     for line in figure_lines(model, transistors, values, sndr, draws, lsb):
         print(line)
