@@ -378,8 +378,8 @@ testbench runs its block runs one at a time beside them. Each part runs 34
 cycles, 68 in all against 62. A first split into three parts of five, in
 which comparators 6 and 11 followed a read above their taps, moved
 comparator 6 by one bisection step at tt_1v80_27 and at ff_1v98_125. The
-two parts (``signoff sim`` at tt_1v80_27 and ff_1v98_125 side by side, on
-the files of the commit after faab130 that split the search) read every
+two parts (``signoff sim`` at tt_1v80_27 and ff_1v98_125 side by side, with
+the files of commit 4c4a1df) read every
 threshold of the old plan at ff_1v98_125, and at tt_1v80_27 all but
 comparator 13, -0.05 mV against -0.15 mV. threshold_error_lsb read 0.0064
 and 0.0048 LSB. The two corners took 47 CPU-minutes and 8.9 minutes of wall
