@@ -122,8 +122,9 @@ been made, and where its figures are recorded.
      - TM and SEL change at CK rise and stay stable through the following CK
        fall. The ports table of the README states it, the testmode testbench
        drives it, and the logic carries it as a comment at the register.
-     - testmode; seltiming, and own rows testmode_sel_at_rise and
-       testmode_sel_zero
+     - testmode, whose transient since commit 0450a53 also holds the reads
+       of the former seltiming testbench, and own rows testmode_sel_at_rise
+       and testmode_sel_zero
      - yes, whole-converter records, sections 4 and 5. The flow's input
        constraints are to use the same timing when the flow is built
    * - S2
@@ -261,8 +262,9 @@ been made, and where its figures are recorded.
        delay of t[*] in the constraints plus that slack of the same run, and
        names T_r beside its P_E table. The model takes T_r from its parameter
        file (deadline), which the model testbench writes from a constant
-       with its derivation. With run C's regen figures the largest P_E is
-       4.3e-69 (ss_1v62_m40, 125 C) against 2.0e-119 with T/2.
+       with its derivation. With the regen figures of the run of 7547bea
+       the largest P_E is 4.3e-69 (ss_1v62_m40, 125 C) against 2.0e-119
+       with T/2, and 4.8e-69 in run F of the README (commit afb3737).
      - flow testbench (t_setup_slack_ns); datasheet, section 7; the model's
        window parameter at every corner; unit tests of the window
      - yes, make flow and model testbench runs of commit 659138d, model
@@ -290,7 +292,8 @@ been made, and where its figures are recorded.
      - model testbench, every corner; datasheet, section 4.2
      - yes, model testbench runs of commit 659138d, model records, section 8;
        on the drawn core (run of 0403f6b) 0.019 LSB DNL and 0.015 LSB INL
-       at ff_1v98_125, datasheet, section 4.2
+       at ff_1v98_125; in run F of the README (commit afb3737) 0.0073 and
+       0.0096 LSB at ff_1v98_125, datasheet, section 4.2
    * - F2
      - Endpoint INL hides the transfer function's offset and gain errors.
        The ladder current through the 10 Ohm references pulls every tap
@@ -304,7 +307,9 @@ been made, and where its figures are recorded.
      - model testbench, every corner; datasheet, section 4.2
      - yes, model testbench runs of commit 659138d, model records, section 8;
        on the drawn core (run of 0403f6b) +0.18 to +0.53 mV and -1.39 to
-       -1.53 mV, datasheet, section 4.2
+       -1.53 mV; with the references' equal wires in run F of the README
+       (commit afb3737) +0.34 to +0.57 mV and -1.48 to -1.71 mV, datasheet,
+       section 4.2
    * - F3
      - The references' current and the thresholds' sensitivity to the
        reference and VIN source resistances were not stated.
@@ -380,7 +385,10 @@ been made, and where its figures are recorded.
      - the model testbench's search of all 15 comparators, every corner;
        the thresholds table of the datasheet gives each comparator's
        distance from the mean of its neighbours
-     - yes, @K1@
+     - yes, run F of the README (commit afb3737): comparators 2 to 14 within
+       0.05 mV of the mean of their neighbours at tt_1v80_27 and
+       ss_1v62_m40 and 0.10 mV at ff_1v98_125, comparator 8 at 0.00 mV,
+       datasheet, section 4.2; note on the ckl spine
    * - K2
      - The ckl rise and fall rows loaded the clock driver with a lumped
        0.4 pF chosen before the core existed, while the SEL-lead testbench
@@ -395,7 +403,9 @@ been made, and where its figures are recorded.
        tt_1v80_27). The SEL-lead testbench, the one-slice fixture (14/15 of
        it) and the layout script's estimate take 400 fF.
      - ckl_rise, ckl_fall in ``signoff/core.toml``
-     - yes, @K2@
+     - yes, run F of the README (commit afb3737): rise at most 121.5 ps
+       (ss_1v62_m40, -40 C), fall at most 111.5 ps (ss_1v62_m40, 125 C),
+       layout records, section 6
    * - K3
      - VREFL reached the ladder through about 4 Ohm of met1, VREFH through
        0.2 Ohm, and no testbench carried either.
@@ -409,7 +419,10 @@ been made, and where its figures are recorded.
        mode's 6.25 mV left to the tap's shift).
      - ``make layout``; tap_shift in ``signoff/periphery.toml``; the
        datasheet's offset and gain errors
-     - yes, @K3@
+     - yes, run F of the README (commit afb3737): 656 and 656 mOhm printed,
+       tap_shift at most 0.90 mV (ff_1v98_125), offset error +0.34 to
+       +0.57 mV and gain error -1.48 to -1.71 mV, datasheet, section 4.2;
+       layout records, section 5
    * - K4
      - With the taps reversed, tapoffsets.sp stopped on a comparator above
        its bracket, so the fault was caught by a run that stopped.
@@ -426,14 +439,17 @@ been made, and where its figures are recorded.
        1 comparator of 15 right under the patch.
      - the fault tap_order_reversed; tests/test_modelbench.py with the logs
        of the searches on the reversed taps
-     - yes, @K4@
+     - yes, run F of the README (commit afb3737): core_decisions 15 of 15,
+       the fault tap_order_reversed caught by that row, the patched core
+       reading 1 of 15; model records, section 6;
+       the logs in tests/cases that end in _reversed_taps.log
    * - L1
      - tapoffsets.sp and search.sp did not preset their measures, so a
        failed measure reused the previous bit.
      - a wrong read taken silently
      - Every measure is preset to -1, and a failed one voids the run.
      - both decks
-     - yes, @L1@
+     - yes, run F of the README (commit afb3737); tests/test_modelbench.py
    * - L2
      - The tail-spread row assumed VSS fed at the bus centre and left out
        the single via and via2 cut at each slice edge.
@@ -443,7 +459,8 @@ been made, and where its figures are recorded.
        the cut at each slice edge (4.5 and 3.41 Ohm, the kit's), which adds
        the same 0.24 mV under every tail.
      - ``make layout``; tail_spread
-     - yes, @L2@
+     - yes, run F of the README (commit afb3737): largest drop 0.27 mV
+       (slice 1), tail spread at most 0.48 %, layout records, section 5
    * - L3
      - The printed ckl delays left out the wire and the single via3 and
        via2 into slice 8's riser, which carried the array's clock charge.
@@ -452,7 +469,8 @@ been made, and where its figures are recorded.
        takes the net's lumped load from the clkedge testbench, the strap's
        squares, the feed's 12-cut via3 array and each riser's via3.
      - ``make layout``
-     - yes, @L3@
+     - yes, run F of the README (commit afb3737): 1.0, 2.9 and 3.6 ps to
+       slices 1, 8 and 15, layout records, section 5
    * - L4
      - The datasheet printed the last regen run's decision delay (0.568 ns)
        as the input delay of t[15:1], where the constraints give 4.0 ns.
@@ -460,7 +478,8 @@ been made, and where its figures are recorded.
      - The generator reads the input delay from the constraints alone, and
        a test reads the three numbers back from its text.
      - tests/test_datasheet.py; ``make datasheet``
-     - yes, @L4@
+     - yes, run F of the README (commit afb3737): 4 ns plus 7.935 ns,
+       datasheet, section 7
    * - L5
      - The converter records named the run before the core for several
        figures, and the in-place hysteresis was unread on the drawn core.
@@ -469,7 +488,8 @@ been made, and where its figures are recorded.
        in-place testbench, now run from the crossings configuration, read
        the hysteresis of comparators 1, 8 and 15 on the drawn core.
      - converter records
-     - yes, @L5@
+     - yes, converter records, sections 1 to 8; in-place hysteresis on
+       commit faab130, all within one 0.039 mV step, section 8
    * - M1
      - The macro's LVS would compare the flow's routed logic with the
        project's own Yosys netlist, which also carried 1.5 fF ideal
@@ -486,7 +506,9 @@ been made, and where its figures are recorded.
        flow's.
      - the flow and logic testbenches; tests/test_gates_to_spice.py checks
        that every kit cell of the built netlist is listed with its layout
-     - yes, @M1@
+     - yes, run F of the README (commit afb3737): logic testbench 0
+       failures and 0 unknown outputs on the RTL and the flow's netlist,
+       logic records, sections 1, 2 and 5
    * - M3
      - The macro, K1, K2, K4 and power-down would add about 40 to 55
        CPU-minutes to 182 to 187.
@@ -497,14 +519,19 @@ been made, and where its figures are recorded.
        tap-order fault is aimed at the core's one-run row core_decisions.
        The flow runs once, in the build. The threshold searches start from
        0.8 mV brackets in four halvings at the 0.5 ns largest step of the
-       other whole-converter testbenches, and the search runs as three
-       parts of five comparators side by side. The SEL-lead testbench runs
+       other whole-converter testbenches, and the search runs as two parts
+       side by side, comparators 1 to 8 and 8 to 15, with the order of
+       reads of one search kept. The SEL-lead testbench runs
        at that step too, the power testbench's DC part over four cycles and
        its toggling part over ten, and the offset samples from a 40 mV
        bracket in ten halvings, to the same 0.04 mV. Each testbench's CPU
        time is recorded.
      - the timed .ci/run on a clean clone
-     - @M3@
+     - yes, runs of afb3737 and 00dcfca on the same machine: 269.5
+       against 280.6 CPU-minutes and 39.6 against 46.8 minutes (CI
+       records, section 6). The wall time fell by 15 %, the CPU time by
+       4 %; the aim of 160 CPU-minutes and 25 minutes, set on a machine on
+       which 00dcfca took 193.0 and 31.1, is not met
 
 2. Review of the configuration
 ==============================

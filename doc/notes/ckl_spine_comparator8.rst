@@ -43,3 +43,9 @@ Fix
    0.10 mV at ff_1v98_125, comparator 8 at 0.00 mV at both, with the search
    resolving each threshold to 0.1 mV. The model agreed to 0.0064 LSB at
    tt_1v80_27 and 0.0030 LSB at ff_1v98_125.
+
+   The whole sign-off run of commit afb3737 (run F of the README) read the
+   same at every corner: every comparator from 2 to 14 within 0.05 mV of
+   the mean of its neighbours at tt_1v80_27 and ss_1v62_m40 and within
+   0.10 mV at ff_1v98_125 (comparator 2), comparator 8 at 0.00 mV at all
+   three, and the model agreeing to 0.0072 LSB at worst (ss_1v62_m40).

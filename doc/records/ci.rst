@@ -4,7 +4,8 @@ VASLO CI records
 
 CI runs ``.ci/run`` in a clean clone, which builds the logic, the top-level
 netlist and the layouts, runs pytest and then ``signoff run`` on each
-configuration in ``signoff/`` (periphery, slice, vaslo), and since 7547bea
+configuration in ``signoff/`` (core since 34664c0, periphery, slice,
+vaslo), and since 7547bea
 ``make probe`` and ``make datasheet`` on that run. The budget is
 200 CPU-minutes, user plus system time of ``.ci/run`` and everything it
 starts, with an aim of 30 minutes of wall time on eight cores. Since commit
@@ -250,3 +251,102 @@ minute and each of the ten offset samples about 6 s. The whole-converter
 transients took 10 to 13 s of CPU time a cycle (convert 10.2, ramp 9.9,
 power 10.2, testmode 11.1 and 12.6), and the search 16 s with its 0.2 ns
 largest step.
+
+6. Runs on the second machine
+=============================
+
+The runs of this section were made on another eight-core machine, on which
+the same commit takes about 1.45 times the CPU time of the machine of
+section 1, so each is set beside a run of 00dcfca made there. Each ran
+``.ci/run`` in a clean clone in a fresh folder with an empty HOME. The runs
+of be574d4 and afb3737 ran in a bare virtual environment holding only NumPy,
+in which make installed the rest from requirements.txt, with the shared
+documents read-only beside the clone.
+
+=========  ==========  ==========  =========  ===================================
+Commit     CPU (min)   Wall (min)  Exit       Verdicts
+=========  ==========  ==========  =========  ===================================
+00dcfca    280.6       46.8        0          core, periphery, slice, vaslo
+                                              PASS; the last commit before
+                                              the repairs of the drawn core
+be574d4    306.0       50.7        2          core, slice, vaslo PASS (3 faults
+                                              caught); periphery FAIL: its new
+                                              own row tap_shift had no reason
+                                              written beside it (fixed)
+afb3737    269.5       39.6        0          core, periphery, slice, vaslo
+                                              PASS (vaslo 30 rows and 2
+                                              faults, core 3 rows and 2
+                                              faults); run F of the README
+=========  ==========  ==========  =========  ===================================
+
+The CPU minutes are 16725 s of user and 110 s of system time for 00dcfca,
+18193 s and 169 s for be574d4, and 16028 s and 140 s for afb3737. Against
+00dcfca, afb3737 took 4 % less CPU time and 15 % less wall time. The aim
+for this state of the converter, 160 CPU-minutes and 25 minutes on the
+machine of section 1 (0.83 and 0.80 of 00dcfca's 193.0 and 31.1 there),
+stands at about 232 CPU-minutes and 37.6 minutes here: the wall time is
+within 2 minutes of it and the CPU time 37 minutes over it.
+
+Between 00dcfca and afb3737 the testbenches gained the flow's final netlist
+in every whole-converter testbench (84 cells and 900 transistors against
+Yosys's 60 and 680, about 15 % more CPU time a cycle), the ckl edge rows on
+the extracted core at six corner and temperature points, and six cycles of
+the test-mode transient. The following attempts took time out, each timed
+on single testbenches at tt_1v80_27 and recorded in the section or record
+named:
+
+- the reads with SEL changing at CK rise in the test-mode transient, the
+  seltiming testbench out of CI, and the tap-order fault aimed at the
+  core's one-run row core_decisions in place of a model testbench run
+  (section 5, model records, section 6);
+- threshold searches from 0.8 mV brackets in four halvings at the 0.5 ns
+  largest step, and the SEL-lead testbench at the same step, 27 % less CPU
+  time for the same reads and leads (model records, section 11;
+  whole-converter records, section 5);
+- the search in two parts side by side, the power testbench's DC part over
+  four cycles and its toggling part over ten, and the offset samples from a
+  40 mV bracket in ten halvings (model records, section 11).
+
+The following table gives the CPU time of each testbench in the run of
+afb3737, read from ``/proc`` every 10 s for every process started by the
+run once 21.5 minutes of it had passed (the last figure read before the
+process ended, so up to 10 s short). The runs that had ended by then are
+given by their wall time, from the time stamps of their files, under the
+load of the run, in which the sampled runs took 0.6 s of CPU time a second.
+
+=====================  ======  ==============================================
+Testbench              Runs    Time
+=====================  ======  ==============================================
+ramp                   12      parts 3 and 4: 380 to 416 s CPU each, 3188 s
+                               in all; parts 1 and 2: 10.5 to 11.0 min wall
+                               each
+model, search          6       468 to 503 s CPU each, 2886 s in all
+testmode               3       550, 585 and 555 s CPU
+convert                3       11.3 to 11.8 min wall each
+sellead                3       304, 312 and 267 s CPU
+model, in-place block  3       282, 291 and 269 s CPU
+power                  1       248 s CPU
+model, regen           3       68 and 67 s CPU (ss, ff); 1.6 min wall (tt)
+regen                  6       1.2 to 1.8 min wall each
+offset                 303     4 to 16 s wall each, 2204 s in all
+clkedge (core)         7       2.9 to 3.1 min wall each, all at once
+=====================  ======  ==============================================
+
+On this machine the CPU time of a run depends on how many run beside it.
+The convert deck of this run, cut to 12 cycles and run directly by ngspice
+on one thread with nothing else running, took 162 s of CPU time; with four
+copies at once 147 to 150 s each, with six 178 to 180 s and with eight 208
+to 211 s. Eight at once thus finish 1.38 times as much work in a given
+time as four, for 1.41 times the CPU time. A sign-off run keeps 10 to 13
+ngspice processes on the eight cores for most of its spec check, so its
+CPU minutes here stand above what the same testbenches would take on a
+machine with two cores, where no more than two run at once.
+
+The README's two commands were also run as a new user would, from a clean
+clone in a fresh folder with an empty HOME and a bare virtual environment
+holding only NumPy. ``make sim`` on commit 9988bc0 ran the flow, installed
+scipy, gdstk and pytest from ``requirements.txt`` before the first script
+that needs them, drew the layouts and ran the ramp at tt_1v80_27 in four
+parts (DNL 0 LSB, INL 0.0001 LSB) in 9.9 minutes of wall time and 26.9
+CPU-minutes. ``make test`` ran in the same way inside the runs of be574d4
+and afb3737 above, whose ``.ci/run`` installs nothing into Python itself.

@@ -3,9 +3,10 @@ VASLO whole-converter records
 ====================================
 
 Each section of this page names the run behind its figures. Most come from
-two whole sign-off runs, ``signoff run signoff/vaslo.toml`` in a clean clone
-through ``.ci/run``, which the following table describes. In both the logic
-is the kit's standard cells extracted from the kit's own layouts. A table
+three whole sign-off runs, ``signoff run signoff/vaslo.toml`` in a clean
+clone through ``.ci/run``, which the following table describes. In each
+the logic is the kit's standard cells extracted from the kit's own layouts.
+A table
 that names another command or commit comes from that command alone. The
 figures of the first build, all from the schematic, are kept in the git
 history of this page.
@@ -20,11 +21,16 @@ Commit     Name in the README   Analog blocks
 0403f6b    run D                the analog core drawn whole, with the wiring
                                 between its blocks, as its C-only extracted
                                 layout
+afb3737    run F                the same, with ckl on a strap across every
+                                slice, the references on equal wires, and
+                                the flow's final netlist of the logic
 =========  ===================  =============================================
 
 The run of 9c14844 came before the core was drawn. Each section that gives
 its figures says which of them run D repeated and which of run D's figures
-this page does not record.
+this page does not record. Run F's figures are in the README and the
+datasheet, which ``make datasheet`` wrote from it; this page gives them
+where a section names run F.
 
 1. Testbench fixture
 ====================
@@ -214,46 +220,58 @@ comparator 1 at ff_1v98_125.
 5. SEL timing
 =============
 
-TM is 1 and SEL alternates between 5 and 6 each cycle, so the right reads
-alternate 1 and 0. In run D two testbenches read it. The seltiming testbench
-held the whole converter with the drawn core, VIN at the centre of code 5 so
-that comparators 1 to 5 read 1 and 6 to 15 read 0, and changed SEL at CK
-rise, as the ports table of the README asks (9 reads, the own row
-testmode_sel_at_rise). The sellead testbench holds the clock driver and the
-logic as kit cells with ideal comparator outputs and ckl loaded as in the
-drawn core (0.52 pF, that is 198 fF of extracted wire and the clocks of 15
-latches). It changes SEL at CK fall with the same 200 ps edge as CK, the
-moment the register takes the bit (9 reads, the own row
-testmode_sel_at_fall), and bisects, to 25 ps, the largest lead of SEL before
-CK fall at which the register still takes the old comparator. That lead is
-the hold slack of SEL against CK at the pins: the mux path from SEL to the
-flip-flop, less the lag of the logic clock ckd behind CK, less the
-flip-flop's hold time.
+TM is 1 and SEL alternates each cycle, so the right reads alternate 1 and
+0. Two testbenches read it. Since commit 0450a53 the test-mode testbench
+reads SEL changing at CK rise, as the ports table of the README asks, in its
+own transient: after comparators 4, 8 and 12 two more cycles hold VIN at
+the centre of code k - 1 and read comparators k - 1 and k + 2, so that over
+these cycles and the next SEL changes at every CK rise and the right bit
+alternates (9 reads, the own row testmode_sel_at_rise). Before, in run D,
+the seltiming testbench read the same on the whole converter in a
+transient of its own, with VIN at the centre of code 5 and SEL alternating
+between 5 and 6. The sellead testbench holds the clock driver and the
+logic as kit cells with ideal comparator outputs and ckl loaded as the
+drawn core loads it (400 fF since commit eca2c90, from the clkedge
+testbench, layout records, section 6; 0.52 pF in run D). It changes SEL
+between 5 and 6 at CK fall with the same 200 ps edge as CK, the moment the
+register takes the bit (9 reads, the own row testmode_sel_at_fall), and
+bisects, to 25 ps, the largest lead of SEL before CK fall at which the
+register still takes the old comparator. That lead is the hold slack of
+SEL against CK at the pins: the mux path from SEL to the flip-flop, less
+the lag of the logic clock ckd behind CK, less the flip-flop's hold time.
 
-Both testbenches had a largest time step of 0.2 ns (note on the SEL timing
-testbench's time-out), SEL edges centred on the clock's (note on the SEL
-timing testbench's early edges) and the 15 fF ckd wire of the top (note on
-the SEL timing testbench's missing ckd wire). The SEL lead was bisected on
-the whole converter too while the core was being drawn (375 ps at
-tt_1v80_27, in a run whose commit is not recorded), but that took 26
+In run D both testbenches had a largest time step of 0.2 ns (note on the
+SEL timing testbench's time-out), SEL edges centred on the clock's (note on
+the SEL timing testbench's early edges) and the 15 fF ckd wire of the top
+(note on the SEL timing testbench's missing ckd wire). Since commit 4c4a1df
+the sellead testbench runs at the 0.5 ns largest step of the
+whole-converter testbenches, which gave the same reads and leads at
+tt_1v80_27 and ff_1v98_125 for 27 % less CPU time. The SEL lead was
+bisected on the whole converter too while the core was being drawn (375 ps
+at tt_1v80_27, in a run whose commit is not recorded), but that took 26
 CPU-minutes over the three corners, and it left for the lighter testbench
 (note on CI's CPU with the drawn core). The following table gives the
-figures of run D.
+figures of run F of the README (commit afb3737), in which the logic is the
+flow's final netlist, and the leads of run D, with the Yosys netlist.
 
-===========  ========  ==========  ========  ==========  =============
-Corner       At rise   ckd lag,    At fall   ckd lag,    SEL lead that
-             (of 9)    converter   (of 9)    sellead     still reads
-                       (ps)                  (ps)        (ps)
-===========  ========  ==========  ========  ==========  =============
-tt_1v80_27   9         292         9         291         400
-ss_1v62_m40  9         406         9         401         850
-ff_1v98_125  9         240         9         240         250
-===========  ========  ==========  ========  ==========  =============
+===========  ========  ==========  ========  ==========  ========  ========
+Corner       At rise   ckd lag,    At fall   ckd lag,    SEL lead  SEL lead
+             (of 9)    converter   (of 9)    sellead     run F     run D
+                       (ps)                  (ps)        (ps)      (ps)
+===========  ========  ==========  ========  ==========  ========  ========
+tt_1v80_27   9         281         9         284         175       400
+ss_1v62_m40  9         400         9         392         325       850
+ff_1v98_125  9         235         9         233         100       250
+===========  ========  ==========  ========  ==========  ========  ========
 
-The ckd lag of the lighter testbench stays within 5 ps of the whole
-converter's. A SEL that changes at CK fall still reads right at all three
+The converter's ckd lag is the test-mode testbench's, the sellead
+testbench's the lag in its own transient; they stay within 10 ps of each
+other. Between runs D and F the logic became the flow's netlist, with a
+port buffer (``clkdlybuf4s15_1``) on every input, and the ckl load fell
+from 0.52 pF to 400 fF. The lead fell at every corner; no run recorded here
+splits it between the two changes. A SEL that changes at CK fall still reads right at all three
 corners, but only because the mux path is longer than the clock lag: a
-tester whose SEL leads its CK fall by more than 250 ps at ff_1v98_125 takes
+tester whose SEL leads its CK fall by more than 100 ps at ff_1v98_125 takes
 the next comparator's bit and rejects a good comparator. Changing SEL at CK
 rise leaves about 20 ns of slack on both sides.
 

@@ -129,7 +129,7 @@ The bias and the clock driver are unchanged since the run of 9c14844.
 ``layout/vaslo_core.py`` draws ``vaslo_core`` into
 ``build/layout/vaslo_core.gds``. It places the slice, the ladder, the bias
 and the clock driver drawn by the two other scripts, which it imports, and
-draws only the wiring between them. The core is 388.0 x 79.2 um. The 15
+draws only the wiring between them. The core is 392.0 x 81.2 um. The 15
 slices abut on the 20 um pitch between two end dummies, which are slices
 with their vin, vref, vbn and ckl tied to vss, so comparators 1 and 15 have
 the neighbours that comparator 8 has. The slices' vin, vbn and ckl lines
@@ -147,75 +147,91 @@ Net            Drawing
 tap1..tap15    the ladder at the slice pitch under the array, segment k
                midway between taps k - 1 and k, so every tap reaches its
                slice's vref by the same 12.6 um of met3
-VREFL, VREFH   2 um met1 from the core's left and right edges to the
-               ladder's ends, apart from every other current
+VREFL, VREFH   met1 from the core's bottom edge, each beside its own end
+               of the ladder, on the same 5.25 squares (656 mOhm each,
+               printed by the script, which writes both for the
+               testbenches), apart from every other current
 VIN            a 2 um met4 bus under the array from the left edge, with a
                met3 riser to the centre of each slice's vin line
 vss            the slices' vss straps, merged at each boundary, drop into a
                5.5 um met4 bus under the array; its pin is at the centre
 vdd            the slices' vdd straps rise into a 3 um met4 bus over the
                array
-ckl            1.6 um met5 from the clock driver over the vdd bus to a spine
-               over the vss strap between slices 8 and 9, then met4 into
-               slice 8's clock riser and the abutted ckl line
+ckl            from the clock driver at the array's left end down a 2 um
+               met4 drop (a 12-cut via3 array) onto a 1 um met4 strap at
+               the height of the slices' ckl line, which crosses every
+               slice and both dummies and lands by one via3 on both clock
+               risers of each live slice, so that no slice carries more
+               of ckl than its neighbours
 vbn            met4 from the bias capacitor's top plate into slice 1's vbn
                line, then the abutted line
 t1..t15, ckd   met3 straight up to the edge that faces the logic
 =============  ===============================================================
 
 The following table gives the checks of the core from ``signoff run
-signoff/core.toml`` in run D of the README and from ``make extract
-CELL=vaslo_core``.
+signoff/core.toml`` in run F of the README (commit afb3737) and from
+``make extract CELL=vaslo_core``.
 
 =========================================  ========================================
 Check                                      Result
 =========================================  ========================================
 KLayout sky130 deck and Magic full DRC     no violation
-signoff LVS (Magic extraction, netgen)     700 devices and 335 nets match
+signoff LVS (Magic extraction, netgen)     828 devices and 23 ports match
 ``make extract``, Magic full DRC           0 errors
 ``make extract``, netgen LVS               netlists match
-C-only extraction                          2624.9 fF of wiring
+C-only extraction                          2608 fF of wiring
 planted fault core_jumpers_one_short       caught by LVS
 =========================================  ========================================
 
 The following table gives the wiring capacitance of the core's own nets in
-the C-only extraction that the convert testbench simulated (``signoff sim
-signoff/vaslo.toml convert`` on commit 02214dc), against the estimates that
-the top level carried before the core was drawn.
+the C-only extraction that the whole-converter testbenches simulated, from
+``signoff sim signoff/vaslo.toml convert`` on commit 02214dc (the ckl spine)
+and from the extraction of run F of the README (commit afb3737, the ckl
+strap), against the estimates that the top level carried before the core was
+drawn.
 
-==========  ===============  ===============
-Net         Extracted (fF)   Estimate (fF)
-==========  ===============  ===============
-VIN         218.3            60
-ckl         198.0            80
-vbn         221.0            100
-tap1        16.6             20
-tap8        16.6             20
-tap15       16.2             20
-==========  ===============  ===============
+==========  ===============  ===============  ===============
+Net         02214dc (fF)     afb3737 (fF)     Estimate (fF)
+==========  ===============  ===============  ===============
+VIN         218.3            218.2            60
+ckl         198.0            190.2            80
+vbn         221.0            221.0            100
+tap1        16.6             16.6             20
+tap8        16.6             16.6             20
+tap15       16.2             16.2             20
+==========  ===============  ===============  ===============
 
 The extraction keeps capacitance only, so no simulation sees the drop along
 the vss wiring or the skew along ckl. ``make layout`` prints both from the
 drawn geometry with typical sheet resistances (met2 0.125, met3 and met4
-0.047, met5 0.0285 Ohm/sq). The vss drop counts each slice's 60 uA tail
-and 4.5 uA of latch current into its two edge straps, 40 uA of clock driver
-current at the array's left end, and leaves out the slices' met1 rails,
-which run in parallel with the bus. The ckl delay is the Elmore delay of
-the met5 trunk and the abutted met2 line into 13.5 fF a slice.
+0.047, met5 0.0285 Ohm/sq) and the cut resistances of the kit's Magic tech
+file (via 4.5, via2 and via3 3.41 Ohm a cut). The vss drop counts each
+slice's 60 uA tail and 4.5 uA of latch current into its two edge straps, the
+single via and via2 cut that each strap takes from the slice's met1 rail, 40
+uA of clock driver current at the array's left end, and leaves out the
+slices' met1 rails, which run in parallel with the bus. The cuts add the
+same 0.24 mV under every tail. The ckl delay is the Elmore delay of the
+clock driver's 12-cut via3 feed, the met4 drop and strap, and the one via3
+into each clock riser, with the net's 400 fF (section 6) spread evenly
+over the 30 risers.
 
 ==============================================  ================  ================
-Figure (``make layout``, commit 22364d8)        Slice 1, 15       Slice 8
+Figure (``make layout``, run F, afb3737)        Slice 1, 15       Slice 8
 ==============================================  ================  ================
-vss of the tail less that of the bias diode     0.03, -0.03 mV    -0.30 mV
-ckl Elmore delay from the clock driver          4.2, 3.8 ps       1.0 ps
+vss of the tail less that of the bias diode     0.27, 0.21 mV     -0.06 mV
+ckl Elmore delay from the clock driver          1.0, 3.6 ps       2.9 ps
 ==============================================  ================  ================
 
-The largest drop, 0.30 mV at slice 8, is within the 0.7 mV that keeps every
-tail within 1 % (1 mV of vss moves a tail by 1.1 to 1.4 %). The tails
-testbench (own row tail_spread) puts the printed drops under the vss of 15
-preamp schematics fed by the drawn bias and reads the tail currents at the
-operating point. The following table gives its figures from ``signoff sim
-signoff/vaslo.toml tails`` on commit e3f8c13.
+The figures of commit 22364d8, with the ckl spine over slices 8 and 9 and no
+cut counted, were 0.03, -0.03 and -0.30 mV of vss drop and 4.2, 3.8 and 1.0
+ps of ckl delay at slices 1, 15 and 8. The largest drop, 0.27 mV at slice 1,
+is within the 0.7 mV that keeps every tail within 1 % (1 mV of vss moves a
+tail by 1.1 to 1.4 %). The tails testbench (own row tail_spread) puts the
+printed drops under the vss of 15 preamp schematics fed by the drawn bias
+and reads the tail currents at the operating point. It read a spread of
+0.42 % (tt_1v80_27), 0.48 % (ss_1v62_m40) and 0.35 % (ff_1v98_125) in run F.
+The following table gives its figures from ``signoff sim
+signoff/vaslo.toml tails`` on commit e3f8c13, before the cuts were counted.
 
 =============  ==========  ==========  ==========  ============
 Corner         Tail 1      Tail 8      Tail 15     Spread
@@ -224,3 +240,40 @@ tt_1v80_27     58.71 uA    58.95 uA    58.76 uA    0.41 %
 ss_1v62_m40    57.90 uA    58.18 uA    57.96 uA    0.48 %
 ff_1v98_125    59.48 uA    59.69 uA    59.52 uA    0.35 %
 =============  ==========  ==========  ==========  ============
+
+6. Clock edges on the drawn core
+================================
+
+The clkedge testbench (``benches/clkedge.sp``, the core configuration)
+holds the extracted core with static inputs, VIN at the centre of code 8,
+and reads the 10 to 90 % edges of the core's own ckl net in the first cycle.
+Beside the core, 16 clock drivers drawn alone, on a supply of their own,
+drive lumped loads of 0.25 to 1 pF, and the load whose rise matches the
+core's is printed, so that the testbenches that do not hold the core (the
+SEL-lead testbench, the one-slice fixture) and the layout script's estimate
+can load ckl with it. The same run reads the 15 comparators' first decision
+(row core_decisions, typical corner only). The following table gives the
+figures of run F of the README (commit afb3737).
+
+=====================  ============  ============  ================  =============
+Corner                 Rise (ps)     Fall (ps)     Matching load     Decisions
+=====================  ============  ============  ================  =============
+tt_1v80_27, 27 C       91.1          80.3          403 fF            15 of 15
+tt_1v80_27, -40 C      89.7          69.8          398 fF            15 of 15
+tt_1v80_27, 125 C      93.8          94.2          408 fF            15 of 15
+ss_1v62_m40, -40 C     121.5         89.8          377 fF            15 of 15
+ss_1v62_m40, 125 C     115.0         111.5         398 fF            15 of 15
+ff_1v98_125, -40 C     73.4          58.9          418 fF            15 of 15
+ff_1v98_125, 125 C     84.5          92.0          426 fF            15 of 15
+=====================  ============  ============  ================  =============
+
+The rows ckl_rise and ckl_fall judge the six runs at -40 and 125 C (at most
+150 ps); the worst are the rise at ss_1v62_m40, -40 C and the fall at
+ss_1v62_m40, 125 C. The matching load lies between 377 and 426 fF, so the
+SEL-lead testbench, the one-slice fixture (14/15 of it for the other
+slices) and the layout script take 400 fF. Before, the rows loaded the
+clock driver alone with a lumped 0.4 pF, the SEL-lead testbench with
+0.52 pF and the fixture with 350 fF. A maximum time step of 50 ps in place
+of 20 ps read the same edges at tt_1v80_27, -40 C to 0.02 ps (89.713 and
+69.77 ps, a direct ngspice run of the signoff deck of this run) for 17 %
+less CPU time; the testbench keeps 20 ps.

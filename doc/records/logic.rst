@@ -2,11 +2,13 @@
 VASLO logic records
 ====================================
 
-Every figure on this page comes from the whole sign-off run of commit
-7547bea, ``signoff run signoff/vaslo.toml`` in a clean clone through
-``.ci/run``, before the analog core was drawn. The logic testbench and the
-flow are command testbenches that no analog corner bears on, so each runs
-once.
+Each section names the whole sign-off run behind its figures,
+``signoff run signoff/vaslo.toml`` in a clean clone through ``.ci/run``: the
+run of 7547bea, before the analog core was drawn and while the testbenches
+simulated the project's own Yosys netlist, or run F of the README (commit
+afb3737), in which every testbench simulates the stock flow's final
+netlist. The logic testbench and the flow are command testbenches that no
+analog corner bears on, so each runs once.
 
 1. Self-checking testbench
 ==========================
@@ -27,9 +29,11 @@ shows. The testbench covers:
 - reset asserted and released while CK is high, while it is low, and
   asserted high and released low.
 
-``rtl/logic_bench.sh`` runs it in Icarus and prints the failures. The run
-of 7547bea read ``failures = 0`` over 71675 checks (row logic_bench, at most
-0).
+``rtl/logic_bench.sh`` runs it in Icarus on the RTL and on the flow's final
+netlist (``build/logic/vaslo_logic.v``) with the kit's Verilog cell models
+(``-DFUNCTIONAL -DUNIT_DELAY=#0.01``), and prints the failures of both. The
+run of 7547bea read ``failures = 0`` over 71675 checks on the RTL alone, and
+run F read 0 over 71675 checks on each (row logic_bench, at most 0).
 
 2. Reset test
 =============
@@ -38,21 +42,25 @@ of 7547bea read ``failures = 0`` over 71675 checks (row logic_bench, at most
 every input driven, asserts RST_N before the first CK fall, and counts the
 bits of D that are x or z right after the assertion, while RST_N is low and
 through 33 cycles after its release. It runs in Icarus on the RTL and on the
-gate netlist that Yosys writes (``build/logic/vaslo_logic.v``) with the kit's
-Verilog cell models (``-DFUNCTIONAL -DUNIT_DELAY=#1``). The run of 7547bea
-read ``unknown_outputs = 0`` over 74 samples of each (row logic_reset, at
-most 0).
+gate netlist with the kit's Verilog cell models. The run of 7547bea read
+``unknown_outputs = 0`` over 74 samples of each on the Yosys netlist of the
+time (``-DUNIT_DELAY=#1``), and run F read 0 over 74 samples of each on the
+flow's final netlist (``-DUNIT_DELAY=#0.01``) (row logic_reset, at most 0).
 
 3. Stock flow
 =============
 
-``flow/run.sh`` takes the RTL through the stock OpenROAD flow of sky130hd in
+``flow/build.sh`` (``make logic``) takes the RTL once, in the build, through
+the stock OpenROAD flow of sky130hd in
 ``$FLOW_HOME`` (``flow/config.mk``, SystemVerilog read through slang) to a
 routed block of 51.7 x 51.7 um, with the slow (ss, -40 C, 1.60 V) and fast
 (ff, -40 C, 1.95 V) Liberty corners for repair and a hold margin of 0.1 ns.
 ``flow/timing.tcl`` then reads the final database with the flow's
 parasitics at each corner alone, and the kit's KLayout rule deck checks the
-final GDS on one thread. The following table lists the constraints of
+final GDS on one thread. The flow testbench (``flow/report.sh``) judges that
+run: it fails when ``build/logic/vaslo_logic.v`` is not the flow's
+``6_final.v``, and reads the slack and the router's and KLayout's
+violations. The following table lists the constraints of
 ``flow/constraint.sdc``.
 
 ====================  ==============================================
@@ -68,7 +76,9 @@ derate                0.95 early, 1.05 late
 
 The output delay keeps half of the 20 ns between the register's fall and
 the controller's next rise for the controller itself. The following table
-lists the figures of the run of 7547bea.
+lists the figures of the run of 7547bea; run F read the same slow-corner
+slack (setup 7.277 ns, hold 19.927 ns, 7.935 ns on the paths from t[15:1])
+and no violation.
 
 ========================  =========  =========  ========
 Figure                    slow       fast       Limit
@@ -92,3 +102,33 @@ SEL = 0 at the wrong end of the test mux's vector, so every SEL reads the
 comparator above it. The fault check rebuilds the logic and reruns the logic
 testbench. In the run of 7547bea the testbench counted 1738 failures with
 the fault planted, so the row logic_bench caught it.
+
+5. The flow's netlist in the testbenches
+========================================
+
+Since run F every testbench that holds the logic simulates one netlist, the
+one the flow drew: ``make logic`` copies the flow's ``6_final.v``, after its
+port buffers, repairs and clock tree, to ``build/logic/vaslo_logic.v``, and
+``rtl/gates_to_spice.py`` types it out to ``build/logic/vaslo_logic.spice``
+as kit cells, with the pin directions from the kit's Liberty and no wire
+load. The whole-converter testbenches, the SEL-lead testbench, the logic
+testbench's gate run and the reset test's gate run include it, and the
+sign-off configuration lists every kit cell that it holds with the kit's
+own layout, so each cell is simulated as its extraction
+(``tests/test_gates_to_spice.py`` checks that the lists cover the built
+netlist).
+
+The following table compares the two netlists of the same RTL.
+
+==============================  =============  ==============
+Netlist                         Cells          Transistors
+==============================  =============  ==============
+Yosys and ABC (before run F)    60             680
+the flow's ``6_final.v``        84             900
+==============================  =============  ==============
+
+The flow adds 25 ``clkdlybuf4s15_1`` port buffers and a ``clkbuf_8`` clock
+tree. On the convert testbench at tt_1v80_27 the larger netlist costs
+about 15 % more CPU time. Two variants of the flow were tried and left: port
+buffers of ``buf_2`` cut the SEL lead before CK fall to 75 ps at
+tt_1v80_27, and an area-driven ABC script gave 111 cells.

@@ -68,57 +68,60 @@ one LSB (25 mV) and the code centres lie at 0.9125 V + k 25 mV. TM and SEL must
 change at CK rise and stay stable through the following CK fall, because the
 test mux sits ahead of a register whose clock arrives late through the clock
 driver. A SEL edge at CK fall still reads right, but SEL may lead CK fall by
-only 250 ps at ff_1v98_125 (run D of section 3). VIN is meant to change at
-CK fall, 20 ns before the next decision.
+only 100 ps at ff_1v98_125 and 175 ps at tt_1v80_27 (run F of section 3).
+VIN is meant to change at CK fall, 20 ns before the next decision.
 
 ## 3. Results
 
-Run D is the whole sign-off run of commit 0403f6b, `signoff run` on the four
+Run F is the whole sign-off run of commit afb3737, `signoff run` on the four
 configurations in `signoff/` in a clean clone through `.ci/run`. In it every
 whole-converter testbench holds the analog core as its C-only extracted
-layout, drawn whole with the wiring between its blocks, and the one-slice
-testbenches hold the slice drawn alone. The logic and the testbench loads
-are kit cells extracted from the kit's layouts, and the 15 comparator
-outputs and ckd between the core and the logic are estimated capacitances.
-The preamp rows alone come from the preamp's schematic, held by its own
-testbench, and the model rows from the real-number model under Verilator.
-Run E is the convert testbench of the same commit at the crossings of the
-specification's ranges (`benches/crossings.toml`, crossing records). The
-following table gives the worst figure of each row over the corners it
-names.
+layout, drawn whole with the wiring between its blocks, and the stock flow's
+final netlist of the logic, typed out to kit cells extracted from the kit's
+layouts; the one-slice testbenches hold the slice drawn alone. The 15
+comparator outputs and ckd between the core and the logic are estimated
+capacitances. The preamp rows alone come from the preamp's schematic, held
+by its own testbench, and the model rows from the real-number model under
+Verilator. Run E is the convert testbench of commit 0403f6b (before the
+core's clock strap, reference wires and the flow's netlist) at the
+crossings of the specification's ranges (`benches/crossings.toml`,
+crossing records). The following table gives the worst figure of each row
+over the corners it names.
 
 | Row | Limit | Worst | Where | From | Run |
 |---|---|---|---|---|---|
-| Codes right at the 16 code centres, typical | at least 16 | 16 | tt_1v80_27 | extracted | D |
-| Codes right at the 16 code centres, every corner | at least 16 | 16 | every corner | extracted | D |
-| DNL, ramp in LSB/8 steps | at most 0.3 LSB | 0.000 LSB | every corner | extracted | D |
-| Endpoint INL, ramp in LSB/8 steps | at most 0.3 LSB | 0.000 LSB | every corner | extracted | D |
-| DNL and endpoint INL from the 15 thresholds bisected to 0.1 mV (no row) | | 0.019, 0.015 LSB | ff_1v98_125 | extracted | D |
-| Offset sigma of one slice, 100 samples | at most 5 mV (stretch 3.5 mV) | 3.10 mV | ff_1v98_125 | extracted | D |
-| Systematic offset of one slice, typical | within 2 mV | -0.22 mV | tt_1v80_27 | extracted | D |
-| Systematic offset of one slice, every corner | within 3 mV | -0.46 mV | ff_1v98_125 | extracted | D |
-| Systematic offset in place, all 15 comparators through test mode, typical (own row) | within 2 mV | -0.25 mV | tt_1v80_27 | extracted | D |
-| Systematic offset in place, all 15 comparators through test mode, every corner (own row) | within 3 mV | -0.65 mV | ff_1v98_125 | extracted | D |
-| Core alone: comparators 1, 8 and 15 on their own outputs, typical (own row) | within 2 mV | -0.25 mV | tt_1v80_27 | extracted | D |
-| Tail spread with the drawn core's vss drops (own row) | at most 1 % | 0.48 % | ss_1v62_m40 | schematic preamps, extracted bias | D |
-| Hysteresis of one slice (own row) | within 0.2 mV | 0.02 mV | every corner | extracted | D |
-| q glitch, 0.1 mV below the trip (own row) | below 162 mV | 1.37 mV | ff_1v98_125, 125 C | extracted | D |
-| Regeneration time constant, hot and cold | at most 100 ps | 69.6 ps | ss_1v62_m40, 125 C | extracted | D |
-| Decision delay at 1 mV, hot and cold | at most 4 ns | 1.27 ns | ss_1v62_m40, -40 C | extracted | D |
-| Test mode on nominal devices, tap plus and minus 6.25 mV | 15 comparators | 15 | every corner | extracted | D |
-| Test mode, SEL changing at CK rise, whole converter (own row) | 9 reads of 9 | 9 | every corner | extracted | D |
-| Test mode, SEL changing at CK fall, clock driver and logic (own row) | 9 reads of 9 | 9 | every corner | extracted | D |
-| Power at 25 MS/s, alternating input | at most 3 mW | 1.85 mW | tt_1v80_27 | extracted | D |
-| Model's 15 thresholds against the transistors' | at most 0.15 LSB | 0.0136 LSB | ff_1v98_125 | model, extracted | D |
-| Model SNDR, sine 0.91 to 1.29 V, 20 mismatch draws (stretch) | at least 24 dB | 25.64 dB | ff_1v98_125 | model | D |
-| Preamp gain gm*R (own row) | at least 6 | 6.73 | ff_1v98_125 | schematic | D |
-| Preamp pair headroom, VIN within 2 LSB of tap 1 and 15 (own row) | VDS - VDSAT above 0 | 72 mV | ss_1v62_m40, 125 C | schematic | D |
-| Preamp input-referred noise, an estimate from .noise (own row) | at most 1 mV | 252 uV | ff_1v98_125 | schematic | D |
-| ckl edges into the latches' load (own rows) | at most 150 ps | 128 ps | ss_1v62_m40 | extracted | D |
-| Logic testbench failures, reset test unknown outputs | 0, 0 | 0, 0 | RTL, and gates for reset | logic | D |
-| Routed logic setup and hold slack, slow and fast, 5 % derate | at least 0 | 7.277 ns, 19.927 ns | slow | routed layout | D |
-| Routed logic routing and DRC violations | 0 | 0 | | routed layout | D |
-| Core, slice and periphery DRC, LVS | no error, match | no error, match | | layout | D |
+| Codes right at the 16 code centres, typical | at least 16 | 16 | tt_1v80_27 | extracted | F |
+| Codes right at the 16 code centres, every corner | at least 16 | 16 | every corner | extracted | F |
+| DNL, ramp in LSB/8 steps | at most 0.3 LSB | 0.000 LSB | every corner | extracted | F |
+| Endpoint INL, ramp in LSB/8 steps | at most 0.3 LSB | 0.0001 LSB | every corner | extracted | F |
+| DNL and endpoint INL from the 15 thresholds bisected to 0.1 mV (no row) | | 0.0073, 0.0096 LSB | ff_1v98_125 | extracted | F |
+| Largest distance of a comparator's threshold from the mean of its neighbours, comparators 2 to 14 (no row) | | 0.10 mV | ff_1v98_125 | extracted | F |
+| Offset sigma of one slice, 100 samples | at most 5 mV (stretch 3.5 mV) | 3.09 mV | ff_1v98_125 | extracted | F |
+| Systematic offset of one slice, typical | within 2 mV | -0.22 mV | tt_1v80_27 | extracted | F |
+| Systematic offset of one slice, every corner | within 3 mV | -0.46 mV | ff_1v98_125 | extracted | F |
+| Systematic offset in place, all 15 comparators through test mode, typical (own row) | within 2 mV | -0.25 mV | tt_1v80_27 | extracted | F |
+| Systematic offset in place, all 15 comparators through test mode, every corner (own row) | within 3 mV | -0.55 mV | ff_1v98_125 | extracted | F |
+| Tail spread with the drawn core's vss drops (own row) | at most 1 % | 0.48 % | ss_1v62_m40 | schematic preamps, extracted bias | F |
+| Hysteresis of one slice (own row) | within 0.2 mV | -0.02 mV | every corner | extracted | F |
+| q glitch, 0.1 mV below the trip (own row) | below 162 mV | 1.37 mV | ff_1v98_125, 125 C | extracted | F |
+| Regeneration time constant, hot and cold | at most 100 ps | 69.6 ps | ss_1v62_m40, 125 C | extracted | F |
+| Decision delay at 1 mV, hot and cold | at most 4 ns | 1.27 ns | ss_1v62_m40, -40 C | extracted | F |
+| Test mode on nominal devices, tap plus and minus 6.25 mV | 15 comparators | 15 | every corner | extracted | F |
+| Test mode, SEL changing at CK rise, whole converter (own row) | 9 reads of 9 | 9 | every corner | extracted | F |
+| Test mode, SEL changing at CK fall, clock driver and logic (own row) | 9 reads of 9 | 9 | every corner | extracted | F |
+| Power at 25 MS/s, alternating input | at most 3 mW | 1.85 mW | tt_1v80_27 | extracted | F |
+| Model's 15 thresholds against the transistors' | at most 0.15 LSB | 0.0072 LSB | ss_1v62_m40 | model, extracted | F |
+| Model SNDR, sine 0.91 to 1.29 V, 20 mismatch draws (stretch) | at least 24 dB | 25.64 dB | ff_1v98_125 | model | F |
+| Preamp gain gm*R (own row) | at least 6 | 6.73 | ff_1v98_125 | schematic | F |
+| Preamp pair headroom, VIN within 2 LSB of tap 1 and 15 (own row) | VDS - VDSAT above 0 | 72 mV | ss_1v62_m40, 125 C | schematic | F |
+| Preamp input-referred noise, an estimate from .noise (own row) | at most 1 mV | 252 uV | ff_1v98_125 | schematic | F |
+| ckl rise and fall on the drawn core's own ckl net, static inputs (core's own rows) | at most 150 ps | 121.5 ps, 111.5 ps | ss_1v62_m40, -40 and 125 C | extracted | F |
+| Drawn core's first decision with VIN at the centre of code 8 (core's own row) | 15 comparators | 15 | tt_1v80_27 | extracted | F |
+| Ladder taps with the references' wires and the bench's 10 Ohm (periphery's own row) | within 1 mV | -0.90 mV | ff_1v98_125 | extracted | F |
+| Logic testbench failures, reset test unknown outputs, RTL and the flow's netlist | 0, 0 | 0, 0 | | logic | F |
+| Routed logic setup and hold slack, slow and fast, 5 % derate | at least 0 | 7.277 ns, 19.927 ns | slow | routed layout | F |
+| Routed logic routing and DRC violations | 0 | 0 | | routed layout | F |
+| Core, slice and periphery DRC, LVS | no error, match | no error, match | | layout | F |
 | Codes right at the 16 code centres at the crossings | at least 16 | 16 | ss low RC, ff high RC, ff at 1.62 V | extracted | E |
 
 In `build/signoff/vaslo/spec/table.md` every row whose testbench holds only
