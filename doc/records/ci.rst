@@ -277,10 +277,14 @@ afb3737    269.5       39.6        0          core, periphery, slice, vaslo
                                               PASS (vaslo 30 rows and 2
                                               faults, core 3 rows and 2
                                               faults); run F of the README
+733b0b7    269.5       40.2        0          the same verdicts and figures;
+                                              changes in documents only
+                                              since afb3737
 =========  ==========  ==========  =========  ===================================
 
 The CPU minutes are 16725 s of user and 110 s of system time for 00dcfca,
-18193 s and 169 s for be574d4, and 16028 s and 140 s for afb3737. Against
+18193 s and 169 s for be574d4, 16028 s and 140 s for afb3737, and 16009 s
+and 158 s for 733b0b7. Against
 00dcfca, afb3737 took 4 % less CPU time and 15 % less wall time. The aim
 for this state of the converter, 160 CPU-minutes and 25 minutes on the
 machine of section 1 (0.83 and 0.80 of 00dcfca's 193.0 and 31.1 there),
@@ -308,29 +312,39 @@ named:
   40 mV bracket in ten halvings (model records, section 11).
 
 The following table gives the CPU time of each testbench in the run of
-afb3737, read from ``/proc`` every 10 s for every process started by the
-run once 21.5 minutes of it had passed (the last figure read before the
-process ended, so up to 10 s short). The runs that had ended by then are
-given by their wall time, from the time stamps of their files, under the
-load of the run, in which the sampled runs took 0.6 s of CPU time a second.
+733b0b7, read from ``/proc`` every 10 s for every process that the run
+started (the last figure read before a process ended, so up to 10 s short
+each). A process that lived less than 10 s could be missed: 195 of the 303
+offset runs and 23 of the 30 offset samples of the model testbench were
+read. The sampled processes add up to 244.1 of the run's 269.5 CPU-minutes;
+the rest went to those short runs, the layout scripts, the extractions,
+LVS, pytest and the datasheet.
 
-=====================  ======  ==============================================
-Testbench              Runs    Time
-=====================  ======  ==============================================
-ramp                   12      parts 3 and 4: 380 to 416 s CPU each, 3188 s
-                               in all; parts 1 and 2: 10.5 to 11.0 min wall
-                               each
-model, search          6       468 to 503 s CPU each, 2886 s in all
-testmode               3       550, 585 and 555 s CPU
-convert                3       11.3 to 11.8 min wall each
-sellead                3       304, 312 and 267 s CPU
-model, in-place block  3       282, 291 and 269 s CPU
-power                  1       248 s CPU
-model, regen           3       68 and 67 s CPU (ss, ff); 1.6 min wall (tt)
-regen                  6       1.2 to 1.8 min wall each
-offset                 303     4 to 16 s wall each, 2204 s in all
-clkedge (core)         7       2.9 to 3.1 min wall each, all at once
-=====================  ======  ==============================================
+===============================  ======  ============
+Testbench                        Runs    CPU (min)
+===============================  ======  ============
+ramp (4 parts a corner)          12      75.4
+model, threshold search parts    6       52.4
+testmode                         3       29.8
+convert                          3       20.7
+sellead                          3       16.8
+model, in-place block run        3       15.5
+offset (runs read)               195     8.3
+clkedge (core)                   7       7.5
+regen                            6       5.9
+power                            1       3.9
+model, regen                     3       3.0
+OpenROAD (flow, logic fault)     11      2.6
+clkedge, tap-order fault         1       1.0
+model, offset samples (read)     23      0.9
+KLayout, Magic, Yosys            .       0.5
+===============================  ======  ============
+
+The whole-converter transients (ramp, search, testmode, convert, in-place,
+power) take 198 of these minutes, about three quarters of the run. In the
+run of afb3737 the same reading began only 21.5 minutes into the run, and
+the runs it read took 6 to 14 % less CPU time than the same runs here
+(testmode 1690 s against 1788 s, the search parts 2886 s against 3146 s).
 
 On this machine the CPU time of a run depends on how many run beside it.
 The convert deck of this run, cut to 12 cycles and run directly by ngspice
