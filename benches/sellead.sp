@@ -94,7 +94,7 @@ foreach offset 0
   alter @vsel1[pwl] = wave1
   * 0.5 ns largest step, as in the whole-converter testbenches: every SEL and
   * CK corner is a source breakpoint, and 0.2 ns gave the same reads and the
-  * same SEL lead at tt_1v80_27 and ff_1v98_125 for a quarter more CPU time.
+  * same SEL lead at tt_1v80_27 and ff_1v98_125 for about a third more CPU time.
   tran 0.1n 440n 0 0.5n
 
   * Cycle 0 starts from reset and is not counted.

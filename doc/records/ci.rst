@@ -289,7 +289,10 @@ and 158 s for 733b0b7. Against
 for this state of the converter, 160 CPU-minutes and 25 minutes on the
 machine of section 1 (0.83 and 0.80 of 00dcfca's 193.0 and 31.1 there),
 stands at about 232 CPU-minutes and 37.6 minutes here: the wall time is
-within 2 minutes of it and the CPU time 37 minutes over it.
+within 2 minutes of it and the CPU time 37 minutes over it. On this machine
+every run of this section, 00dcfca's too, is also over the budget of 200
+CPU-minutes and the aim of 30 minutes of wall time; scaled to the machine of
+section 1, afb3737 stands at about 185 CPU-minutes and 26 minutes.
 
 Between 00dcfca and afb3737 the testbenches gained the flow's final netlist
 in every whole-converter testbench (84 cells and 900 transistors against
