@@ -13,11 +13,12 @@ SLICES = 15
 # the only nets of the top that are not drawn yet.
 WIRE_FF = {
     "ckd":  15,   # 60 um to the logic
+    "wake": 15,   # 60 um from the logic to the bias
     "t":    8,    # core edge to the logic, each, 10 to 300 um
 }
 
-PORTS = ("vin vrefh vrefl ibias ck rst_n tm sel0 sel1 sel2 sel3 "
-         "d0 d1 d2 d3 vdd vss")
+PORTS = ("vin vrefh vrefl ibias ck rst_n pd tm sel0 sel1 sel2 sel3 "
+         "d0 d1 d2 d3 rdy vdd vss")
 
 
 def netlist():
@@ -31,14 +32,15 @@ def netlist():
         f".subckt vaslo_adc {PORTS}",
         "",
         "* analog core, drawn",
-        f"xcore vin vrefh vrefl ibias ck ckd {outs} vdd vss vaslo_core",
+        f"xcore vin vrefh vrefl ibias ck pd wake ckd {outs} vdd vss vaslo_core",
         "",
         "* thermometer to code",
-        f"xlogic {outs} tm sel0 sel1 sel2 sel3 ckd rst_n d0 d1 d2 d3 vdd vss"
+        f"xlogic {outs} tm sel0 sel1 sel2 sel3 ckd rst_n pd d0 d1 d2 d3 rdy wake vdd vss"
         " vaslo_logic",
         "",
         "* estimated wire loads, core to logic",
         f"cw_ckd    ckd    vss {WIRE_FF['ckd']}f",
+        f"cw_wake   wake   vss {WIRE_FF['wake']}f",
     ]
     for k in range(1, SLICES + 1):
         lines.append(f"cw_t{k:<5d} t{k:<6d} vss {WIRE_FF['t']}f")

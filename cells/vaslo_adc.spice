@@ -3,16 +3,17 @@
 * ----------------------------------------------------------------------------
 * Generated file: edit cells/vaslo_adc.py and run `make netlist`.
 
-.subckt vaslo_adc vin vrefh vrefl ibias ck rst_n tm sel0 sel1 sel2 sel3 d0 d1 d2 d3 vdd vss
+.subckt vaslo_adc vin vrefh vrefl ibias ck rst_n pd tm sel0 sel1 sel2 sel3 d0 d1 d2 d3 rdy vdd vss
 
 * analog core, drawn
-xcore vin vrefh vrefl ibias ck ckd t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vdd vss vaslo_core
+xcore vin vrefh vrefl ibias ck pd wake ckd t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vdd vss vaslo_core
 
 * thermometer to code
-xlogic t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tm sel0 sel1 sel2 sel3 ckd rst_n d0 d1 d2 d3 vdd vss vaslo_logic
+xlogic t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tm sel0 sel1 sel2 sel3 ckd rst_n pd d0 d1 d2 d3 rdy wake vdd vss vaslo_logic
 
 * estimated wire loads, core to logic
 cw_ckd    ckd    vss 15f
+cw_wake   wake   vss 15f
 cw_t1     t1      vss 8f
 cw_t2     t2      vss 8f
 cw_t3     t3      vss 8f

@@ -2,13 +2,19 @@
 * vaslo_clkdrv.spice : latch and logic clock buffers
 * ----------------------------------------------------------------------------
 
-.subckt vaslo_clkdrv ck ckl ckd vdd vss
+.subckt vaslo_clkdrv ck pd ckl ckd vdd vss
 
 * ----------------------------------------------------------------------------
 * Shared input stages
 * ----------------------------------------------------------------------------
-xn1 ckb1 ck   vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88  $ about 4 fF on the bench clock
-xp1 ckb1 ck   vdd vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ 2.3 times the nfet, balanced edges
+* The first stage is a NAND of CK and not PD, so both clocks stop low in
+* power-down: the latches stay in reset and the register holds.
+xn0 pdb  pd   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ static, minimum
+xp0 pdb  pd   vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static, minimum
+xn1 ckb1 ck   nand vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18  $ two in series: twice the inverter's 0.65 um; ck next to the output
+xn7 nand pdb  vss  vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18  $ two in series: twice the inverter's 0.65 um
+xp1 ckb1 ck   vdd vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ as the inverter's, balanced edges
+xp7 ckb1 pdb  vdd vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ holds ckb1 high in power-down
 xn2 ck2  ckb1 vss vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ fanout of 3 from the first stage
 xp2 ck2  ckb1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.5  l=0.15 ad=1.31 as=1.31 pd=9.58 ps=9.58  $ fanout of 3 from the first stage
 

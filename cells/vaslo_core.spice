@@ -2,14 +2,14 @@
 * vaslo_core.spice : analog core, ladder, bias, clock and 15 slices
 * ----------------------------------------------------------------------------
 
-.subckt vaslo_core vin vrefh vrefl ibias ck ckd
+.subckt vaslo_core vin vrefh vrefl ibias ck pd wake ckd
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + vdd vss
 
 * ladder, bias, clock
 xladder vrefh vrefl tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vss vaslo_ladder
-xbias   ibias vbn vdd vss vaslo_bias
-xclk    ck ckl ckd vdd vss vaslo_clkdrv
+xbias   ibias vbn pd wake vdd vss vaslo_bias
+xclk    ck pd ckl ckd vdd vss vaslo_clkdrv
 
 * comparators
 xs1  vin tap1   ckl vbn t1   vdd vss vaslo_slice
