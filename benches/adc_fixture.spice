@@ -24,14 +24,18 @@ rck     ck_src   ck       50
 vrst    rst_src  0        pwl(0 0 5n 0 5.2n {vdd})
 rrst    rst_src  rst_n    50
 
+* power-down, off unless a testbench alters vpd's wave
+vpd     pd_src   0        pwl(0 0)
+rpd     pd_src   pd       50
+
 * input
 rvin    vin_src  vin      1k
 
 * converter
-xadc vin vrefh vrefl ibias ck rst_n tm sel0 sel1 sel2 sel3 d0 d1 d2 d3 vdd 0
+xadc vin vrefh vrefl ibias ck rst_n pd tm sel0 sel1 sel2 sel3 d0 d1 d2 d3 rdy vdd 0
 +    vaslo_adc
 
-* output loads: one kit buffer input and 20 fF of wire on each bit
+* output loads: one kit buffer input and 20 fF of wire on each output
 xld0 d0 0 0 vdd vdd dl0 sky130_fd_sc_hd__buf_2
 xld1 d1 0 0 vdd vdd dl1 sky130_fd_sc_hd__buf_2
 xld2 d2 0 0 vdd vdd dl2 sky130_fd_sc_hd__buf_2
@@ -40,3 +44,5 @@ cld0 d0 0 20f
 cld1 d1 0 20f
 cld2 d2 0 20f
 cld3 d3 0 20f
+xldr rdy 0 0 vdd vdd dlr sky130_fd_sc_hd__buf_2
+cldr rdy 0 20f

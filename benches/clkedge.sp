@@ -23,7 +23,7 @@ rck     ck_src   ck       50
 vin     vin_src  0        {vrefl + 8.5*(vrefh - vrefl)/16}
 rvin    vin_src  vin      1k
 
-xcore vin vrefh vrefl ibias ck ckd t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
+xcore vin vrefh vrefl ibias ck 0 0 ckd t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 +     vdd 0 vaslo_core
 
 * next stages: the logic's clock root and its comparator inputs, with the
@@ -70,52 +70,52 @@ cwt15 t15 0 8f
 * that testbenches without the core give their clock drivers. Their ckd
 * loads stand for the logic's clock root and its wire.
 vdd2    vdd2     0        {vdd}
-xalone1  ck ckl_alone1  ckd_alone1  vdd2 0 vaslo_clkdrv
+xalone1  ck 0 ckl_alone1  ckd_alone1  vdd2 0 vaslo_clkdrv
 cload1   ckl_alone1  0 0.25p
 cckd1    ckd_alone1  0 25f
-xalone2  ck ckl_alone2  ckd_alone2  vdd2 0 vaslo_clkdrv
+xalone2  ck 0 ckl_alone2  ckd_alone2  vdd2 0 vaslo_clkdrv
 cload2   ckl_alone2  0 0.30p
 cckd2    ckd_alone2  0 25f
-xalone3  ck ckl_alone3  ckd_alone3  vdd2 0 vaslo_clkdrv
+xalone3  ck 0 ckl_alone3  ckd_alone3  vdd2 0 vaslo_clkdrv
 cload3   ckl_alone3  0 0.35p
 cckd3    ckd_alone3  0 25f
-xalone4  ck ckl_alone4  ckd_alone4  vdd2 0 vaslo_clkdrv
+xalone4  ck 0 ckl_alone4  ckd_alone4  vdd2 0 vaslo_clkdrv
 cload4   ckl_alone4  0 0.40p
 cckd4    ckd_alone4  0 25f
-xalone5  ck ckl_alone5  ckd_alone5  vdd2 0 vaslo_clkdrv
+xalone5  ck 0 ckl_alone5  ckd_alone5  vdd2 0 vaslo_clkdrv
 cload5   ckl_alone5  0 0.45p
 cckd5    ckd_alone5  0 25f
-xalone6  ck ckl_alone6  ckd_alone6  vdd2 0 vaslo_clkdrv
+xalone6  ck 0 ckl_alone6  ckd_alone6  vdd2 0 vaslo_clkdrv
 cload6   ckl_alone6  0 0.50p
 cckd6    ckd_alone6  0 25f
-xalone7  ck ckl_alone7  ckd_alone7  vdd2 0 vaslo_clkdrv
+xalone7  ck 0 ckl_alone7  ckd_alone7  vdd2 0 vaslo_clkdrv
 cload7   ckl_alone7  0 0.55p
 cckd7    ckd_alone7  0 25f
-xalone8  ck ckl_alone8  ckd_alone8  vdd2 0 vaslo_clkdrv
+xalone8  ck 0 ckl_alone8  ckd_alone8  vdd2 0 vaslo_clkdrv
 cload8   ckl_alone8  0 0.60p
 cckd8    ckd_alone8  0 25f
-xalone9  ck ckl_alone9  ckd_alone9  vdd2 0 vaslo_clkdrv
+xalone9  ck 0 ckl_alone9  ckd_alone9  vdd2 0 vaslo_clkdrv
 cload9   ckl_alone9  0 0.65p
 cckd9    ckd_alone9  0 25f
-xalone10 ck ckl_alone10 ckd_alone10 vdd2 0 vaslo_clkdrv
+xalone10 ck 0 ckl_alone10 ckd_alone10 vdd2 0 vaslo_clkdrv
 cload10  ckl_alone10 0 0.70p
 cckd10   ckd_alone10 0 25f
-xalone11 ck ckl_alone11 ckd_alone11 vdd2 0 vaslo_clkdrv
+xalone11 ck 0 ckl_alone11 ckd_alone11 vdd2 0 vaslo_clkdrv
 cload11  ckl_alone11 0 0.75p
 cckd11   ckd_alone11 0 25f
-xalone12 ck ckl_alone12 ckd_alone12 vdd2 0 vaslo_clkdrv
+xalone12 ck 0 ckl_alone12 ckd_alone12 vdd2 0 vaslo_clkdrv
 cload12  ckl_alone12 0 0.80p
 cckd12   ckd_alone12 0 25f
-xalone13 ck ckl_alone13 ckd_alone13 vdd2 0 vaslo_clkdrv
+xalone13 ck 0 ckl_alone13 ckd_alone13 vdd2 0 vaslo_clkdrv
 cload13  ckl_alone13 0 0.85p
 cckd13   ckd_alone13 0 25f
-xalone14 ck ckl_alone14 ckd_alone14 vdd2 0 vaslo_clkdrv
+xalone14 ck 0 ckl_alone14 ckd_alone14 vdd2 0 vaslo_clkdrv
 cload14  ckl_alone14 0 0.90p
 cckd14   ckd_alone14 0 25f
-xalone15 ck ckl_alone15 ckd_alone15 vdd2 0 vaslo_clkdrv
+xalone15 ck 0 ckl_alone15 ckd_alone15 vdd2 0 vaslo_clkdrv
 cload15  ckl_alone15 0 0.95p
 cckd15   ckd_alone15 0 25f
-xalone16 ck ckl_alone16 ckd_alone16 vdd2 0 vaslo_clkdrv
+xalone16 ck 0 ckl_alone16 ckd_alone16 vdd2 0 vaslo_clkdrv
 cload16  ckl_alone16 0 1.00p
 cckd16   ckd_alone16 0 25f
 

@@ -14,7 +14,7 @@
 * ----------------------------------------------------------------------------
 vdd     vdd      0        {vdd}
 ibias   vdd      ibias    dc 10u
-xbias   ibias vbn vdd 0 vaslo_bias
+xbias   ibias vbn 0 0 vdd 0 vaslo_bias
 
 * ----------------------------------------------------------------------------
 * Inputs at the window centre

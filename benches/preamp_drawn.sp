@@ -11,7 +11,7 @@
 * ----------------------------------------------------------------------------
 vdd     vdd      0        {vdd}
 ibias   vdd      ibias    dc 10u
-xbias   ibias vbn vdd 0 vaslo_bias
+xbias   ibias vbn 0 0 vdd 0 vaslo_bias
 cwvbn   vbn      0        100f
 
 * ----------------------------------------------------------------------------

@@ -24,7 +24,7 @@ rrst    rst_src  rst_n    50
 * clock driver, its latch clock loaded with the lumped 400 fF whose rise
 * matches the drawn core's ckl net (clkedge testbench of the core
 * configuration at tt_1v80_27, 377 to 426 fF over the corners)
-xclk    ck ckl ckd vdd 0 vaslo_clkdrv
+xclk    ck 0 ckl ckd vdd 0 vaslo_clkdrv
 ckl     ckl      0        400f
 * the wire from the clock driver to the logic, as in the top
 cckd    ckd      0        15f
@@ -46,7 +46,7 @@ rsel2   sel2_src sel2     50
 rsel3   sel3_src sel3     50
 
 xlogic  thi thi thi thi thi tlo tlo tlo tlo tlo tlo tlo tlo tlo tlo
-+       tm sel0 sel1 sel2 sel3 ckd rst_n d0 d1 d2 d3 vdd 0 vaslo_logic
++       tm sel0 sel1 sel2 sel3 ckd rst_n 0 d0 d1 d2 d3 rdy wake vdd 0 vaslo_logic
 
 * output loads as in the whole-converter fixture
 xld0 d0 0 0 vdd vdd dl0 sky130_fd_sc_hd__buf_2

@@ -21,7 +21,7 @@ ibias   vdd      ibias    dc 10u
 
 xladder vrefh vrefl tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11
 +       tap12 tap13 tap14 tap15 0 vaslo_ladder
-xbias   ibias vbn vdd 0 vaslo_bias
+xbias   ibias vbn 0 0 vdd 0 vaslo_bias
 
 * the top's estimated routes of tap 8 and vbn
 cwtap   tap8     0        20f
@@ -36,7 +36,7 @@ cwvbn   vbn      0        100f
 * corners), and cckd for the logic's clock pins and wire.
 vck     ck_src   0        pulse(0 {vdd} 2n 200p 200p 19.8n 40n)
 rck     ck_src   ck       50
-xclock  ck ckl ckd vdd 0 vaslo_clkdrv
+xclock  ck 0 ckl ckd vdd 0 vaslo_clkdrv
 cothers ckl      0        373f
 cckd    ckd      0        60f
 
