@@ -2,6 +2,7 @@
 # test_datasheet.py : datasheet figures, readers and missing input
 # ----------------------------------------------------------------------------
 
+import ast
 import hashlib
 import json
 import math
@@ -443,6 +444,66 @@ def test_missing_run_file_fails(project, tmp_path, capsys, name):
 def test_missing_run_fails(tmp_path, capsys):
     assert generate(tmp_path, tmp_path) == 1
     assert "no sign-off run" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Template
+# ----------------------------------------------------------------------------
+def filled_figures():
+    """Section -> names of the figures that the generator's self.fill calls give."""
+    with open(datasheet.__file__) as handle:
+        tree = ast.parse(handle.read())
+    filled = {}
+    for node in ast.walk(tree):
+        if (isinstance(node, ast.Call) and isinstance(node.func, ast.Attribute)
+                and node.func.attr == "fill" and node.args and isinstance(node.args[0], ast.Constant)):
+            filled[node.args[0].value] = {keyword.arg for keyword in node.args[1].keywords}
+    return filled
+
+
+def test_template_and_generator_name_the_same_figures():
+    sections = datasheet.read_template(datasheet.TEMPLATE)
+    assert filled_figures() == {name: datasheet.placeholders(text) for name, text in sections.items()}
+
+
+@pytest.mark.parametrize("figures, message", [
+    ({"lsb_mv": 25.0}, r"no figure for \{vrefh\}"),
+    ({"lsb_mv": 25.0, "vrefh": 1.3, "commit": "abc"}, "no placeholder for the figures commit"),
+])
+def test_placeholders_and_figures_must_agree(figures, message):
+    text = "Steps of {lsb_mv:g} mV up to\n{vrefh:g} V.\n"
+    assert datasheet.render(text, {"lsb_mv": 25.0, "vrefh": 1.3}) == "Steps of 25 mV up to 1.3 V.\n"
+    with pytest.raises(datasheet.TemplateError, match=message):
+        datasheet.render(text, figures)
+
+
+def test_table_of_the_template():
+    text = "| k   | At {corners} (mV) |\n| --- | -------------- |\n| 0 | {zero} | {zero} |\n{rows}\n"
+    table = datasheet.render(text, {"corners": ["tt", "ss"], "zero": "+0.0",
+                                    "rows": [["1", "+0.1", "-"]]})
+    assert table_row(table, "k") == ["k", "At tt (mV)", "At ss (mV)"]
+    assert table_row(table, "0") == ["0", "+0.0", "+0.0"]
+    assert table_row(table, "1") == ["1", "+0.1", "\\-"]
+    with pytest.raises(datasheet.TemplateError, match="a row of 2 cells under 3 headings"):
+        datasheet.render(text, {"corners": ["tt", "ss"], "zero": "0", "rows": [["1", "+0.1"]]})
+
+
+def test_missing_template_fails(project, tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(datasheet, "TEMPLATE", tmp_path / "absent.rst.in")
+    assert generate(project, tmp_path, "--partial") == 1
+    assert "absent.rst.in: no such file" in capsys.readouterr().err
+    assert not (tmp_path / "doc" / "datasheet.rst").exists()
+
+
+def test_placeholder_without_figure_is_not_marked_absent(project, tmp_path, monkeypatch, capsys,
+                                                         thresholds_run):
+    template = tmp_path / "datasheet.rst.in"
+    template.write_text(datasheet.TEMPLATE.read_text().replace(
+        "4.2 Thresholds\n--------------\n", "4.2 Thresholds\n--------------\n\n{failures}\n"))
+    monkeypatch.setattr(datasheet, "TEMPLATE", template)
+    assert generate(project, tmp_path, "--partial") == 1
+    assert "section thresholds: no figure for {failures}" in capsys.readouterr().err
+    assert not (tmp_path / "doc" / "datasheet.rst").exists()
 
 
 # ----------------------------------------------------------------------------

@@ -4,12 +4,14 @@
 
 import argparse
 import csv
+import functools
 import hashlib
 import json
 import math
 import os
 import re
 import shutil
+import string
 import subprocess
 import sys
 import textwrap
@@ -24,11 +26,16 @@ from vaslo.modelbench import THRESHOLDS_NAME
 
 ROOT = Path(__file__).resolve().parent.parent
 PLOTS = Path(__file__).resolve().parent / "plots"
+TEMPLATE = Path(__file__).resolve().parent / "datasheet.rst.in"
 CONFIG = "signoff/vaslo.toml"
 SDC = "flow/constraint.sdc"
 RUN = "build/signoff/vaslo"
 DRAWN_RUNS = (("slice", "signoff/slice.toml"), ("periphery", "signoff/periphery.toml"),
               ("core", "signoff/core.toml"))
+LAYOUTS = ("build/layout/vaslo_slice.gds", "build/layout/vaslo_periphery.gds",
+           "build/layout/vaslo_core.gds")
+SLICE_PICTURE = "slice_layout.png"
+CORE_PICTURE = "core_layout.png"
 
 PERIOD = 40e-9
 WINDOW_SCALE = 1.0
@@ -38,8 +45,22 @@ PNG_LIMIT = 60_000
 PLOT_SIZE = "560,340"
 METAL_LAYERS = {(67, 20), (68, 20), (69, 20), (70, 20), (71, 20)}
 
+# A section that may be absent is marked so when the run lacks its inputs. A
+# missing input of any other section stops the datasheet.
+NEEDED = ("header", "description", "ports", "conditions", "results")
+MAY_BE_ABSENT = ("static_linearity", "thresholds", "offset", "spectrum", "test_mode", "noise",
+                 "error_probability", "layout")
+
 # Benches that run a command rather than a deck leave no netlist to read.
 COMMAND_SOURCES = {"logic": "RTL", "flow": "routed layout"}
+
+# The model testbench also searches the whole converter's thresholds on the
+# extracted slices, and its agreement figure compares the two.
+MODEL_FIGURE_SOURCES = {
+    "model.offset_worst_mv": "extracted",
+    "model.threshold_error_lsb": "model and extracted",
+    "model.sndr_db": "model",
+}
 
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -53,6 +74,10 @@ VERDICTS = {
 
 class DatasheetError(Exception):
     pass
+
+
+class TemplateError(DatasheetError):
+    """A template that does not match the generator, never marked absent."""
 
 
 # ----------------------------------------------------------------------------
@@ -94,6 +119,11 @@ def figure(figures, name, path):
     return values[0]
 
 
+def table_cells(line):
+    """Cells of a markdown table line, where \\| is a bar within a cell."""
+    return [cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", line.strip())[1:-1]]
+
+
 def read_table(path):
     """Rows of the markdown table that signoff leaves in spec/table.md."""
     lines = [line for line in read_text(path).splitlines() if line.strip()]
@@ -101,8 +131,7 @@ def read_table(path):
     for number, line in enumerate(lines, 1):
         if not line.startswith("|") or not line.rstrip().endswith("|"):
             raise DatasheetError(f"{path}:{number}: not a table line")
-        cells = [cell.strip().replace("\\|", "|")
-                 for cell in re.split(r"(?<!\\)\|", line.strip())[1:-1]]
+        cells = table_cells(line)
         if number == 1:
             if cells != TABLE_HEADER:
                 raise DatasheetError(f"{path}: header {cells} is not {TABLE_HEADER}")
@@ -168,6 +197,12 @@ def read_spectrum(path):
     if any(f < 0 for f in frequencies) or any(b <= a for a, b in zip(frequencies, frequencies[1:])):
         raise DatasheetError(f"{path}: bin frequencies must rise from 0 MHz or above")
     return rows
+
+
+def run_folders(folder):
+    """The run folders of one testbench, in name order."""
+    folder = Path(folder)
+    return sorted(path for path in folder.glob("*") if path.is_dir()) if folder.is_dir() else []
 
 
 # ----------------------------------------------------------------------------
@@ -313,33 +348,16 @@ def run_source(folder):
     raise DatasheetError(f"{folder}: no circuit found in cells.spice or run.sp")
 
 
-SOURCES = {}
-
-# The model testbench also searches the whole converter's thresholds on the
-# extracted slices, and its agreement figure compares the two.
-MODEL_FIGURE_SOURCES = {
-    "model.offset_worst_mv": "extracted",
-    "model.threshold_error_lsb": "model and extracted",
-    "model.sndr_db": "model",
-}
-
-
+@functools.cache
 def bench_source(run, bench):
-    key = (str(run), bench)
-    if key not in SOURCES:
-        SOURCES[key] = find_source(run, bench)
-    return SOURCES[key]
-
-
-def find_source(run, bench):
-    folder = Path(run) / "spec" / bench
+    """Whether a testbench's runs simulate the model, the schematic or the extracted layout."""
     if bench == "model":
         return "model"
-    runs = sorted(path for path in folder.glob("*") if path.is_dir()) if folder.is_dir() else []
+    folder = Path(run) / "spec" / bench
+    runs = run_folders(folder)
     if not runs:
         raise DatasheetError(f"{folder}: no runs of the {bench} testbench")
-    sources = {run_source(path)[0] for path in runs}
-    return " and ".join(sorted(sources))
+    return " and ".join(sorted({run_source(path)[0] for path in runs}))
 
 
 # ----------------------------------------------------------------------------
@@ -417,10 +435,6 @@ def scientific(log10):
 # ----------------------------------------------------------------------------
 # reStructuredText
 # ----------------------------------------------------------------------------
-def title(text, rule="="):
-    return f"{text}\n{rule * len(text)}\n"
-
-
 def escape(text):
     """Text with the characters that start inline markup escaped."""
     text = re.sub(r"([\\*|`])", r"\\\1", str(text))
@@ -462,8 +476,105 @@ def paragraph(text):
                          break_on_hyphens=False) + "\n"
 
 
-def image(name, width=480):
-    return f".. image:: {name}\n   :width: {width}\n"
+# ----------------------------------------------------------------------------
+# Template
+# ----------------------------------------------------------------------------
+# The notes at the top of datasheet.rst.in describe its few rules.
+SECTION_LINE = re.compile(r"\[section (\w+)\]")
+TITLE_RULE = re.compile(r"=+|-+|~+|\^+")
+ROWS_LINE = re.compile(r"\{(\w+)\}")
+
+
+def read_template(path):
+    """Text of each section of the template, in order, without the notes above the first."""
+    sections = {}
+    lines = None
+    for line in read_text(path).splitlines():
+        found = SECTION_LINE.fullmatch(line.strip())
+        if found and found.group(1) in sections:
+            raise TemplateError(f"{path}: section {found.group(1)} twice")
+        if found:
+            lines = sections[found.group(1)] = []
+        elif lines is not None:
+            lines.append(line.rstrip())
+    names = NEEDED + MAY_BE_ABSENT
+    if sorted(sections) != sorted(names):
+        raise TemplateError(f"{path}: sections {', '.join(sections) or 'none'}, "
+                            f"not {', '.join(names)}")
+    return {name: "\n".join(lines).strip("\n") for name, lines in sections.items()}
+
+
+def placeholders(text):
+    """Names of the placeholders in a piece of the template."""
+    return {name for _, name, _, _ in string.Formatter().parse(text) if name is not None}
+
+
+def blocks(text):
+    """The blocks of a text, each a list of lines, parted by blank lines."""
+    found = [[]]
+    for line in text.splitlines():
+        if line.strip():
+            found[-1].append(line)
+        elif found[-1]:
+            found.append([])
+    return [block for block in found if block]
+
+
+def render(text, figures, where="template"):
+    """A piece of the template with its figures filled in, each placeholder by one figure."""
+    try:
+        names = placeholders(text)
+        missing = sorted(names - figures.keys())
+        unused = sorted(figures.keys() - names)
+        if missing:
+            raise TemplateError("no figure for " + ", ".join(f"{{{name}}}" for name in missing))
+        if unused:
+            raise TemplateError(f"no placeholder for the figures {', '.join(unused)}")
+        return "\n\n".join(render_block(lines, figures) for lines in blocks(text)) + "\n"
+    except (TemplateError, LookupError, TypeError, ValueError) as error:
+        raise TemplateError(f"{where}: {error}") from None
+
+
+def render_block(lines, figures):
+    """One block: a table, a paragraph to refill, or text as it stands."""
+    if lines[0].startswith("|"):
+        return render_table(lines, figures).rstrip("\n")
+    text = "\n".join(lines).format_map(figures)
+    if (len(lines) > 1 and not lines[0].startswith((" ", ".."))
+            and not any(TITLE_RULE.fullmatch(line) for line in lines)):
+        return paragraph(text).rstrip("\n")
+    return text
+
+
+def render_table(lines, figures):
+    """Grid table from the template's headings, column widths in dashes and rows."""
+    headings = table_cells(lines[0])
+    widths = [cell.count("-") for cell in table_cells(lines[1])] if len(lines) > 1 else []
+    if len(widths) != len(headings) or 0 in widths:
+        raise TemplateError(f"table {lines[0]!r}: no line of dashes, one run for each heading")
+    columns = [(text, width) for heading, width in zip(headings, widths)
+               for text in repeated(heading, figures)]
+    rows = []
+    for line in lines[2:]:
+        found = ROWS_LINE.fullmatch(line.strip())
+        if found:
+            rows += figures[found.group(1)]
+        else:
+            rows.append([cell.format_map(figures) for cell in table_cells(line)])
+    for row in rows:
+        if len(row) != len(columns):
+            raise TemplateError(f"table {lines[0]!r}: a row of {len(row)} cells under "
+                                f"{len(columns)} headings")
+    return grid_table([text for text, _ in columns], rows, [width for _, width in columns])
+
+
+def repeated(heading, figures):
+    """A heading, once for each item when it holds a placeholder of a list."""
+    lists = [name for _, name, _, _ in string.Formatter().parse(heading)
+             if isinstance(figures.get(name), list)]
+    if not lists:
+        return [heading.format_map(figures)]
+    return [heading.format_map({**figures, lists[0]: item}) for item in figures[lists[0]]]
 
 
 # ----------------------------------------------------------------------------
@@ -506,11 +617,28 @@ def plot(script, output, terminal, **values):
         raise DatasheetError(f"{output}: {size} bytes, over {PNG_LIMIT}")
 
 
+def metal_size(cell):
+    """Width and height of a cell's li1 to met4 drawing, in um."""
+    boxes = [polygon.bounding_box() for polygon in cell.get_polygons()
+             if (polygon.layer, polygon.datatype) in METAL_LAYERS]
+    if not boxes:
+        raise DatasheetError(f"cell {cell.name}: no metal")
+    left = min(box[0][0] for box in boxes)
+    bottom = min(box[0][1] for box in boxes)
+    right = max(box[1][0] for box in boxes)
+    top = max(box[1][1] for box in boxes)
+    return right - left, top - bottom
+
+
 # ----------------------------------------------------------------------------
 # Datasheet
 # ----------------------------------------------------------------------------
+# Every section of the template has a method of the same name. It must return
+# self.fill(name, dict(...)) with the figures as keywords, because the tests
+# read those names from this source.
 class Datasheet:
     def __init__(self, project, run, doc, data):
+        self.template = read_template(TEMPLATE)
         self.project = Path(project)
         self.run = Path(run)
         self.spec = self.run / "spec"
@@ -518,6 +646,7 @@ class Datasheet:
         self.data = Path(data)
         self.plots = self.data / "png"
         self.pictures = []
+        self.absent = []
 
         if not self.run.is_dir():
             raise DatasheetError(f"{self.run}: no sign-off run")
@@ -542,7 +671,7 @@ class Datasheet:
         self.vrefl, self.vrefh = next(iter(references))
         self.lsb = (self.vrefh - self.vrefl) / 2 ** BITS
 
-    # ---- helpers
+    # ---- the run
     def relative(self, path):
         try:
             return str(Path(path).relative_to(self.project))
@@ -551,7 +680,7 @@ class Datasheet:
 
     def bench_runs(self, bench):
         folder = self.spec / bench
-        runs = sorted(path for path in folder.glob("*") if path.is_dir()) if folder.is_dir() else []
+        runs = run_folders(folder)
         if not runs:
             note = not_run_note(self.report, bench)
             reason = f" (signoff: {note})" if note else ""
@@ -566,10 +695,7 @@ class Datasheet:
             except ValueError:
                 return (1, 0.0, value)
 
-        runs = []
-        for path in self.bench_runs(bench):
-            corner, settings = split_run(path.name, self.corners)
-            runs.append((path, corner, settings))
+        runs = [(path, *split_run(path.name, self.corners)) for path in self.bench_runs(bench)]
         runs.sort(key=lambda run: (self.corners.index(run[1]),
                                    [(key, setting(value)) for key, value in sorted(run[2].items())]))
         return runs
@@ -584,6 +710,11 @@ class Datasheet:
         if missing:
             raise DatasheetError(f"{self.relative(self.spec / bench)}: no run at {', '.join(missing)}")
         return runs
+
+    def log_figures(self, log, *names):
+        """Figures that a log prints once each, in the order named."""
+        printed = read_figures(log)
+        return [figure(printed, name, self.relative(log)) for name in names]
 
     def spec_row(self, name):
         for row in self.config["spec"]:
@@ -610,15 +741,16 @@ class Datasheet:
             raise DatasheetError(f"values.csv: no {name} value at {', '.join(missing)}")
         return values
 
-    def ensure_terminal(self):
+    def linearity_failed(self, error):
+        return DatasheetError(str(error).replace(f"{self.project}{os.sep}", ""))
+
+    # ---- plots and their data
+    def draw(self, script, name, **values):
         if self.terminal is None:
             self.terminal = png_terminal()
-        return self.terminal
-
-    def draw(self, script, name, **values):
         self.plots.mkdir(parents=True, exist_ok=True)
         output = self.plots / name
-        plot(script, output, self.ensure_terminal(), **values)
+        plot(script, output, self.terminal, **values)
         self.pictures.append(output)
         return name
 
@@ -628,7 +760,7 @@ class Datasheet:
         path.write_text(text)
         return path
 
-    # ---- header
+    # ---- header, 1. description, 2. ports, 3. operating conditions
     def header(self):
         verdict = self.report["verdict"]
         if self.local:
@@ -637,155 +769,70 @@ class Datasheet:
         else:
             files = "The files that the run read match those of the commit."
         version = f", signoff {self.report['version']}" if self.report.get("version") else ""
-        return "\n".join([
-            ".. This file is generated by vaslo/datasheet.py (make datasheet) from the",
-            "   sign-off run in build/signoff/vaslo/. Edit the generator, not this file.",
-            "",
-            "=" * 15,
-            "VASLO datasheet",
-            "=" * 15,
-            "",
-            paragraph(
-                f"VASLO is a 4-bit, 25 MS/s windowed flash ADC macro on SKY130 (sky130A). It "
-                f"converts the error voltage of a digitally controlled buck regulator over a "
-                f"{self.vrefl:g} to {self.vrefh:g} V window in steps of {self.lsb * 1e3:g} mV."),
-            paragraph(
-                f"Every figure on this page comes from the sign-off run of commit {self.commit} "
-                f"(``signoff run {CONFIG}``{version}), whose report ``{RUN}/report.json`` gives "
-                f"the verdict {verdict}, so {VERDICTS[verdict]}. {files} Each table and plot "
-                f"states whether its figures come from the schematic, the extracted layout or the "
-                f"model."),
-        ])
+        return self.fill("header", dict(
+            vrefl=self.vrefl, vrefh=self.vrefh, lsb_mv=self.lsb * 1e3, commit=self.commit,
+            version=version, verdict=verdict, verdict_meaning=VERDICTS[verdict], files=files))
 
-    # ---- 1. description
     def description(self):
-        diagram = textwrap.indent(BLOCK_DIAGRAM, "    ")
-        return "\n".join([
-            paragraph(
-                "A res_high_po ladder between the references VREFL and VREFH sets 15 thresholds "
-                "one LSB apart. Each of 15 slices compares VIN with its tap through a resistively "
-                "loaded nfet_01v8_lvt preamp, a StrongARM latch, a matched two-inverter buffer on "
-                "each latch output and a NAND SR latch. The preamp divides the latch's own offset "
-                "by its gain and shields the ladder and VIN from the latch's kickback. A 25 fF "
-                "capacitor on each preamp output and a small latch input pair cut the kick "
-                "further. The logic, synthesised to the kit's standard cells, counts the ones of "
-                "the thermometer code, so a single bubble moves the code by at most one, and "
-                "registers the 4-bit code on the falling clock edge. A test mode reads each "
-                "comparator alone."),
-            "The following diagram shows the blocks and the signals between them.\n",
-            "::\n",
-            diagram,
-        ])
+        return self.fill("description", dict())
 
-    # ---- 2. ports
     def ports(self):
-        rows = [
-            ["VIN", "in", f"{self.vrefl:g} to {self.vrefh:g} V", "converted input, 15 preamp gates"],
-            ["VREFH, VREFL", "in", f"{self.vrefh:g} V, {self.vrefl:g} V",
-             "references at the ends of the ladder"],
-            ["IBIAS", "in", "10 uA, sunk", "bias current, sets every preamp tail to 60 uA"],
-            ["CK", "in", "25 MHz, 50 %", "the latches evaluate while CK is high and reset while it is low, "
-                                         "when the SR latches hold"],
-            ["RST_N", "in", "CMOS, active low", "asynchronous clear of the output register"],
-            ["TM, SEL[3:0]", "in", "CMOS", "test mode and comparator select (section 5)"],
-            ["D[3:0]", "out", "CMOS", "ones count of t[15:1], taken on CK fall and held for one cycle"],
-            ["VDD, VSS", "supply", "1.62 to 1.98 V", "one supply"],
-        ]
-        centre = self.vrefl + self.lsb / 2
-        return "\n".join([
-            "The following table lists the ports of ``vaslo_adc``.\n",
-            grid_table(["Port", "Direction", "Level", "Function"], rows, [14, 9, 16, 44]),
-            paragraph(
-                f"Comparator k (1 to 15) trips when VIN exceeds VREFL + k (VREFH - VREFL) / 16, so "
-                f"code k spans one LSB ({self.lsb * 1e3:g} mV) and its centre lies at "
-                f"{centre:g} V + k {self.lsb * 1e3:g} mV. VIN should change at CK fall, 20 ns "
-                f"before the next decision."),
-        ])
+        return self.fill("ports", dict(vrefl=self.vrefl, vrefh=self.vrefh, lsb_mv=self.lsb * 1e3,
+                                       first_centre=self.vrefl + self.lsb / 2))
 
-    # ---- 3. operating conditions
     def conditions(self):
         corners = self.config["corner"]
         supplies = [corner["vdd"] for corner in corners]
-        temperatures = [corner["temp"] for corner in corners]
-        for row in self.config["spec"]:
-            temperatures += list(row.get("at", {}).get("temp", []))
-        rows = [
-            ["Supply VDD", f"{min(supplies):g} to {max(supplies):g} V"],
-            ["Temperature", f"{min(temperatures):g} to {max(temperatures):g} C"],
-            ["VREFL, VREFH", f"{self.vrefl:g} V, {self.vrefh:g} V, each through 10 Ohm"],
-            ["IBIAS", "10 uA, drawn from VDD"],
-            ["CK", "25 MHz, 50 %, through 50 Ohm with 200 ps edges"],
-            ["VIN source", "1 kOhm"],
-            ["Outputs", "each D bit drives a kit buf_2 input and 20 fF"],
-        ]
-        corner_rows = []
-        for corner in corners:
-            passives = corner.get("res", "typical")
-            corner_rows.append([corner["name"], corner["process"], f"{corner['vdd']:g}",
-                                f"{corner['temp']:g}", passives])
-        hot_cold = sorted({t for row in self.config["spec"] for t in row.get("at", {}).get("temp", [])})
-        return "\n".join([
-            "The following table gives the conditions under which every testbench runs.\n",
-            grid_table(["Condition", "Value"], rows, [14, 50]),
-            "The following table lists the corners of the sign-off run.\n",
-            grid_table(["Corner", "Process", "VDD (V)", "Temp (C)", "Resistors and capacitors"],
-                       corner_rows, [12, 8, 8, 8, 24]),
-            paragraph(
-                f"Rows that name hot and cold run at {' and '.join(f'{t:g}' for t in hot_cold)} C "
-                f"at each corner. Rows with mismatch take fixed seeds at each corner."),
-        ])
+        hot_and_cold = sorted({t for row in self.config["spec"]
+                               for t in row.get("at", {}).get("temp", [])})
+        temperatures = [corner["temp"] for corner in corners] + hot_and_cold
+        rows = [[corner["name"], corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}",
+                 corner.get("res", "typical")] for corner in corners]
+        return self.fill("conditions", dict(
+            vdd_min=min(supplies), vdd_max=max(supplies), temp_min=min(temperatures),
+            temp_max=max(temperatures), vrefl=self.vrefl, vrefh=self.vrefh, corner_rows=rows,
+            hot_and_cold=" and ".join(f"{t:g}" for t in hot_and_cold)))
 
     # ---- 4. results
     def results(self):
         by_about = {row.get("about", row["name"]): row for row in self.config["spec"]}
-        names = {entry["row"] for entry in self.values}
-        lines = []
+        rows = []
         for row in self.rows:
             spec = by_about.get(row["Row"])
             if spec is None:
                 raise DatasheetError(f"table.md row {row['Row']!r} is not a row of {CONFIG}")
-            bench = spec["figure"].split(".")[0]
-            if spec["figure"].startswith("model."):
-                source = MODEL_FIGURE_SOURCES.get(spec["figure"], "model")
-            elif spec["name"] not in names:
-                source = "not run"
-            else:
-                netlists = {entry["netlist"] for entry in self.values if entry["row"] == spec["name"]}
-                if netlists == {"schematic"}:
-                    source = "schematic"
-                elif bench in self.commands:
-                    source = COMMAND_SOURCES.get(bench, "script")
-                else:
-                    source = bench_source(self.run, bench)
             unit = row["Unit"]
             worst = f"{row['Worst']} {unit}" if row["Worst"] else "none"
-            lines.append([row["Row"], f"{row['Limit']} {unit}", worst, row["Where"] or "none",
-                          source, row["Status"]])
+            rows.append([row["Row"], f"{row['Limit']} {unit}", worst, row["Where"] or "none",
+                         self.row_source(spec), row["Status"]])
         missing = sorted({spec["name"] for spec in self.config["spec"]}
                          - {by_about[row["Row"]]["name"] for row in self.rows})
         if missing:
             raise DatasheetError(f"table.md holds no row for {', '.join(missing)}")
+        return self.fill("results", dict(result_rows=rows))
 
-        parts = [
-            paragraph(
-                "The following table gives every row of the sign-off run with its limit, its "
-                "worst figure over the corners that it names, where that figure was found, and "
-                "whether it comes from the schematic, the extracted layout or the model. Extracted "
-                "rows simulate the drawn slice, ladder, bias and clock driver as their C-only "
-                "extracted layouts and the logic as the kit's cells extracted from the kit's own "
-                "layouts. A row that reads not measured has no figure in this run."),
-            grid_table(["Row", "Limit", "Worst", "Where", "From", "Status"], lines,
-                       [40, 14, 14, 18, 10, 12]),
-        ]
-        return "\n".join(parts)
+    def row_source(self, spec):
+        """Where a row's figures come from: schematic, extracted layout, model or a command."""
+        bench = spec["figure"].split(".")[0]
+        netlists = {entry["netlist"] for entry in self.values if entry["row"] == spec["name"]}
+        if spec["figure"].startswith("model."):
+            return MODEL_FIGURE_SOURCES.get(spec["figure"], "model")
+        if not netlists:
+            return "not run"
+        if netlists == {"schematic"}:
+            return "schematic"
+        if bench in self.commands:
+            return COMMAND_SOURCES.get(bench, "script")
+        return bench_source(self.run, bench)
 
-    def linearity_plots(self):
+    # ---- 4.1 static linearity
+    def static_linearity(self):
         path = self.spec / "ramp" / self.typical / linearity.RECORD_NAME
         try:
             steps = linearity.read_record(str(path))
             levels = linearity.transitions(steps)
         except linearity.LinearityError as error:
-            raise DatasheetError(str(error).replace(f"{self.project}{os.sep}", "")) from None
+            raise self.linearity_failed(error) from None
         dnl = linearity.dnl(levels)
         inl = linearity.inl(levels)
         source = bench_source(self.run, "ramp")
@@ -801,18 +848,11 @@ class Datasheet:
         transfer = self.draw("transfer", "datasheet_transfer.png", data=record,
                              vrefl=self.vrefl, vrefh=self.vrefh)
         errors_png = self.draw("linearity", "datasheet_linearity.png", data=errors, limit=dnl_limit)
-        return "\n".join([
-            paragraph(
-                f"The ramp testbench steps VIN by LSB/8 each cycle at {self.typical} ({source}), "
-                f"and transition k is taken midway between the last step below code k and the "
-                f"next. The first plot shows the code against VIN and the second the DNL of each "
-                f"code and the endpoint INL at each transition, in units of the mean step "
-                f"({linearity.mean_step(levels) * 1e3:.3f} mV). One ramp step moves a DNL by "
-                f"0.125 LSB. Data: ``{self.relative(path)}``."),
-            image(transfer),
-            image(errors_png),
-        ])
+        return self.fill("static_linearity", dict(
+            typical=self.typical, source=source, mean_step_mv=linearity.mean_step(levels) * 1e3,
+            ramp_data=self.relative(path), transfer_plot=transfer, linearity_plot=errors_png))
 
+    # ---- 4.2 thresholds
     def thresholds(self):
         ramp_dnl = self.corner_values("dnl")
         ramp_inl = self.corner_values("inl")
@@ -829,7 +869,7 @@ class Datasheet:
                 dnl = linearity.worst(linearity.dnl(levels))
                 inl = linearity.worst(linearity.inl(levels))
             except linearity.LinearityError as error:
-                raise DatasheetError(str(error).replace(f"{self.project}{os.sep}", "")) from None
+                raise self.linearity_failed(error) from None
             linearity_rows.append([corner, f"{ramp_dnl[corner]:.3f}", f"{dnl:.4f}",
                                    f"{ramp_inl[corner]:.3f}", f"{inl:.4f}"])
             error_rows.append([corner, signed(offset * 1e3, 2), signed(offset / self.lsb, 3),
@@ -852,46 +892,14 @@ class Datasheet:
             inner = distances[corner][1:-1]
             k = max(range(len(inner)), key=lambda index: abs(inner[index])) + 2
             largest.append(f"{signed(inner[k - 2] * 1e3, 2)} mV at {corner} (comparator {k})")
-        folder = self.relative(self.spec / "model")
-        return "\n".join([
-            paragraph(
-                f"The model testbench bisects the 15 thresholds of the whole converter through "
-                f"test mode to 0.1 mV at every corner (extracted, nominal devices). These "
-                f"thresholds resolve what the ramp's LSB/8 steps cannot, because a ramp transition "
-                f"moves only when a threshold crosses a step, {self.lsb / 8 * 1e3:.3g} mV apart. "
-                f"The following table gives the largest magnitude of the DNL and of the endpoint "
-                f"INL at each corner from the ramp and from the bisected thresholds, in units of "
-                f"the mean step between the first and last threshold."),
-            grid_table(["Corner", "Ramp DNL (LSB)", "Thresholds DNL (LSB)", "Ramp INL (LSB)",
-                        "Thresholds INL (LSB)"], linearity_rows, [12, 10, 12, 10, 12]),
-            paragraph(
-                f"Endpoint INL hides an error common to the ends of the transfer function. The "
-                f"offset error is threshold 1 less its ideal level VREFL + 1 LSB, and the gain "
-                f"error is threshold 15 less threshold 1, less the ideal 14 LSB, with LSB = "
-                f"{self.lsb * 1e3:g} mV. A negative gain error means that the end thresholds lie "
-                f"inward. The following table gives both at each corner."),
-            grid_table(["Corner", "Offset error (mV)", "Offset error (LSB)", "Gain error (mV)",
-                        "Gain error (LSB)"], error_rows, [12, 10, 10, 10, 10]),
-            paragraph(
-                f"The ladder current through the 10 Ohm references pulls every tap toward tap 8 in "
-                f"proportion to its distance from it, so an input just below the ideal level of "
-                f"comparator 15 can already read code 15. A comparator's distance from its "
-                f"neighbours is its threshold less its own tap, less the mean of the same figure "
-                f"of comparators k - 1 and k + 1, which leaves out the ladder's pull and any "
-                f"offset that changes evenly along the array. The following table gives each "
-                f"threshold less its ideal level and, for comparators 2 to 14, its distance from "
-                f"its neighbours, in mV. Comparators 1 and 15 have one neighbour each and show a "
-                f"dash in those columns. The search resolves each threshold to 0.1 mV, so a DNL "
-                f"of 0.004 LSB is at its resolution. "
-                f"Data: ``{folder}/<corner>/{THRESHOLDS_NAME}``."),
-            grid_table(["k", "Ideal (V)"]
-                       + [f"Less ideal, {corner} (mV)" for corner in self.corners]
-                       + [f"From neighbours, {corner} (mV)" for corner in self.corners],
-                       shift_rows, [3, 8] + [11] * (2 * len(self.corners))),
-            paragraph(f"The largest distance from the neighbours is {listing(largest)}."),
-        ])
+        return self.fill("thresholds", dict(
+            ramp_step_mv=self.lsb / 8 * 1e3, linearity_rows=linearity_rows, lsb_mv=self.lsb * 1e3,
+            error_rows=error_rows, corners=self.corners, shift_rows=shift_rows,
+            thresholds_data=f"{self.relative(self.spec / 'model')}/<corner>/{THRESHOLDS_NAME}",
+            largest_distances=listing(largest)))
 
-    def offset_plot(self):
+    # ---- 4.3 offset
+    def offset(self):
         rows = [row for row in self.config["spec"]
                 if row["figure"] == "offset.offset_mv" and row.get("statistic") == "sigma"
                 and not row.get("stretch")]
@@ -902,16 +910,28 @@ class Datasheet:
         corners = row.get("corners", self.corners)
         samples = {}
         for corner in corners:
-            offsets = []
-            for index in range(1, count + 1):
-                log = self.spec / "offset" / f"{corner}_sample_{index}" / "run.log"
-                offsets.append(figure(read_figures(log), "offset_mv", self.relative(log)))
-            samples[corner] = np.array(offsets)
+            logs = [self.spec / "offset" / f"{corner}_sample_{index}" / "run.log"
+                    for index in range(1, count + 1)]
+            samples[corner] = np.array([self.log_figures(log, "offset_mv")[0] for log in logs])
         source = bench_source(self.run, "offset")
-        sigmas = {}
-        for entry in self.row_values(row["name"]):
-            sigmas[entry["where"].split(",")[0].strip()] = entry["value"]
+        sigmas = {entry["where"].split(",")[0].strip(): entry["value"]
+                  for entry in self.row_values(row["name"])}
+        picture = self.draw("offset", "datasheet_offset.png", data=self.write_histogram(samples),
+                            columns=len(corners) + 1)
+        spread = []
+        for corner in corners:
+            if corner not in sigmas:
+                raise DatasheetError(f"values.csv: no {row['name']} value at {corner}")
+            values = samples[corner]
+            spread.append([corner, str(len(values)), f"{values.mean():.2f}", f"{sigmas[corner]:.2f}",
+                           f"{values.min():.2f}", f"{values.max():.2f}"])
+        return self.fill("offset", dict(
+            source=source, samples=count, row=row["name"], spread_rows=spread, histogram_plot=picture,
+            offset_data=f"{self.relative(self.spec / 'offset')}/<corner>_sample_<n>/run.log"))
 
+    def write_histogram(self, samples):
+        """The samples of each corner, and their counts in bins of 1 mV for the plot."""
+        corners = list(samples)
         everything = np.concatenate(list(samples.values()))
         edges = np.arange(math.floor(everything.min()) - 0.5, math.ceil(everything.max()) + 1.5, 1.0)
         counts = {corner: np.histogram(values, edges)[0] for corner, values in samples.items()}
@@ -922,29 +942,10 @@ class Datasheet:
         self.write_data("offset_samples.txt", "# corner sample offset_mv\n" + "".join(
             f"{corner} {index} {value:.6g}\n"
             for corner in corners for index, value in enumerate(samples[corner], 1)))
-        picture = self.draw("offset", "datasheet_offset.png", data=data, columns=len(corners) + 1)
+        return data
 
-        table = []
-        for corner in corners:
-            if corner not in sigmas:
-                raise DatasheetError(f"values.csv: no {row['name']} value at {corner}")
-            values = samples[corner]
-            table.append([corner, str(len(values)), f"{values.mean():.2f}", f"{sigmas[corner]:.2f}",
-                          f"{values.min():.2f}", f"{values.max():.2f}"])
-        return "\n".join([
-            paragraph(
-                f"The offset testbench bisects the trip point of one slice among its real "
-                f"neighbours ({source}) with {count} fixed-seed mismatch samples at each corner. "
-                f"The following table gives the spread of each corner's samples. The sigma is the "
-                f"sign-off figure of the row {row['name']}. Data: "
-                f"``{self.relative(self.spec / 'offset')}/<corner>_sample_<n>/run.log``."),
-            grid_table(["Corner", "Samples", "Mean (mV)", "Sigma (mV)", "Least (mV)", "Greatest (mV)"],
-                       table, [12, 7, 9, 10, 10, 13]),
-            "The histogram takes bins of 1 mV.\n",
-            image(picture),
-        ])
-
-    def spectrum_plot(self):
+    # ---- 4.4 model spectrum
+    def spectrum(self):
         path = self.spec / "model" / self.typical / "spectrum.txt"
         if not path.is_file():
             reason = ""
@@ -955,30 +956,19 @@ class Datasheet:
         data = self.write_data(f"spectrum_{self.typical}.txt", "# freq_mhz power_dbfs\n" + "".join(
             f"{frequency:g} {power:g}\n" for frequency, power in rows))
         picture = self.draw("spectrum", "datasheet_spectrum.png", data=data)
-        return "\n".join([
-            paragraph(
-                f"The plot shows the model's output spectrum at {self.typical} for the sine of its "
-                f"SNDR row, in {len(rows)} bins up to {rows[-1][0]:g} MHz (model). Data: "
-                f"``{self.relative(path)}``."),
-            image(picture),
-        ])
+        return self.fill("spectrum", dict(typical=self.typical, bins=len(rows), top_mhz=rows[-1][0],
+                                          spectrum_data=self.relative(path), spectrum_plot=picture))
 
     # ---- 5. test mode
     def test_mode(self):
-        table = []
+        reads = []
         testmode = self.run_per_corner("testmode")
         sellead = self.run_per_corner("sellead")
         for corner in self.corners:
-            log = testmode[corner] / "run.log"
-            printed = read_figures(log)
-            read_ok = figure(printed, "read_ok", self.relative(log))
-            sel_zero = figure(printed, "sel_zero_ok", self.relative(log))
-            rise = figure(printed, "rise_reads", self.relative(log))
-            log = sellead[corner] / "run.log"
-            printed = read_figures(log)
-            fall = figure(printed, "fall_reads", self.relative(log))
-            lead = figure(printed, "sel_lead_ps", self.relative(log))
-            table.append([corner, f"{read_ok:g}", "yes" if sel_zero == 1 else "no",
+            read_ok, sel_zero, rise = self.log_figures(testmode[corner] / "run.log", "read_ok",
+                                                       "sel_zero_ok", "rise_reads")
+            fall, lead = self.log_figures(sellead[corner] / "run.log", "fall_reads", "sel_lead_ps")
+            reads.append([corner, f"{read_ok:g}", "yes" if sel_zero == 1 else "no",
                           f"{rise:g}", f"{fall:g}", f"{lead:g}"])
         sources = {bench_source(self.run, "testmode"), bench_source(self.run, "sellead")}
         sigmas = self.corner_values("offset_sigma")
@@ -988,75 +978,24 @@ class Datasheet:
             comparator, die = screen_rejection(sigmas[corner] * 1e-3, SCREEN)
             screen.append([corner, f"{sigmas[corner]:.2f}", f"{comparator * 100:.1f}",
                            f"{die * 100:.0f}"])
-        least = min(table, key=lambda row: float(row[5]))
-        return "\n".join([
-            paragraph(
-                "With TM = 1, D0 carries the decision of comparator SEL (1 to 15) and D[3:1] read "
-                "0. SEL = 0 reads 0. The comparators decide at CK rise, the register takes the "
-                "selected bit at CK fall, and D0 holds it for the following cycle. TM and SEL must "
-                "change at CK rise and stay stable through the following CK fall, because the test "
-                "mux sits ahead of a register whose clock arrives late through the clock driver."),
-            paragraph(
-                f"The following table gives, at each corner, how many comparators read right at "
-                f"their tap plus and minus {SCREEN * 1e3:g} mV on nominal devices, whether SEL = 0 "
-                f"reads 0 while every comparator decides 1, the right reads of 9 with SEL "
-                f"changing at CK rise and at CK fall, and the largest lead of SEL before CK fall "
-                f"at which the register still takes the old comparator "
-                f"({' and '.join(sorted(sources))})."),
-            grid_table(["Corner", "Comparators (of 15)", "SEL = 0 reads 0", "At CK rise (of 9)",
-                        "At CK fall (of 9)", "SEL lead (ps)"], table, [12, 11, 8, 9, 9, 7]),
-            paragraph(
-                f"A tester whose SEL leads CK fall by more than {least[5]} ps at {least[0]} takes "
-                f"the next comparator's bit. Changing SEL at CK rise leaves about 20 ns on both "
-                f"sides."),
-            paragraph(
-                "In test mode the offset and noise of each comparator follow from the fraction of "
-                "ones that it reads at two DC levels of VIN about its tap, through the inverse "
-                "normal distribution. ``python3 -m vaslo.probe --dc V1 V2 --ones N1 N2 --trials N`` "
-                "prints both in mV with their statistical errors. For example, 16 ones in 100 "
-                "trials at 0 V and 84 at 2 mV give an offset of 1.0 mV and a noise of 1.0 mV, "
-                "each with an error of 0.1 mV. A production test reads every threshold this way "
-                "and sets its limits from the offset sigma measured over dies."),
-            paragraph(
-                f"The test-mode row runs on nominal devices, without mismatch. It shows that each "
-                f"comparator can be read alone, and is no production screen. A go/no-go screen at every tap plus and "
-                f"minus {SCREEN * 1e3:g} mV would reject good dies, because the offset sigma of one "
-                f"slice is about half that margin. Taking each comparator's offset as normal about "
-                f"zero with the {samples}-sample sigma of the row offset_sigma (section 4.3), a "
-                f"comparator falls outside with "
-                f"p = P(\\|offset\\| > {SCREEN * 1e3:g} mV) and a die of 15 fails with "
-                f"1 - (1 - p)^15. The following table gives both at each corner."),
-            grid_table(["Corner", "Offset sigma (mV)", "Comparator outside (%)", "Die rejected (%)"],
-                       screen, [12, 10, 12, 10]),
-        ])
+        least = min(reads, key=lambda row: float(row[5]))
+        return self.fill("test_mode", dict(
+            screen_mv=SCREEN * 1e3, source=" and ".join(sorted(sources)), read_rows=reads,
+            least_lead=least[5], least_lead_corner=least[0], samples=samples, screen_rows=screen))
 
     # ---- 6. noise
     def noise(self):
-        table = []
+        rows = []
         worst = None
         for path, corner, settings in self.runs_by_corner("noise"):
-            log = path / "run.log"
-            printed = read_figures(log)
-            total = figure(printed, "noise_uv", self.relative(log))
-            loads = figure(printed, "resistor_noise_uv", self.relative(log))
+            total, loads = self.log_figures(path / "run.log", "noise_uv", "resistor_noise_uv")
             label = settings.get("temp", next(c["temp"] for c in self.config["corner"]
                                               if c["name"] == corner))
-            table.append([corner, f"{float(label):g}", f"{total:.0f}", f"{loads:.0f}",
-                          f"{total * 1e-6 / self.lsb:.4f}"])
+            rows.append([corner, f"{float(label):g}", f"{total:.0f}", f"{loads:.0f}",
+                         f"{total * 1e-6 / self.lsb:.4f}"])
             worst = max(worst or (total, corner), (total, corner))
-        source = bench_source(self.run, "noise")
-        return "\n".join([
-            paragraph(
-                f"The noise is an estimate from ngspice's .noise analysis of the preamp with its "
-                f"StrongARM load held in reset ({source}). The output noise, integrated from 1 kHz "
-                f"to 100 GHz, is divided by the gain at 1 MHz. ngspice has no periodic noise "
-                f"analysis and its devices are silent in a transient run, so the latch's own noise "
-                f"during its decision is not included."),
-            "The following table gives the input-referred estimate at each run.\n",
-            grid_table(["Corner", "Temp (C)", "Noise (uV rms)", "Of which loads (uV rms)",
-                        "Noise (LSB rms)"], table, [12, 8, 10, 12, 10]),
-            paragraph(f"The largest estimate is {worst[0]:.0f} uV rms at {worst[1]}."),
-        ])
+        return self.fill("noise", dict(source=bench_source(self.run, "noise"), noise_rows=rows,
+                                       worst_uv=worst[0], worst_corner=worst[1]))
 
     # ---- 7. error probability
     def deadline(self):
@@ -1064,25 +1003,20 @@ class Datasheet:
         runs = self.bench_runs("flow")
         if len(runs) != 1:
             raise DatasheetError(f"{self.relative(self.spec / 'flow')}: {len(runs)} runs, not 1")
-        log = runs[0] / "command.log"
-        slack = figure(read_figures(log), "t_setup_slack_ns", self.relative(log))
+        slack = self.log_figures(runs[0] / "command.log", "t_setup_slack_ns")[0]
         delay = input_delay(read_text(self.project / SDC), source=SDC)
         return (delay + slack) * 1e-9, delay, slack
 
     def error_probability(self):
         deadline, delay, slack = self.deadline()
-        table = []
+        rows = []
         points = []
         fits = []
         labels = []
         worst = None
         for path, corner, settings in self.runs_by_corner("regen"):
-            post = path / "post.log"
-            printed = read_figures(post)
-            tau = figure(printed, "tau_ps", self.relative(post)) * 1e-12
-            t0 = figure(printed, "t0_ps", self.relative(post)) * 1e-12
-            log = path / "run.log"
-            decision = figure(read_figures(log), "delay_ns", self.relative(log))
+            tau, t0 = (value * 1e-12 for value in self.log_figures(path / "post.log", "tau_ps", "t0_ps"))
+            decision = self.log_figures(path / "run.log", "delay_ns")[0]
             try:
                 delays = taufit.read_points(path / taufit.FILE_NAME)
             except taufit.FitError as error:
@@ -1090,8 +1024,8 @@ class Datasheet:
             window = window_log10(tau, t0, deadline)
             chance = error_log10(tau, t0, self.lsb, deadline)
             label = run_label(corner, settings)
-            table.append([label, f"{tau * 1e12:.1f}", f"{t0 * 1e12:.0f}", f"{decision:.3f}",
-                          scientific(window), scientific(chance)])
+            rows.append([label, f"{tau * 1e12:.1f}", f"{t0 * 1e12:.0f}", f"{decision:.3f}",
+                         scientific(window), scientific(chance)])
             if worst is None or chance > worst[0]:
                 worst = (chance, label)
             labels.append(label.replace(", ", ",").replace(" ", ""))
@@ -1102,44 +1036,34 @@ class Datasheet:
         fits_file = self.write_data("regen_fit.txt", "\n\n".join(fits))
         picture = self.draw("regen", "datasheet_regen.png", points=points_file, fits=fits_file,
                             runs=len(points), labels=" ".join(labels))
-        source = bench_source(self.run, "regen")
-        return "\n".join([
-            paragraph(
-                f"The regen testbench times one slice from the latch clock's rise to q at 1, 0.1 "
-                f"and 0.01 mV beyond its trip point ({source}). tau and t0 are the slope and "
-                f"intercept of the delay against ln(1 V / overdrive) on the 0.1 and 0.01 mV "
-                f"points, so t0 is the delay extrapolated to 1 V of overdrive."),
-            paragraph(
-                f"A comparator does not have the whole half period T/2 = {PERIOD / 2 * 1e9:g} ns "
-                f"from CK rise to CK fall, because its decision must still pass the ones counter "
-                f"and meet the register's setup time. The time that it has, T_r, is the input "
-                f"delay of t[15:1] in ``{SDC}`` ({delay:g} ns) plus the setup slack of the paths "
-                f"from t[15:1] at the slow corner of the logic's flow ({slack:g} ns, "
-                f"t_setup_slack_ns of the flow testbench in this run), so T_r = "
-                f"{deadline * 1e9:.3f} ns. The metastable window at VIN and the chance that an "
-                f"input spread uniformly over one LSB ({self.lsb * 1e3:g} mV) lands in it are"),
-            "::\n",
-            "    w   = 1 V * exp(-(T_r - t0) / tau)",
-            "    P_E = 2 w / LSB          (per comparator and conversion)\n",
-            f"The following table gives both at each run of the testbench, with T_r = "
-            f"{deadline * 1e9:.3f} ns.\n",
-            grid_table(["Run", "tau (ps)", "t0 (ps)", "Delay at 1 mV (ns)", "w (V)", "P_E"], table,
-                       [20, 8, 7, 9, 9, 9]),
-            paragraph(
-                f"The largest P_E is {scientific(worst[0])} at {worst[1]}. The plot shows the "
-                f"measured delays and the fitted line of each run. Data: "
-                f"``{self.relative(self.spec / 'regen')}/<run>/regen_delays.txt``."),
-            image(picture, 560),
-        ])
+        return self.fill("error_probability", dict(
+            source=bench_source(self.run, "regen"), half_period_ns=PERIOD / 2 * 1e9, delay_ns=delay,
+            slack_ns=slack, deadline_ns=deadline * 1e9, lsb_mv=self.lsb * 1e3, run_rows=rows,
+            worst_chance=scientific(worst[0]), worst_run=worst[1], regen_plot=picture,
+            regen_data=f"{self.relative(self.spec / 'regen')}/<run>/regen_delays.txt"))
 
     # ---- 8. layout
     def layout(self):
-        picture = self.doc / "slice_layout.png"
+        picture = self.doc / SLICE_PICTURE
         if not picture.is_file():
             raise DatasheetError(f"{picture}: no such file")
+        sizes = self.cell_sizes()
+        checks = self.drawn_checks()
+        slice_row = next(row for row in sizes if row[0] == "vaslo_slice")
+        core_row = next((row for row in sizes if row[0] == "vaslo_core"), None)
+        if core_row is None:
+            raise DatasheetError("build/layout/vaslo_core.gds holds no vaslo_core")
+        wires = self.reference_wires()
+        return self.fill("layout", dict(
+            slice_width=slice_row[1], slice_height=slice_row[2], slice_picture=SLICE_PICTURE,
+            core_width=core_row[1], core_height=core_row[2], core_picture=CORE_PICTURE,
+            vrefl_wire_mohm=wires["vrefl"] * 1e3, vrefh_wire_mohm=wires["vrefh"] * 1e3,
+            size_rows=sizes, check_rows=checks))
+
+    def cell_sizes(self):
+        """Name, width, height and layout file of each drawn top cell."""
         sizes = []
-        for gds in ("build/layout/vaslo_slice.gds", "build/layout/vaslo_periphery.gds",
-                    "build/layout/vaslo_core.gds"):
+        for gds in LAYOUTS:
             path = self.project / gds
             if not path.is_file():
                 raise DatasheetError(f"{path}: no such file")
@@ -1148,7 +1072,10 @@ class Datasheet:
                 sizes.append([cell.name, f"{width:.1f}", f"{height:.1f}", gds])
         if not any(row[0] == "vaslo_slice" for row in sizes):
             raise DatasheetError("build/layout/vaslo_slice.gds holds no vaslo_slice")
+        return sizes
 
+    def drawn_checks(self):
+        """DRC, LVS and PEX of the drawn cells, and the verdicts of their sign-off runs."""
         checks = []
         for name, config in DRAWN_RUNS:
             folder = self.run.parent / name
@@ -1164,44 +1091,7 @@ class Datasheet:
                 for item in items:
                     checks.append([item["name"], check.upper(), item["status"], item["text"]])
             checks.append([name, "verdict", report["verdict"], f"signoff run {config}"])
-        slice_row = next(row for row in sizes if row[0] == "vaslo_slice")
-        core_row = next((row for row in sizes if row[0] == "vaslo_core"), None)
-        if core_row is None:
-            raise DatasheetError("build/layout/vaslo_core.gds holds no vaslo_core")
-        wires = self.reference_wires()
-        return "\n".join([
-            paragraph(
-                f"The slice is drawn by ``layout/vaslo_slice.py`` with gdstk, {slice_row[1]} um "
-                f"wide and {slice_row[2]} um tall, with the preamp at the bottom, the StrongARM "
-                f"above it and the buffers with the SR latch at the top. The preamp pair is a "
-                f"common centroid with dummies. Each preamp load is two 15.25 um res_high_po "
-                f"strips in series, and the four strips lie mirror-symmetric between two dummies "
-                f"(D P P N N D), so the centroids of the two loads are 2.34 um apart. The "
-                f"StrongARM and both latch outputs are mirror-symmetric, because mismatched "
-                f"parasitics would give a dynamic offset. Slices abut on a {slice_row[1]} um "
-                f"pitch."),
-            image("slice_layout.png", 200),
-            paragraph(
-                f"The analog core (``vaslo_core``, {core_row[1]} by {core_row[2]} um) is drawn by "
-                f"``layout/vaslo_core.py``, which places the drawn slice, ladder, bias and clock "
-                f"driver and draws only the wiring between them. The 15 slices abut between two "
-                f"tied-off dummies, and the ladder runs under them at the slice pitch. ckl leaves "
-                f"the clock driver at the array's left end on a met4 strap that crosses every "
-                f"slice at the height of its ckl line and lands on both clock risers of each live "
-                f"slice, so every comparator sees the same clock wiring. VREFL and VREFH enter at "
-                f"the bottom edge, each beside its own end of the ladder, on "
-                f"{wires['vrefl'] * 1e3:.0f} and {wires['vrefh'] * 1e3:.0f} mOhm of met1. VSS "
-                f"must be taken from the core's pin at the centre of its vss bus, because the tail "
-                f"currents match only when the bus is fed there (row tail_spread)."),
-            image("core_layout.png", 560),
-            "The following table gives the size of each drawn cell, the extent of its metal.\n",
-            grid_table(["Cell", "Width (um)", "Height (um)", "Layout"], sizes, [14, 10, 11, 34]),
-            paragraph(
-                "The following table gives the checks of the drawn cells from their own sign-off "
-                "runs, ``signoff run signoff/slice.toml``, ``signoff run signoff/periphery.toml`` "
-                "and ``signoff run signoff/core.toml`` on the same files."),
-            grid_table(["Cell", "Check", "Status", "Result"], checks, [14, 7, 6, 50]),
-        ])
+        return checks
 
     def reference_wires(self):
         """The core's reference wires in Ohm, as its layout script wrote them."""
@@ -1218,31 +1108,25 @@ class Datasheet:
         return wires
 
     # ---- assembly
-    def section(self, heading, build, rule="="):
-        """A section whose missing inputs are recorded and marked in the text."""
+    def fill(self, name, figures):
+        return render(self.template[name], figures, f"{TEMPLATE.name}, section {name}")
+
+    def section(self, name):
+        """One section, or its title and a note of the missing inputs when it may be absent."""
         try:
-            body = build()
+            return getattr(self, name)()
+        except TemplateError:
+            raise
         except DatasheetError as error:
+            if name in NEEDED:
+                raise
             self.absent.append(str(error))
-            body = paragraph(f"**Absent from this run:** {escape(str(error))}")
-        return title(heading, rule) + "\n" + body
+            title = "\n".join(blocks(self.template[name])[0])
+            return f"{title}\n\n" + paragraph(f"**Absent from this run:** {escape(str(error))}")
 
     def build(self):
         self.absent = []
-        parts = [self.header()]
-        for heading, build in (("1. Description", self.description), ("2. Ports", self.ports),
-                               ("3. Operating conditions", self.conditions)):
-            parts.append(title(heading) + "\n" + build())
-        parts.append(title("4. Results") + "\n" + self.results())
-        parts.append(self.section("4.1 Static linearity", self.linearity_plots, "-"))
-        parts.append(self.section("4.2 Thresholds", self.thresholds, "-"))
-        parts.append(self.section("4.3 Offset", self.offset_plot, "-"))
-        parts.append(self.section("4.4 Model spectrum", self.spectrum_plot, "-"))
-        parts.append(self.section("5. Test mode", self.test_mode))
-        parts.append(self.section("6. Noise", self.noise))
-        parts.append(self.section("7. Error probability", self.error_probability))
-        parts.append(self.section("8. Layout", self.layout))
-        return "\n".join(parts)
+        return "\n".join(self.section(name) for name in self.template)
 
     def publish(self, text):
         self.doc.mkdir(parents=True, exist_ok=True)
@@ -1252,31 +1136,6 @@ class Datasheet:
         staged = self.doc / ".datasheet.rst.tmp"
         staged.write_text(text)
         os.replace(staged, target)
-
-
-def metal_size(cell):
-    """Width and height of a cell's li1 to met4 drawing, in um."""
-    boxes = [polygon.bounding_box() for polygon in cell.get_polygons()
-             if (polygon.layer, polygon.datatype) in METAL_LAYERS]
-    if not boxes:
-        raise DatasheetError(f"cell {cell.name}: no metal")
-    left = min(box[0][0] for box in boxes)
-    bottom = min(box[0][1] for box in boxes)
-    right = max(box[1][0] for box in boxes)
-    top = max(box[1][1] for box in boxes)
-    return right - left, top - bottom
-
-
-BLOCK_DIAGRAM = """\
-VREFH ─┬─ R16 ─ tap15 ─ R15 ─ ... ─ tap1 ─ R1 ─┬─ VREFL          vaslo_ladder
-       │        │                      │       │
-VIN ───┼────────┼──────────────────────┼───────┘
-       │   ┌────▼─────────────────┐    ▼
-       │   │ vaslo_slice k (x15)  │   ...      preamp -> StrongARM -> buffers -> NAND SR latch
-IBIAS ─┴─► │ vbn  vin  vref  ckl  ├─ t[k] ──► vaslo_logic (kit cells): ones count, TM/SEL mux,
-vaslo_bias └──────────────────────┘            4-bit register on CK fall, RST_N ───► D[3:0]
-CK ─► vaslo_clkdrv ─► ckl (15 latches), ckd (logic)
-"""
 
 
 # ----------------------------------------------------------------------------

@@ -183,7 +183,7 @@ the offset and noise that the model was given:
 
 prints an offset of 1.0 mV and a noise of 1.0 mV, each with its statistical
 error. `make datasheet` writes `doc/datasheet.rst` and its plots from the last
-sign-off run. `make logic-bench` runs the logic's self-checking testbench and
+sign-off run, with the prose of `vaslo/datasheet.rst.in`. `make logic-bench` runs the logic's self-checking testbench and
 its reset test in Icarus, on the RTL and on the flow's netlist, and `make
 flow` prints the flow run's slack and violations.
 
@@ -230,7 +230,7 @@ The following table lists where each part lives.
 | layout/ | the gdstk scripts of the slice, of the ladder, bias and clock driver and of the core, the Magic and netgen scripts, the layout picture |
 | benches/ | ngspice testbenches that `signoff` runs, and the corners of the crossing runs |
 | sizing/ | the sizing sweeps behind the device sizes |
-| vaslo/ | measurement scripts (linearity, tau fit, probe, sensitivity), the ramp and model testbenches and the datasheet generator with its gnuplot scripts |
+| vaslo/ | measurement scripts (linearity, tau fit, probe, sensitivity), the ramp and model testbenches and the datasheet generator with its template and gnuplot scripts |
 | tests/ | pytest tests of the measurement scripts, and the planted faults (tests/faults/) |
 | signoff/ | the locked limits, the configurations of the converter, the drawn core, slice and periphery, the pending list |
 | doc/ | datasheet, design review, records of the runs, notes on design failures |
