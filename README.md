@@ -183,9 +183,10 @@ the offset and noise that the model was given:
 
 prints an offset of 1.0 mV and a noise of 1.0 mV, each with its statistical
 error. `make datasheet` writes `doc/datasheet.rst` and its plots from the last
-sign-off run, with the prose of `vaslo/datasheet.rst.in`. `make logic-bench` runs the logic's self-checking testbench and
-its reset test in Icarus, on the RTL and on the flow's netlist, and `make
-flow` prints the flow run's slack and violations.
+sign-off run, with the prose of `vaslo/datasheet.rst.in`. `make logic-bench`
+runs the logic's self-checking testbench and its reset test in Icarus, on the
+RTL and on the flow's netlist, and `make flow` prints the flow run's slack and
+violations.
 
 `make layout extract` draws the slice with `layout/vaslo_slice.py` into
 `build/layout/vaslo_slice.gds`, the ladder, bias and clock driver with
