@@ -10,33 +10,38 @@ set setup $env(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
 # ----------------------------------------------------------------------------
 # Shorted dummies
 # ----------------------------------------------------------------------------
-# Dummy fingers and strips have both channel ends on one net. They are
-# dropped before the match because the schematic does not carry them.
-set source [open $layout_file]
-set text [string map {"\n+" " "} [read $source]]
-close $source
-set kept {}
-set dropped 0
-foreach line [split $text "\n"] {
-    set words [regexp -all -inline {\S+} $line]
-    set model [lsearch -inline -regexp $words {^sky130_fd_pr__}]
-    if {[string match X* [lindex $words 0]] && $model ne ""} {
-        if {[string match *fet* $model] && [lindex $words 1] eq [lindex $words 3]} {
-            incr dropped
-            continue
+# Dummy fingers and strips have both channel ends on one net. Most are in the
+# layout alone, so every such device is dropped from both netlists before the
+# match.
+proc drop_shorted {path filtered} {
+    set source [open $path]
+    set text [string map {"\n+" " "} [read $source]]
+    close $source
+    set kept {}
+    set dropped 0
+    foreach line [split $text "\n"] {
+        set words [regexp -all -inline {\S+} $line]
+        set model [lsearch -inline -regexp $words {^sky130_fd_pr__}]
+        if {[string match -nocase X* [lindex $words 0]] && $model ne ""} {
+            if {[string match *fet* $model] && [lindex $words 1] eq [lindex $words 3]} {
+                incr dropped
+                continue
+            }
+            if {[string match *res* $model] && [lindex $words 1] eq [lindex $words 2]} {
+                incr dropped
+                continue
+            }
         }
-        if {[string match *res* $model] && [lindex $words 1] eq [lindex $words 2]} {
-            incr dropped
-            continue
-        }
+        lappend kept $line
     }
-    lappend kept $line
+    set sink [open $filtered w]
+    puts $sink [join $kept "\n"]
+    close $sink
+    return $dropped
 }
+
 set filtered build/layout/$cell.lvs.kept.spice
-set sink [open $filtered w]
-puts $sink [join $kept "\n"]
-close $sink
-puts "Dropped $dropped shorted dummies"
+puts "Dropped [drop_shorted $layout_file $filtered] shorted dummies from the layout"
 
 # ----------------------------------------------------------------------------
 # Match
@@ -51,8 +56,11 @@ if {$cell eq "vaslo_core"} {
     set parts {vaslo_preamp vaslo_strongarm vaslo_srlatch vaslo_slice vaslo_ladder
                vaslo_bias vaslo_clkdrv vaslo_core}
 }
+file mkdir build/layout/schematic
 foreach part $parts {
-    set path $env(SCHEMATICS)/$part.spice
+    set path build/layout/schematic/$part.spice
+    set dropped [drop_shorted $env(SCHEMATICS)/$part.spice $path]
+    puts "Dropped $dropped shorted dummies from $part"
     if {$circuit2 eq ""} {
         set circuit2 [readnet spice $path]
     } else {

@@ -12,8 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from vaslo_slice import (CLOCK_X, HALF_WIDTH, LAYER, PIN, POWER_X, POWER_WIDTH,  # noqa: E402
                          SLICE_TOP, SRLATCH_Y, STRONGARM_Y, VIA3, VIN_Y, VREF_X, Block, cuts,
                          preamp, slice_cell, snap, srlatch, strongarm)
-from vaslo_periphery import (CLK_N_TOP, CLK_P_BOTTOM, LADDER_Y, LADDER_L,  # noqa: E402
-                             TAP_X0, bias, clkdrv, ladder)
+from vaslo_periphery import (CLK_N_TOP, CLK_P_BOTTOM, CLK_TRACK, LADDER_Y,  # noqa: E402
+                             LADDER_L, TAP_X0, bias, clkdrv, ladder)
 
 SLICES = 15
 PITCH  = 2 * HALF_WIDTH
@@ -34,13 +34,15 @@ LEFT       = -56.5
 RIGHT      = 16 * PITCH + 15.5
 LADDER_AT  = (VREF_X - TAP_X0, -19.0)
 BIAS_AT    = (LEFT, 0.0)
-CLOCK_AT   = (-34.0, 36.5)
+CLOCK_AT   = (-36.98, 36.5)
 CENTRE_X   = 8 * PITCH                        # the array's centre, slice 8
 STRAP_W    = 1.0                              # ckl on met4 over every slice
 REF_RUN    = 3.0                              # reference wire, out from the ladder
 REF_WIDTH  = 2.0                              # and down to the edge
 Q_X        = -0.9                             # slice output riser
 VBN_DROP_X = PITCH - 6.0                      # into slice 1's vbn line
+VBN_TURN   = (-12.0, 33.0)                    # vbn past the bias, over its capacitor
+PD_Y       = CLOCK_AT[1] + CLK_TRACK["a"]     # pd line along the core's edge
 BIAS_VDD_X = LEFT + 6.5
 
 # ----------------------------------------------------------------------------
@@ -59,6 +61,10 @@ def slice_x(position):
     return position * PITCH
 
 
+def pins(block):
+    return {label.text: label.origin for label in block.cell.labels}
+
+
 # ----------------------------------------------------------------------------
 # Vias up to met4
 # ----------------------------------------------------------------------------
@@ -73,12 +79,6 @@ def via3_array(b, x1, x2, y1, y2):
     b.rect("met3", x1, y1, x2, y2)
     b.rect("met4", x1, y1, x2, y2)
     return len(xs) * len(ys)
-
-
-def supply_stack(b, x, y):
-    """met1 rail up to a met3 pad."""
-    b.via(x, y)
-    b.via2(x, y)
 
 
 def met3_pad(b, x, y):
@@ -194,27 +194,43 @@ def place_ladder(b, cell):
     return {name: SHEET["met1"] * count for name, count in squares.items()}
 
 
-def place_bias(b, cell):
+def place_bias(b, block):
     x0, y0 = BIAS_AT
-    b.cell.add(gdstk.Reference(cell, (x0, y0)))
+    b.cell.add(gdstk.Reference(block.cell, (x0, y0)))
+    pin = {name: (x0 + x, y0 + y) for name, (x, y) in pins(block).items()}
 
     # The capacitor's bottom plate is vss on met3 and drops onto the bus.
     plate = (x0 + 12.86, x0 + 43.14)
     b.rect("met3", plate[0], VSS_BUS[0], plate[1], y0 + 0.5)
     via3_array(b, plate[0], plate[1], VSS_BUS[0], VSS_BUS[1])
 
-    # vbn from the capacitor's top plate into slice 1
-    # The wire runs on met4 under the dummy, whose own lines are vss.
-    top_plate_x = x0 + 43.0 - 0.3
-    b.vwire("met4", top_plate_x, LINES["vbn"] - 0.3, y0 + 2.0, width=0.6)
-    b.hwire("met4", top_plate_x - 0.3, VBN_DROP_X + 0.3, LINES["vbn"], width=0.6)
+    # vbn from the bias's pin into slice 1
+    # The wire runs on met4 over the capacitor's top edge, down past the
+    # bias and under the dummy, whose own lines are vss.
+    x, y = pin["vbn"]
+    turn_x, turn_y = VBN_TURN
+    b.via3(x, y)
+    b.vwire("met4", x, turn_y - 0.3, y + 0.3, width=0.6)
+    b.hwire("met4", x - 0.3, turn_x + 0.3, turn_y, width=0.6)
+    b.vwire("met4", turn_x, LINES["vbn"] - 0.3, turn_y + 0.3, width=0.6)
+    b.hwire("met4", turn_x - 0.3, VBN_DROP_X + 0.3, LINES["vbn"], width=0.6)
     b.via3(VBN_DROP_X, LINES["vbn"])
     b.via2(VBN_DROP_X, LINES["vbn"])
     met3_pad(b, VBN_DROP_X, LINES["vbn"])
 
+    # pd up to the clock driver's line, wake down from the logic
+    x, y = pin["pd"]
+    b.via2(x, y)
+    b.vwire("met3", x, y, PD_Y, width=0.4)
+    b.via2(x, PD_Y)
+    x, y = pin["wake"]
+    b.vwire("met3", x, y, TOP, width=0.4)
+    b.pin("met3", "wake", x - 0.2, TOP - 0.6, x + 0.2, TOP)
+
     # vdd strap up to the vdd bus
-    vdd_y = y0 + 33.0
-    supply_stack(b, BIAS_VDD_X, vdd_y)
+    # The rail already carries a met2 strap, so only via2 is added.
+    vdd_y = pin["vdd"][1]
+    b.via2(BIAS_VDD_X, vdd_y)
     b.vwire("met3", BIAS_VDD_X, vdd_y, VDD_BUS[1], width=0.6)
     via3_array(b, BIAS_VDD_X - 0.3, BIAS_VDD_X + 0.3, VDD_BUS[0], VDD_BUS[1])
     b.pin("met1", "ibias", x0, y0 + 5.795, x0 + 0.6, y0 + 6.055)
@@ -224,9 +240,11 @@ def place_clock(b, cell, ckl_x, ckd_x):
     x0, y0 = CLOCK_AT
     b.cell.add(gdstk.Reference(cell, (x0, y0)))
 
-    # ck in from the core's edge
-    b.hwire("met2", LEFT, x0 + 0.6, y0 + 7.7)
-    b.pin("met2", "ck", LEFT, y0 + 7.55, LEFT + 1.0, y0 + 7.85)
+    # ck and pd in from the core's edge
+    for net, track in (("ck", "b"), ("pd", "a")):
+        y = y0 + CLK_TRACK[track]
+        b.hwire("met2", LEFT, x0 + 0.6, y)
+        b.pin("met2", net, LEFT, y - 0.15, LEFT + 1.0, y + 0.15)
 
     # ckd straight up to the edge facing the logic
     x = x0 + ckd_x
@@ -251,7 +269,7 @@ def place_clock(b, cell, ckl_x, ckd_x):
 
     # supplies: vdd rail up to the vdd bus, vss rail across to dummy 0
     # Both rails carry met2 straps, so only via2 is added.
-    for local_x in (2.0, 5.0, 12.0):
+    for local_x in (5.0, 8.0, 15.0):
         b.via2(x0 + local_x, y0 + 18.4)
         b.vwire("met3", x0 + local_x, y0 + 18.4, VDD_BUS[1], width=0.4)
         via3_array(b, x0 + local_x - 0.2, x0 + local_x + 0.2, VDD_BUS[0], VDD_BUS[1])
@@ -340,7 +358,7 @@ def core(slice_block, ladder_block, bias_block, clock_block, ckl_x, ckd_x):
     inputs(b)
     outputs(b)
     references = place_ladder(b, ladder_block.cell)
-    place_bias(b, bias_block.cell)
+    place_bias(b, bias_block)
     drop = place_clock(b, clock_block.cell, ckl_x, ckd_x)
 
     # ports on the buses
@@ -371,8 +389,7 @@ def main():
     pre, latch, buffers = preamp(), strongarm(), srlatch()
     comparator = slice_cell(pre, latch, buffers)
     clock = clkdrv()
-    ckl_x = clock.cell.labels[[l.text for l in clock.cell.labels].index("ckl")].origin[0]
-    ckd_x = clock.cell.labels[[l.text for l in clock.cell.labels].index("ckd")].origin[0]
+    ckl_x, ckd_x = pins(clock)["ckl"][0], pins(clock)["ckd"][0]
     blocks = (comparator, ladder(), bias(), clock)
     top, edges, drop, references = core(*blocks, ckl_x, ckd_x)
     library.add(top.cell, pre.cell, latch.cell, buffers.cell, *(b.cell for b in blocks))

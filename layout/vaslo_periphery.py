@@ -9,7 +9,8 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from vaslo_slice import HALF_WIDTH, IMPLANT, LICON, MCON, VIA2, Block, cuts, snap  # noqa: E402
+from vaslo_slice import (HALF_WIDTH, IMPLANT, LICON, MCON, VIA2,  # noqa: E402
+                         VT_ENCLOSE, Block, cuts, snap)
 
 SUPPLY       = 1.0                            # rail width
 RAIL_Y       = 0.5                            # vss rail centre
@@ -84,10 +85,10 @@ CLK_TRACK    = {"a": 7.1, "b": 7.7}           # met2 between the gate bars
 CLK_VDD      = 18.4
 CLK_TOP      = 18.9
 CLK_SPACE    = 0.6                            # between stages
+CLK_ROWS     = (RAIL_Y, CLK_N_TOP, CLK_P_BOTTOM, CLK_VDD)
 
 # input, output, input track, nfet and pfet (finger width, fingers), out wire
 CLK_STAGES = [
-    ("ck",   "ckb1", "b", (0.65, 1), (1.5, 1), 0.4),
     ("ckb1", "ck2",  "b", (2.0, 1),  (4.5, 1), 0.4),
     ("ck2",  "ckdb", "a", (1.0, 1),  (2.5, 1), 0.4),
     ("ckdb", "ckd",  "b", (3.0, 1),  (7.5, 1), 0.4),
@@ -103,14 +104,17 @@ def drain_strap(b, columns, x_end, y1, y2):
             b.via(x, y)
 
 
-def clock_stage(b, x, nfet_size, pfet_size, out_width):
+def inverter_stage(b, x, rows, nfet_size, pfet_size, out_width):
     """Inverter with its gate bars facing the gap between the rows.
 
-    Returns the gate wire's x and the output wire's centre and right edge.
+    rows holds the vss rail, the nfet tops, the pfet bottoms and the vdd
+    rail. Returns the gate wire's x and the output wire's centre and right
+    edge.
     """
+    vss_y, n_top, p_bottom, vdd_y = rows
     (n_w, n_nf), (p_w, p_nf) = nfet_size, pfet_size
-    nfet = b.mos("n", x, CLK_N_TOP - n_w, n_w, 0.15, n_nf, bar="top")
-    pfet = b.mos("p", x, CLK_P_BOTTOM, p_w, 0.15, p_nf, bar="bottom")
+    nfet = b.mos("n", x, n_top - n_w, n_w, 0.15, n_nf, bar="top")
+    pfet = b.mos("p", x, p_bottom, p_w, 0.15, p_nf, bar="bottom")
 
     # gates
     gate_x = nfet.gates[0]
@@ -120,37 +124,72 @@ def clock_stage(b, x, nfet_size, pfet_size, out_width):
 
     # sources to the rails
     for index in range(0, n_nf + 1, 2):
-        nfet.column_wire(b, index, RAIL_Y)
+        nfet.column_wire(b, index, vss_y)
     for index in range(0, p_nf + 1, 2):
-        pfet.column_wire(b, index, CLK_VDD)
+        pfet.column_wire(b, index, vdd_y)
 
-    # drains on met2 straps, joined on met3
-    # A wide output wire gets straps over the whole finger, less 0.4 um at
-    # each end, to keep the drain resistance down.
-    out_x = snap(max(nfet.x2, pfet.x2) + 0.3 + out_width / 2)
+    drains = [(nfet, nfet.columns[1::2]), (pfet, pfet.columns[1::2])]
+    out_x, right = output_wire(b, drains, out_width)
+    return gate_x, out_x, right
+
+
+def output_wire(b, drains, out_width):
+    """Drain columns on met2 straps, joined on met3 right of the devices.
+
+    drains holds the nfet and then the pfet, each with its drain columns.
+    A wide output wire gets straps over the whole finger, less 0.4 um at
+    each end, to keep the drain resistance down.
+    """
+    out_x = snap(max(device.x2 for device, _ in drains) + 0.3 + out_width / 2)
     right = out_x + out_width / 2
     spans = []
-    for device in (nfet, pfet):
+    for device, columns in drains:
         middle = (device.y1 + device.y2) / 2
         half = 0.15
         if out_width > 1:
             half = max(half, (device.y2 - device.y1) / 2 - 0.4)
         y1, y2 = snap(middle - half), snap(middle + half)
-        drain_strap(b, device.columns[1::2], right, y1, y2)
+        drain_strap(b, columns, right, y1, y2)
         via2_array(b, out_x - out_width / 2, right, y1, y2)
         spans.append((y1, y2))
     b.rect("met3", out_x - out_width / 2, spans[0][0], right, spans[1][1])
-    return gate_x, out_x, right
+    return out_x, right
+
+
+def nand_stage(b, x):
+    """NAND of ck and pdb, with ck's nfet next to the output.
+
+    The nfets are in series and the pfets in parallel. Each gate runs in
+    poly across the gap to its own pad, ck on track b and pdb on track a.
+    Returns both gates' x and the output wire's centre and right edge.
+    """
+    # The 0.8 um between the gates keeps the two pads' npc 0.27 um apart.
+    nfet = b.mos("n", x, CLK_N_TOP - 1.3, 1.3, 0.15, 2, bar=None, inner=0.8)
+    pfet = b.mos("p", x, CLK_P_BOTTOM, 1.5, 0.15, 2, bar=None, inner=0.8)
+    for gate_x, track in zip(nfet.gates, "ba"):
+        b.vwire("poly", gate_x, CLK_N_TOP, CLK_P_BOTTOM, width=0.15)
+        b.gate_pad(gate_x, CLK_TRACK[track])
+    nfet.column_wire(b, 2, RAIL_Y)
+    for index in (0, 2):
+        pfet.column_wire(b, index, CLK_VDD)
+    out_x, right = output_wire(b, [(nfet, nfet.columns[:1]), (pfet, pfet.columns[1:2])], 0.4)
+    return nfet.gates, out_x, right
 
 
 def clkdrv():
     b = Block("vaslo_clkdrv")
 
-    # stages, left to right
-    x = 1.0
-    sources, sinks, rights = {"ck": 0.0}, {}, {}
+    # pd inverter and the NAND of ck and pdb
+    pd_x, pdb_out, right = inverter_stage(b, 1.0, CLK_ROWS, (0.42, 1), (1.0, 1), 0.4)
+    (ck_x, pdb_x), ckb1_out, right = nand_stage(b, right + CLK_SPACE)
+    sources = {"ck": 0.0, "pd": 0.0, "pdb": pdb_out, "ckb1": ckb1_out}
+    sinks = {"pd": [(pd_x, "a")], "ck": [(ck_x, "b")], "pdb": [(pdb_x, "a")]}
+    rights = {}
+
+    # buffers, left to right
+    x = right + CLK_SPACE
     for net_in, net_out, track, nfet_size, pfet_size, out_width in CLK_STAGES:
-        gate_x, out_x, right = clock_stage(b, x, nfet_size, pfet_size, out_width)
+        gate_x, out_x, right = inverter_stage(b, x, CLK_ROWS, nfet_size, pfet_size, out_width)
         sinks.setdefault(net_in, []).append((gate_x, track))
         sources[net_out] = out_x
         rights[net_out] = (out_x, right)
@@ -162,7 +201,7 @@ def clkdrv():
         track = CLK_TRACK[gates[0][1]]
         start = sources[net]
         b.hwire("met2", start, max(gate_x for gate_x, _ in gates), track)
-        if net != "ck":
+        if net not in ("ck", "pd"):
             b.via2(start, track)
         for gate_x, _ in gates:
             b.via(gate_x, track)
@@ -175,7 +214,8 @@ def clkdrv():
     b.rect("psdm", 0, CLK_P_BOTTOM - IMPLANT, width, CLK_VDD - 0.33)
 
     # ports
-    b.pin("met2", "ck", 0, CLK_TRACK["b"] - 0.15, 0.6, CLK_TRACK["b"] + 0.15)
+    for net, track in (("ck", "b"), ("pd", "a")):
+        b.pin("met2", net, 0, CLK_TRACK[track] - 0.15, 0.6, CLK_TRACK[track] + 0.15)
     for net in ("ckd", "ckl"):
         out_x, right = rights[net]
         b.pin("met3", net, 2 * out_x - right, CLK_N_TOP, right, CLK_P_BOTTOM)
@@ -191,13 +231,25 @@ BIAS_RES_Y     = 9.0                          # foot of the strip bodies
 BIAS_RES_L     = 17.0                         # five in series make 85 um
 BIAS_RES_PITCH = 2.0
 BIAS_CAP       = (13.0, 1.5, 30.0)            # capm corner and side
-BIAS_VDD       = 33.0
+BIAS_ROWS      = (32.7, 37.4, 39.8, 41.5)     # power-down rows over the resistor
+BIAS_ROW_END   = 15.0                         # rails reach over the capacitor's corner
+BIAS_TRACK     = {"pd": 38.3, "wake": 38.3, "pdb": 38.9, "wakeb": 38.9}
+BIAS_STRAP     = {"vcap": 34.0, "ibias": 35.0, "vbn": 36.9}   # across the nfet row
+
+# switches: corner x, width, length, threshold, gate, column nets
+BIAS_NFETS = {
+    "xoff":   (3.0, 1.0, 0.5,  None,   "pd",    ("vss", "vbn")),
+    "xhold":  (4.7, 4.0, 0.15, "lvtn", "pdb",   ("vbn", "vcap")),
+    "xfast":  (6.0, 3.0, 0.15, "lvtn", "wake",  ("ibias", "vbn")),
+    "xdummy": (7.3, 1.5, 0.15, "lvtn", "wakeb", ("vbn", "vbn")),
+}
 
 
 def bias():
     b = Block("vaslo_bias")
     cap_x, cap_y, cap_side = BIAS_CAP
     width = snap(cap_x + cap_side + 0.14 + 0.6)
+    vss_y, n_top, p_bottom, vdd_y = BIAS_ROWS
 
     # reference diode, drain and gate on ibias
     diode = b.mos("n", 1.0, 1.6, 4.0, 1.0, 1, bar="top")
@@ -206,14 +258,14 @@ def bias():
     gate_strap(b, diode, 1.0, gate_x)
     b.hwire("met1", 0, drain_x + 0.13, diode.bar_y)
 
-    # filter resistor, five strips in series from ibias to vbn
+    # filter resistor, five strips in series from ibias to vcap
     xs = [snap(drain_x + k * BIAS_RES_PITCH) for k in range(5)]
     bottom, top = resistor_array(b, xs, BIAS_RES_Y, BIAS_RES_L, STRIP_WIDTH)
     b.vwire("met1", drain_x, diode.y2, bottom)
     for k in range(4):
         b.hwire("met1", xs[k], xs[k + 1], top if k % 2 == 0 else bottom, width=1.0)
 
-    # filter capacitor, vbn on the met4 top plate
+    # filter capacitor, vcap on the met4 top plate
     x1, y1, x2, y2 = cap_x, cap_y, cap_x + cap_side, cap_y + cap_side
     b.rect("capm", x1, y1, x2, y2)
     b.rect("met4", x1, y1, x2, y2)
@@ -230,21 +282,81 @@ def bias():
     b.rect("met3", riser_x - 0.3, top - 0.3, riser_x + 0.3, top + 0.3)
     b.hwire("met4", riser_x, x1, top, width=0.6)
 
-    # bottom plate down to the vss rail
+    # bottom plate down to the vss rail and up to the row's rail
     b.rect("met3", x1 - 0.14, 0, x2 + 0.14, y2 + 0.14)
+    b.rect("met3", x1 - 0.14, y2, BIAS_ROW_END - 0.3, vss_y + 0.3)
     for x in cuts(x1, x2, 0.2, 1.0):
         b.via2(x, RAIL_Y)
+    for x in cuts(x1, BIAS_ROW_END - 0.5, 0.2, 1.0):
+        b.via2(x, vss_y)
 
-    # rails
-    # No device here uses vdd, which only crosses the cell on a met1 strap.
+    # power-down row over the resistor, inverters on pd and wake
+    pd_x, pdb_out, _ = inverter_stage(b, 1.0, BIAS_ROWS, (0.42, 1), (1.0, 1), 0.4)
+    wake_x, wakeb_out, _ = inverter_stage(b, 8.7, BIAS_ROWS, (0.42, 1), (1.0, 1), 0.4)
+    sources = {"pd": 0.0, "wake": wake_x, "pdb": pdb_out, "wakeb": wakeb_out}
+    sinks = {"pd": [pd_x], "wake": [wake_x], "pdb": [], "wakeb": []}
+
+    # switches, each column on its strap
+    lvt, columns = [], {}
+    for x, w, l, vt, gate, nets in BIAS_NFETS.values():
+        device = b.mos("n", x, n_top - w, w, l, 1, bar="top")
+        gate_strap(b, device, l, device.gates[0])
+        b.vwire("met1", device.gates[0], device.bar_y, BIAS_TRACK[gate])
+        sinks[gate].append(device.gates[0])
+        for index, net in enumerate(nets):
+            columns.setdefault(net, []).append(device.columns[index])
+            if net == "vss":
+                device.column_wire(b, index, vss_y)
+            else:
+                b.via(device.columns[index], BIAS_STRAP[net])
+        if vt:
+            lvt.append(device)
+
+    # One implant covers the lvt switches, whose own would be under 0.38 um apart.
+    b.rect("lvtn", lvt[0].x1 - VT_ENCLOSE, min(device.y1 for device in lvt) - VT_ENCLOSE,
+           lvt[-1].x2 + VT_ENCLOSE, n_top + VT_ENCLOSE)
+
+    # gate links on the met2 tracks
+    for net, gates in sinks.items():
+        y = BIAS_TRACK[net]
+        b.hwire("met2", min(sources[net], *gates), max(sources[net], *gates), y)
+        for x in gates:
+            b.via(x, y)
+        if net != "pd":
+            b.via2(sources[net], y)
+
+    # vbn on met2, vcap from the riser and ibias from the diode on met3
+    vbn_x = max(columns["vbn"])
+    b.hwire("met2", min(columns["vbn"]), vbn_x, BIAS_STRAP["vbn"])
+    b.via2(vbn_x, BIAS_STRAP["vbn"])
+    y = BIAS_STRAP["vcap"]
+    b.vwire("met3", riser_x, top, y + 0.2, width=0.4)
+    b.hwire("met3", columns["vcap"][0] - 0.2, riser_x + 0.2, y, width=0.4)
+    b.via2(columns["vcap"][0], y)
+    y, ibias_x = BIAS_STRAP["ibias"], 0.9
+    b.via(ibias_x, diode.bar_y)
+    b.via2(ibias_x, diode.bar_y)
+    b.vwire("met3", ibias_x, diode.bar_y, y + 0.2, width=0.4)
+    b.hwire("met3", ibias_x - 0.2, columns["ibias"][0] + 0.2, y, width=0.4)
+    b.via2(columns["ibias"][0], y)
+
+    # rails, wells and implants
     supply_rail(b, "p", 0, width, RAIL_Y)
-    b.hwire("met1", 0, width, BIAS_VDD, width=0.48)
+    supply_rail(b, "p", 0, BIAS_ROW_END, vss_y)
+    supply_rail(b, "n", 0, BIAS_ROW_END, vdd_y)
+    b.rect("nwell", 0, n_top + 1.2, BIAS_ROW_END, vdd_y + 0.5)
+    b.rect("nsdm", 0, vss_y + 0.33, BIAS_ROW_END, n_top + IMPLANT)
+    b.rect("psdm", 0, p_bottom - IMPLANT, BIAS_ROW_END, vdd_y - 0.33)
 
     # ports
     b.pin("met1", "ibias", 0, diode.bar_y - 0.13, 0.6, diode.bar_y + 0.13)
-    b.pin("met1", "vbn", riser_x - 0.3, top - 0.5, riser_x + 0.3, top + 0.5)
+    b.pin("met3", "vbn", vbn_x - 0.2, BIAS_STRAP["vbn"] - 0.35, vbn_x + 0.2,
+          BIAS_STRAP["vbn"] + 0.35)
+    b.pin("met2", "pd", 0, BIAS_TRACK["pd"] - 0.15, 0.6, BIAS_TRACK["pd"] + 0.15)
+    b.pin("met3", "wake", wake_x - 0.2, BIAS_TRACK["wake"] - 0.2, wake_x + 0.2,
+          vdd_y + 0.5)
     b.pin("met1", "vss", 0, 0, 1, SUPPLY)
-    b.pin("met1", "vdd", 0, BIAS_VDD - 0.24, 1, BIAS_VDD + 0.24)
+    b.pin("met1", "vdd", 0, vdd_y - SUPPLY / 2, 1, vdd_y + SUPPLY / 2)
     return b
 
 
