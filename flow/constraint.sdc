@@ -19,7 +19,7 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__inv_4 -pin Y [get_ports ck]
 # ----------------------------------------------------------------------------
 # Each t[k] comes from a minimum NAND2 of its slice's SR latch.
 set_driving_cell -lib_cell sky130_fd_sc_hd__nand2_1 -pin Y [get_ports {t[*]}]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2   -pin X [get_ports {tm sel[*] rst_n}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2   -pin X [get_ports {tm sel[*] rst_n pd}]
 
 # ----------------------------------------------------------------------------
 # Inputs
@@ -39,16 +39,25 @@ set_input_delay -clock ck -min 0.0 [get_ports {tm sel[*]}]
 set_max_delay 10.0 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
+# pd is asynchronous to ck as well, bounded the same way.
+set_max_delay 10.0 -ignore_clock_latency -from [get_ports pd]
+set_false_path -hold -from [get_ports pd]
+
+# pd and rst_n reach wake through gates alone, and wake's output delay below
+# is taken off their bound, so that bound is raised by the same 10 ns.
+set_max_delay 20.0 -ignore_clock_latency -from [get_ports {pd rst_n}] -to [get_ports wake]
+
 # ----------------------------------------------------------------------------
 # Outputs
 # ----------------------------------------------------------------------------
 # The controller takes D at the ck rise after the register's fall, 20 ns
 # later, and half of that is left to its own input logic and the wire.
-set_output_delay -clock ck -max 10.0 [get_ports {d[*]}]
-set_output_delay -clock ck -min 0.0  [get_ports {d[*]}]
+set_output_delay -clock ck -max 10.0 [get_ports {d[*] rdy wake}]
+set_output_delay -clock ck -min 0.0  [get_ports {d[*] rdy wake}]
 
-# One kit gate input at the controller and up to about 300 um of wire
-set_load 0.05 [get_ports {d[*]}]
+# One kit gate input at the controller, or the bias's one inverter for wake,
+# and up to about 300 um of wire
+set_load 0.05 [get_ports {d[*] rdy wake}]
 
 # ----------------------------------------------------------------------------
 # Derates

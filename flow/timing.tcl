@@ -19,10 +19,10 @@ set_propagated_clock [all_clocks]
 report_parasitic_annotation -report_unannotated
 check_setup -verbose
 
-# rst_n is asynchronous, so it alone may lack an input delay.
+# rst_n and pd are asynchronous, so they alone may lack an input delay.
 foreach problem [sta::check_timing_cmd 1 1 1 1 1 1 1] {
     if {![string match "*missing set_input_delay*" [lindex $problem 0]]
-        || [lrange $problem 1 end] ne "rst_n"} {
+        || [lsort [lrange $problem 1 end]] ne {pd rst_n}} {
         error "check_setup: [join $problem { }]"
     }
 }

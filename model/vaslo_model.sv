@@ -145,7 +145,10 @@ module vaslo_model (
         .sel   (sel),
         .ck    (ck),
         .rst_n (rst_n),
-        .d     (d)
+        .pd    (1'b0),
+        .d     (d),
+        .rdy   (),
+        .wake  ()
     );
 
 endmodule

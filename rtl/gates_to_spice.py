@@ -14,8 +14,8 @@ SUPPLY_PINS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 KIT = "sky130A/libs.ref/sky130_fd_sc_hd"
 
 PORT_ORDER = ([f"t{k}" for k in range(1, 16)] + ["tm"]
-              + [f"sel{k}" for k in range(4)] + ["ck", "rst_n"]
-              + [f"d{k}" for k in range(4)])
+              + [f"sel{k}" for k in range(4)] + ["ck", "rst_n", "pd"]
+              + [f"d{k}" for k in range(4)] + ["rdy", "wake"])
 
 # Escaped names run to the next white space; plain ones may carry a bit.
 NAME = r"(?:\\\S+|[A-Za-z_][A-Za-z0-9_$]*(?:\s*\[\d+\])?)"

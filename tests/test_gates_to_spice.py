@@ -25,12 +25,15 @@ def load():
 def netlist(body, ports=None):
     ports = ports or """ input ck;
  input rst_n;
+ input pd;
  input tm;
  output [3:0] d;
+ output rdy;
+ output wake;
  input [3:0] sel;
  input [15:1] t;
 """
-    return f"""module vaslo_logic (ck, rst_n, tm, d, sel, t);
+    return f"""module vaslo_logic (ck, rst_n, pd, tm, d, rdy, wake, sel, t);
 {ports}
  wire \\next[0] ;
  wire net1;
@@ -39,7 +42,9 @@ endmodule
 """
 
 
-BUFFERS = "".join(f" sky130_fd_sc_hd__buf_2 b{k} (.A(t[{k + 1}]), .X(d[{k}]));\n" for k in range(4))
+BUFFERS = ("".join(f" sky130_fd_sc_hd__buf_2 b{k} (.A(t[{k + 1}]), .X(d[{k}]));\n" for k in range(4))
+           + " sky130_fd_sc_hd__buf_2 b4 (.A(t[5]), .X(rdy));\n"
+           + " sky130_fd_sc_hd__buf_2 b5 (.A(t[6]), .X(wake));\n")
 
 
 def test_cells_map_to_kit_pins_in_order():
@@ -76,7 +81,8 @@ def test_undriven_net_fails():
 
 def test_missing_port_fails():
     module = load()
-    ports = " input ck;\n input rst_n;\n output [3:0] d;\n input [3:0] sel;\n input [15:1] t;\n"
+    ports = (" input ck;\n input rst_n;\n input pd;\n output [3:0] d;\n output rdy;\n"
+             " output wake;\n input [3:0] sel;\n input [15:1] t;\n")
     with pytest.raises(module.MappingError, match="missing \\['tm'\\]"):
         module.build(netlist(BUFFERS, ports), SPICE, LIBERTY)
 
