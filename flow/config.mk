@@ -30,3 +30,11 @@ export HOLD_SLACK_MARGIN  = 0.1
 # ----------------------------------------------------------------------------
 export CORE_UTILIZATION   = 30
 export CORE_MARGIN        = 4
+
+# ----------------------------------------------------------------------------
+# Clock tree
+# ----------------------------------------------------------------------------
+# Thirteen registers on two clock nets need no large buffer. Left to itself
+# the flow builds both trees of clkbuf_16, which every whole-converter
+# testbench then simulates as transistors.
+export CTS_BUF_LIST       = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4

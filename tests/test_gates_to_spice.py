@@ -113,9 +113,10 @@ def test_foreign_cell_fails():
 # instead of its extracted layout, with nothing to say so.
 def test_cell_lists_hold_every_cell_of_the_built_logic():
     built = (ROOT / "build" / "logic" / "vaslo_logic.spice").read_text()
-    used = {word for line in built.splitlines() if line.startswith("x")
+    # An instance may wrap onto "+" lines, with its cell name on the last one.
+    used = {word for line in built.splitlines() if line.startswith(("x", "+"))
             for word in line.split() if word.startswith("sky130_fd_sc_hd__")}
-    assert used
+    assert {"sky130_fd_sc_hd__dfbbn_1", "sky130_fd_sc_hd__dfrtn_1"} <= used
     config = tomllib.loads((ROOT / "signoff" / "vaslo.toml").read_text())
     lists = [config["library"]["cells"]]
     lists += [bench["cell"] for bench in config["bench"] if isinstance(bench.get("cell"), list)]

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import importlib.util
+import re
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -41,3 +42,12 @@ def test_core_slices_on_their_own_taps():
         assert words[1:5] == ["vss"] * 4
     for block in ("vaslo_ladder", "vaslo_bias", "vaslo_clkdrv"):
         assert text.count(f" {block}\n") == 1
+
+
+def test_powerdown_testbench_knows_the_ready_count():
+    logic = (ROOT / "rtl" / "vaslo_logic.sv").read_text()
+    deck = (ROOT / "benches" / "powerdown.sp").read_text()
+    count = re.search(r"localparam int READY_CYCLES\s*=\s*(\d+);", logic)
+    design = re.search(r"^let ready_design = (\d+)$", deck, re.M)
+    assert count and design
+    assert int(design.group(1)) == int(count.group(1)) - 1

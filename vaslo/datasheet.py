@@ -49,7 +49,19 @@ METAL_LAYERS = {(67, 20), (68, 20), (69, 20), (70, 20), (71, 20)}
 # missing input of any other section stops the datasheet.
 NEEDED = ("header", "description", "ports", "conditions", "results")
 MAY_BE_ABSENT = ("static_linearity", "thresholds", "offset", "spectrum", "test_mode", "noise",
-                 "error_probability", "layout")
+                 "error_probability", "layout", "power_down")
+
+LOGIC_SOURCE = "rtl/vaslo_logic.sv"
+IBIAS = 10e-6
+
+
+def ready_count(text):
+    """The logic's READY_CYCLES: falls of the latch clock from PD falling to RDY."""
+    found = re.search(r"localparam\s+int\s+READY_CYCLES\s*=\s*(\d+)\s*;", text)
+    if not found:
+        raise DatasheetError(f"{LOGIC_SOURCE}: no READY_CYCLES")
+    return int(found.group(1))
+
 
 # Benches that run a command rather than a deck leave no netlist to read.
 COMMAND_SOURCES = {"logic": "RTL", "flow": "routed layout"}
@@ -1106,6 +1118,24 @@ class Datasheet:
         if sorted(wires) != ["vrefh", "vrefl"]:
             raise DatasheetError(f"{self.relative(path)}: no vrefl and vrefh wires")
         return wires
+
+    # ---- 9. power-down
+    def power_down(self):
+        rows = []
+        runs = self.run_per_corner("powerdown")
+        for corner in self.corners:
+            current, wake, ready, codes = self.log_figures(
+                runs[corner] / "run.log", "pd_current_ua", "wake_cycles", "ready_cycle",
+                "ready_codes_ok")
+            rows.append([corner, f"{current:.2f}", f"{wake:g}", f"{ready:g}", f"{codes:g}"])
+        worst_current = max(rows, key=lambda row: float(row[1]))
+        worst_wake = max(float(row[2]) for row in rows)
+        count = ready_count(read_text(self.project / LOGIC_SOURCE))
+        return self.fill("power_down", dict(
+            ready_count=count, ready_count_less_one=count - 1,
+            source=bench_source(self.run, "powerdown"), power_rows=rows,
+            worst_current_ua=float(worst_current[1]), worst_current_corner=worst_current[0],
+            ibias_ua=IBIAS * 1e6, worst_wake=worst_wake, worst_wake_ns=worst_wake * PERIOD * 1e9))
 
     # ---- assembly
     def fill(self, name, figures):

@@ -19,8 +19,10 @@ Every whole-converter testbench simulates the core's extraction, and the
 one-slice testbenches the slice drawn alone. The logic is the stock OpenROAD
 flow's final netlist, with its port buffers and clock tree, simulated as the
 kit's standard cells extracted from the kit's own layouts. Only the 15
-comparator outputs and ckd, between the core and the logic, are still
-estimated capacitances.
+comparator outputs, ckd and wake, between the core and the logic, are still
+estimated capacitances. A power-down input (PD) stops both clocks and the
+preamp tails, and a ready output (RDY) tells when the tails have settled
+again (section 4.1).
 
 ## 1. Block diagram
 
@@ -33,6 +35,7 @@ estimated capacitances.
  │ VIN ──► slice 1   ...    slice 15         preamp -> StrongARM ->  ├─ t1..t15 ─► vaslo_logic (kit cells): ones count,
  │   dummy              (x15)            dummy  buffers -> SR latch  │             TM/SEL mux, 4-bit register on CK fall
  │ IBIAS ─► vaslo_bias ─► vbn   CK ─► vaslo_clkdrv ─► ckl            ├─ ckd ─────► RST_N, TM, SEL[3:0]            ─► D[3:0]
+ │ PD ──────► bias, clock driver                 fast charge ◄─ wake ─┤◄─ wake ─── PD, wake count                   ─► RDY
  └───────────────────────────────────────────────────────────────────┘
 ```
 
@@ -61,6 +64,8 @@ The following table lists the ports of `vaslo_adc`.
 | RST_N | in | CMOS, low active | asynchronous clear of the output register |
 | TM, SEL[3:0] | in | CMOS | TM = 1: D0 is comparator SEL (1 to 15), D[3:1] = 0; SEL = 0 reads 0 |
 | D[3:0] | out | CMOS | ones count of t[15:1], taken on CK fall, held one cycle |
+| PD | in | CMOS, high = off | power-down: both clocks stop low, the tails go off, D is held |
+| RDY | out | CMOS | high once the tails have settled after PD falls; D is valid only while it is high |
 | VDD, VSS | supply | 1.62 to 1.98 V | one supply, -40 to 125 C |
 
 Comparator k trips when VIN > VREFL + k (VREFH - VREFL) / 16, so code k spans
