@@ -51,3 +51,12 @@ def test_powerdown_testbench_knows_the_ready_count():
     design = re.search(r"^let ready_design = (\d+)$", deck, re.M)
     assert count and design
     assert int(design.group(1)) == int(count.group(1)) - 1
+
+
+def test_bias_wake_testbench_drops_wake_with_rdy():
+    logic = (ROOT / "rtl" / "vaslo_logic.sv").read_text()
+    deck = (ROOT / "benches" / "biaswake.sp").read_text()
+    count = int(re.search(r"localparam int READY_CYCLES\s*=\s*(\d+);", logic).group(1))
+    source = re.search(r"^vwake .*pwl\((.*)\)$", deck, re.M).group(1).split()
+    falls = [float(source[i].rstrip("n")) for i in range(0, len(source), 2)]
+    assert falls[-2] == 280 + 40 * (count - 1) + 0.5
