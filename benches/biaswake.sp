@@ -12,10 +12,10 @@ vin     vin      0        1.1
 * PD and wake as the logic drives them
 * PD rises at 110 ns and falls at 275 ns, 5 ns before a CK fall, as in the
 * powerdown testbench. The logic raises wake as PD falls and drops it with
-* RDY on the READY_CYCLES-th (ninth) fall of the latch clock, at 600 ns.
+* RDY on the READY_CYCLES-th (tenth) fall of the latch clock, at 640 ns.
 vpd     pd_src   0        pwl(0 0 110n 0 110.2n {vdd} 274.8n {vdd} 275n 0)
 rpd     pd_src   pd       50
-vwake   wake_src 0        pwl(0 0 275.2n 0 275.4n {vdd} 600.5n {vdd} 600.7n 0)
+vwake   wake_src 0        pwl(0 0 275.2n 0 275.4n {vdd} 640.5n {vdd} 640.7n 0)
 rwake   wake_src wake     200
 
 xbias   ibias vbn pd wake vdd 0 vaslo_bias

@@ -35,7 +35,7 @@ xrep6  rep_drain vbn_copy 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd
 * at ff_1v98_125, read the same 128 codes there at reltol 1e-3 as at the
 * sign-off options' 1e-4 (whole-converter records, section 3).
 .options reltol=1e-3
-.tran 0.1n 1500n 0 0.5n
+.tran 0.1n 1540n 0 0.5n
 
 .control
 save v(d0) v(d1) v(d2) v(d3) v(rdy) v(vin) v(pd) xadc.xcore.vbn i(vrep) vdd#branch
@@ -59,9 +59,9 @@ let half   = supply / 2
 let pd_rise  = 110n
 let pd_fall  = 275n
 let wake_ck  = 260n
-let ncycle   = 31
+let ncycle   = 32
 * the logic's READY_CYCLES less one
-let ready_design = 8
+let ready_design = 9
 
 * VIN: code 11's centre before power-down and until three cycles after the
 * designed first ready decision, because the tail current moves by about

@@ -14,8 +14,11 @@ module vaslo_logic (
     output logic        wake
 );
 
-    // Falls of ck from pd falling to rdy
-    localparam int READY_CYCLES = 9;
+    // Falls of ck from pd falling to rdy. The tails settle within 8 cycles
+    // at the slowest corner (powerdown testbench), and a pd fall just before
+    // a ck fall makes its truncated cycle the count's first, so rdy offers
+    // cycle 9 at the earliest: one cycle in hand.
+    localparam int READY_CYCLES = 10;
     localparam int WIDTH        = $clog2(READY_CYCLES + 1);
 
     // ------------------------------------------------------------------------

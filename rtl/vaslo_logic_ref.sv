@@ -3,7 +3,7 @@
 // ----------------------------------------------------------------------------
 
 module vaslo_logic_ref #(
-    parameter int READY_CYCLES = 9
+    parameter int READY_CYCLES = 10
 ) (
     input  logic [15:1] t,
     input  logic        tm,

@@ -6,7 +6,7 @@
 module vaslo_logic_tb;
 
     localparam realtime     PERIOD       = 40.0;
-    localparam int          READY_CYCLES = 9;      // the logic's own value
+    localparam int          READY_CYCLES = 10;     // the logic's own value
     localparam logic [15:1] ALL_ONES     = '1;
     localparam int          SHOWN        = 20;
     localparam int          RANDOMS      = 32;
