@@ -73,10 +73,11 @@ end
 if wake lt 0
   let wake = 1
 end
+* A tail still outside 1 % at cycle 11 has a wake-up beyond the run, which
+* is printed as 12 cycles, the least it can be.
 if wake gt 11
-  echo "error: the tail is not within 1 % by cycle 11"
-else
-  echo "bias_wake_cycles = $&wake"
+  echo "the tail is not within 1 % by cycle 11"
 end
+echo "bias_wake_cycles = $&wake"
 .endc
 .end

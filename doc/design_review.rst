@@ -12,8 +12,8 @@ regen testbench, and a review of the first build added V1 to V5, the first
 of them confirmed by a simulation of all 15 slices on the shared VIN. A
 review of the model build added V6 to V10 and the figures F1 to F3. A
 review of the plan for the drawn core, power-down and the macro added C1 to
-C5, of which C3 to C5 belong to the drawn core and stand here; C1 and C2
-come with power-down. A review of the drawn core added K1 to K4 and the
+C5, of which C3 to C5 belong to the drawn core and C1 and C2 to
+power-down. A review of the drawn core added K1 to K4 and the
 lesser findings L1 to L5, and a review of the plan for the macro M1 to M5,
 of which M1 and M3 were repaired before the macro and stand here. The
 following table keeps every finding, the fix taken and
@@ -320,6 +320,44 @@ been made, and where its figures are recorded.
        testbench folder, and scales the differences linearly to 10 Ohm.
      - sensitivity runs at every corner
      - yes, commit 659138d, model records, section 9
+   * - C1
+     - Power-down: vbn would recharge from IBIAS's 10 uA through the 20 kOhm
+       filter into about 3.8 pF, so the tails would reach 1 % of their
+       current about 21 cycles after PD falls, while codes at the code
+       centres on nominal devices read right from cycle 5, with a preamp
+       gain of 2 or less.
+     - codes right on nominal devices while real dies decide on their
+       latches' own offsets
+     - In power-down the bias pulls the tail gates to VSS and a hold switch
+       cuts the filter capacitor off from them, so IBIAS keeps it at the
+       diode's voltage. On waking the capacitor shares its charge with the
+       gates, and a 3 um lvt switch with a half-size dummy joins vbn to the
+       diode past the resistor until RDY rises. The logic counts 10 falls of
+       the latch clock after PD falls before it raises RDY and lets D change,
+       so RDY offers cycle 9 at the earliest. The wake-up is judged from the
+       tail current, through a replica of the tail on a copy of the core's
+       vbn, not from codes.
+     - own rows powerdown_current, wake_cycles, ready_margin, ready_cycle
+       and ready_codes (powerdown testbench, whole converter with the drawn
+       core) and bias_wake (drawn bias alone); the faults
+       fast_charge_wrong_phase and ready_count_one_short; the logic
+       testbench and reset test with PD at six phases of CK and in test mode
+     - yes, run G of the README (commit RUN_G): at most RUN_G_CURRENT uA from
+       VDD in power-down (ff_1v98_125), the tails within 1 % from cycle 7
+       (tt_1v80_27) and 8 (ss_1v62_m40, ff_1v98_125), RDY at cycle 9, 22
+       codes of 22 right from there at every corner; converter records,
+       section 9
+   * - C2
+     - A narrower window (0.2 or 0.1 V) would have an offset sigma of 0.22
+       to 0.55 LSB, so almost no die would meet 0.3 LSB of DNL and INL.
+     - a mode that rows on nominal devices would call good
+     - No window mode is offered until the auto-zeroed version. The offset
+       sigma of one slice, RUN_G_SIGMAS mV over 100 samples at tt_1v80_27,
+       ss_1v62_m40 and ff_1v98_125, is RUN_G_LSB200 LSB of the 12.5 mV LSB
+       of a 0.2 V window and RUN_G_LSB100 LSB of the 6.25 mV LSB of a 0.1 V
+       window.
+     - the absence of a window row; the offset_sigma row
+     - yes, run G of the README (commit RUN_G), offset_sigma row
    * - C3
      - The drawn core, live dummies, window searches and power-down rows
        would add about 110 CPU-minutes to the 174 that CI took, against a

@@ -223,6 +223,22 @@ every part of the specification not built yet.
 scipy, gdstk and pytest, pinned in `requirements.txt`) into the Python that
 runs them, so a new virtual environment serves as it is.
 
+### 4.1 Power-down
+
+With PD high the clock driver holds both latch and logic clocks low and the
+bias pulls the preamp tails' gates to VSS, while its filter capacitor, cut
+off from them, stays charged from IBIAS. When PD falls the capacitor shares
+its charge with the tail gates, and a fast-charge switch joins them to the
+bias diode past the filter resistor until the logic raises RDY, on the 10th
+fall of the latch clock after PD falls. D holds its last code through
+power-down and changes first on that fall. A controller keeps CK running,
+takes PD low, waits for RDY and uses D only while RDY is high. IBIAS must
+keep flowing in power-down, because it holds the filter capacitor at its
+operating point. At power-up PD is held high while VDD and IBIAS come up
+and for at least 1 us after. RST_N alone marks the converter ready, because
+it takes the bias as settled. The datasheet, section 9, gives the current in
+power-down and the wake-up at every corner.
+
 ## 5. Repository
 
 The following table lists where each part lives.
