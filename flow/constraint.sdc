@@ -33,6 +33,12 @@ set_input_delay -clock ck -min 0.0 [get_ports {t[*]}]
 set_input_delay -clock ck -max 0.0 [get_ports {tm sel[*]}]
 set_input_delay -clock ck -min 0.0 [get_ports {tm sel[*]}]
 
+# A tester may also change TM and SEL at CK fall, which reaches this block up
+# to 0.41 ns before ck, the clock driver's copy of CK, falls (sellead
+# testbench, ss_1v62_m40). Their hold is therefore timed against ck fall
+# from 0.45 ns before it, so the register still takes the old value.
+set_input_delay -clock ck -clock_fall -min -0.45 -add_delay [get_ports {tm sel[*]}]
+
 # rst_n is asynchronous to ck. Its path to the register's reset pins is
 # bounded at a quarter period instead of timed against ck, and has no removal
 # check.

@@ -10,7 +10,7 @@ module vaslo_model_tb;
 
     real        vin = 0.0;
     logic       ck = 1'b0;
-    logic       rst_n = 1'b0;
+    logic       rst_n = 1'b1;
     logic       tm = 1'b0;
     logic [3:0] sel = 4'd0;
     logic [3:0] d;
@@ -35,7 +35,13 @@ module vaslo_model_tb;
         #(PERIOD / 2) ck = 1'b0;
     end
 
-    initial #5 rst_n = 1'b1;
+    // Reset falls after time 0, because an asynchronous set that is low from
+    // the start gives Verilator no edge, and the logic would then count its
+    // wake-up before it offers a code.
+    initial begin
+        #1 rst_n = 1'b0;
+        #4 rst_n = 1'b1;
+    end
 
     logic [3:0] code [int];
 
