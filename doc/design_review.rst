@@ -264,7 +264,7 @@ been made, and where its figures are recorded.
        file (deadline), which the model testbench writes from a constant
        with its derivation. With the regen figures of the run of 7547bea
        the largest P_E is 4.3e-69 (ss_1v62_m40, 125 C) against 2.0e-119
-       with T/2, and 4.8e-69 in run F of the README (commit afb3737).
+       with T/2, and 4.8e-69 in run F (commit afb3737).
      - flow testbench (t_setup_slack_ns); datasheet, section 7; the model's
        window parameter at every corner; unit tests of the window
      - yes, make flow and model testbench runs of commit 659138d, model
@@ -292,7 +292,7 @@ been made, and where its figures are recorded.
      - model testbench, every corner; datasheet, section 4.2
      - yes, model testbench runs of commit 659138d, model records, section 8;
        on the drawn core (run of 0403f6b) 0.019 LSB DNL and 0.015 LSB INL
-       at ff_1v98_125; in run F of the README (commit afb3737) 0.0073 and
+       at ff_1v98_125; in run F (commit afb3737) 0.0073 and
        0.0096 LSB at ff_1v98_125, datasheet, section 4.2
    * - F2
      - Endpoint INL hides the transfer function's offset and gain errors.
@@ -307,7 +307,7 @@ been made, and where its figures are recorded.
      - model testbench, every corner; datasheet, section 4.2
      - yes, model testbench runs of commit 659138d, model records, section 8;
        on the drawn core (run of 0403f6b) +0.18 to +0.53 mV and -1.39 to
-       -1.53 mV; with the references' equal wires in run F of the README
+       -1.53 mV; with the references' equal wires in run F
        (commit afb3737) +0.34 to +0.57 mV and -1.48 to -1.71 mV, datasheet,
        section 4.2
    * - F3
@@ -342,7 +342,7 @@ been made, and where its figures are recorded.
        core) and bias_wake (drawn bias alone); the faults
        fast_charge_wrong_phase and ready_count_one_short; the logic
        testbench and reset test with PD at six phases of CK and in test mode
-     - yes, run G of the README (commit RUN_G): at most RUN_G_CURRENT uA from
+     - yes, run G of the README (commit 85e64a3): at most 22.5 uA from
        VDD in power-down (ff_1v98_125), the tails within 1 % from cycle 7
        (tt_1v80_27) and 8 (ss_1v62_m40, ff_1v98_125), RDY at cycle 9, 22
        codes of 22 right from there at every corner; converter records,
@@ -352,12 +352,12 @@ been made, and where its figures are recorded.
        to 0.55 LSB, so almost no die would meet 0.3 LSB of DNL and INL.
      - a mode that rows on nominal devices would call good
      - No window mode is offered until the auto-zeroed version. The offset
-       sigma of one slice, RUN_G_SIGMAS mV over 100 samples at tt_1v80_27,
-       ss_1v62_m40 and ff_1v98_125, is RUN_G_LSB200 LSB of the 12.5 mV LSB
-       of a 0.2 V window and RUN_G_LSB100 LSB of the 6.25 mV LSB of a 0.1 V
+       sigma of one slice, 2.36, 2.09 and 2.96 mV over 100 samples at tt_1v80_27,
+       ss_1v62_m40 and ff_1v98_125, is 0.17 to 0.24 LSB of the 12.5 mV LSB
+       of a 0.2 V window and 0.33 to 0.47 LSB of the 6.25 mV LSB of a 0.1 V
        window.
      - the absence of a window row; the offset_sigma row
-     - yes, run G of the README (commit RUN_G), offset_sigma row
+     - yes, run G of the README (commit 85e64a3), offset_sigma row
    * - C3
      - The drawn core, live dummies, window searches and power-down rows
        would add about 110 CPU-minutes to the 174 that CI took, against a
@@ -423,7 +423,7 @@ been made, and where its figures are recorded.
      - the model testbench's search of all 15 comparators, every corner;
        the thresholds table of the datasheet gives each comparator's
        distance from the mean of its neighbours
-     - yes, run F of the README (commit afb3737): comparators 2 to 14 within
+     - yes, run F (commit afb3737): comparators 2 to 14 within
        0.05 mV of the mean of their neighbours at tt_1v80_27 and
        ss_1v62_m40 and 0.10 mV at ff_1v98_125, comparator 8 at 0.00 mV,
        datasheet, section 4.2; note on the ckl spine
@@ -441,7 +441,7 @@ been made, and where its figures are recorded.
        tt_1v80_27). The SEL-lead testbench, the one-slice fixture (14/15 of
        it) and the layout script's estimate take 400 fF.
      - ckl_rise, ckl_fall in ``signoff/core.toml``
-     - yes, run F of the README (commit afb3737): rise at most 121.5 ps
+     - yes, run F (commit afb3737): rise at most 121.5 ps
        (ss_1v62_m40, -40 C), fall at most 111.5 ps (ss_1v62_m40, 125 C),
        layout records, section 6
    * - K3
@@ -457,7 +457,7 @@ been made, and where its figures are recorded.
        mode's 6.25 mV left to the tap's shift).
      - ``make layout``; tap_shift in ``signoff/periphery.toml``; the
        datasheet's offset and gain errors
-     - yes, run F of the README (commit afb3737): 656 and 656 mOhm printed,
+     - yes, run F (commit afb3737): 656 and 656 mOhm printed,
        tap_shift at most 0.90 mV (ff_1v98_125), offset error +0.34 to
        +0.57 mV and gain error -1.48 to -1.71 mV, datasheet, section 4.2;
        layout records, section 5
@@ -477,7 +477,7 @@ been made, and where its figures are recorded.
        1 comparator of 15 right under the patch.
      - the fault tap_order_reversed; tests/test_modelbench.py with the logs
        of the searches on the reversed taps
-     - yes, run F of the README (commit afb3737): core_decisions 15 of 15,
+     - yes, run F (commit afb3737): core_decisions 15 of 15,
        the fault tap_order_reversed caught by that row, the patched core
        reading 1 of 15; model records, section 6;
        the logs in tests/cases that end in _reversed_taps.log
@@ -487,7 +487,7 @@ been made, and where its figures are recorded.
      - a wrong read taken silently
      - Every measure is preset to -1, and a failed one voids the run.
      - both decks
-     - yes, run F of the README (commit afb3737); tests/test_modelbench.py
+     - yes, run F (commit afb3737); tests/test_modelbench.py
    * - L2
      - The tail-spread row assumed VSS fed at the bus centre and left out
        the single via and via2 cut at each slice edge.
@@ -497,7 +497,7 @@ been made, and where its figures are recorded.
        the cut at each slice edge (4.5 and 3.41 Ohm, the kit's), which adds
        the same 0.24 mV under every tail.
      - ``make layout``; tail_spread
-     - yes, run F of the README (commit afb3737): largest drop 0.27 mV
+     - yes, run F (commit afb3737): largest drop 0.27 mV
        (slice 1), tail spread at most 0.48 %, layout records, section 5
    * - L3
      - The printed ckl delays left out the wire and the single via3 and
@@ -507,7 +507,7 @@ been made, and where its figures are recorded.
        takes the net's lumped load from the clkedge testbench, the strap's
        squares, the feed's 12-cut via3 array and each riser's via3.
      - ``make layout``
-     - yes, run F of the README (commit afb3737): 1.0, 2.9 and 3.6 ps to
+     - yes, run F (commit afb3737): 1.0, 2.9 and 3.6 ps to
        slices 1, 8 and 15, layout records, section 5
    * - L4
      - The datasheet printed the last regen run's decision delay (0.568 ns)
@@ -516,7 +516,7 @@ been made, and where its figures are recorded.
      - The generator reads the input delay from the constraints alone, and
        a test reads the three numbers back from its text.
      - tests/test_datasheet.py; ``make datasheet``
-     - yes, run F of the README (commit afb3737): 4 ns plus 7.935 ns,
+     - yes, run F (commit afb3737): 4 ns plus 7.935 ns,
        datasheet, section 7
    * - L5
      - The converter records named the run before the core for several
@@ -544,7 +544,7 @@ been made, and where its figures are recorded.
        flow's.
      - the flow and logic testbenches; tests/test_gates_to_spice.py checks
        that every kit cell of the built netlist is listed with its layout
-     - yes, run F of the README (commit afb3737): logic testbench 0
+     - yes, run F (commit afb3737): logic testbench 0
        failures and 0 unknown outputs on the RTL and the flow's netlist,
        logic records, sections 1, 2 and 5
    * - M3

@@ -276,7 +276,7 @@ be574d4    306.0       50.7        2          core, slice, vaslo PASS (3 faults
 afb3737    269.5       39.6        0          core, periphery, slice, vaslo
                                               PASS (vaslo 30 rows and 2
                                               faults, core 3 rows and 2
-                                              faults); run F of the README
+                                              faults); run F
 733b0b7    269.5       40.2        0          the same verdicts and figures;
                                               changes in documents only
                                               since afb3737
@@ -367,3 +367,69 @@ that needs them, drew the layouts and ran the ramp at tt_1v80_27 in four
 parts (DNL 0 LSB, INL 0.0001 LSB) in 9.9 minutes of wall time and 26.9
 CPU-minutes. ``make test`` ran in the same way inside the runs of be574d4
 and afb3737 above, whose ``.ci/run`` installs nothing into Python itself.
+
+7. Runs with power-down
+=======================
+
+The runs of this section were made on the machine of section 6 in the same
+way. They add the powerdown testbench (whole converter with the drawn core,
+38 cycles at each corner), the bias wake-up testbench of the periphery
+configuration, the ready-count fault (the powerdown testbench once more, at
+tt_1v80_27, after the flow), and a logic netlist of 1288 to 1360
+transistors against 900.
+
+=========  ==========  ==========  =========  ===================================
+Commit     CPU (min)   Wall (min)  Exit       Verdicts
+=========  ==========  ==========  =========  ===================================
+d3bb97f    424.6       75.8        2          core, slice PASS; periphery FAIL:
+                                              the fast-charge fault voided its
+                                              row (note); vaslo FAIL:
+                                              testmode_sel_at_fall read 5 of 9
+                                              (note on SEL at CK fall); model
+                                              SNDR 18.3 dB (note on the model's
+                                              reset)
+132bd6a    .           .           stopped    stopped after 16 minutes, since
+                                              it held the same logic
+85e64a3    437.9       71.8        0          core, periphery, slice, vaslo
+                                              PASS (vaslo 37 rows and 3
+                                              faults, periphery's fault
+                                              caught); run G
+=========  ==========  ==========  =========  ===================================
+
+The CPU minutes are 25239 s of user and 240 s of system time for d3bb97f,
+and 26086 s and 186 s for 85e64a3. The run of 132bd6a was started
+while that of d3bb97f ran its last fault, and stopped; the last 16 minutes
+of d3bb97f's wall time shared the machine with it.
+
+A sampler read the CPU time of every ngspice process of the run of d3bb97f
+from ``/proc`` every 10 s, as in section 6. It could name the testbench of
+each deck run, but not of the ramp's and the model's runs, which are
+started from their own folders, so those stand in the last row with every
+other process of the run, the run's CPU time less the named rows. The
+following table gives it in CPU-minutes, beside the run of 733b0b7
+(section 6).
+
+===============================  ============  ============
+Testbench                        d3bb97f       733b0b7
+===============================  ============  ============
+testmode                         39.7          29.8
+powerdown                        32.2          .
+convert                          31.3          20.7
+sellead                          29.8          16.8
+ready-count fault (powerdown)    11.1          .
+offset (sampled)                 12.1          8.3
+clkedge                          9.0           7.5
+regen                            7.3           5.9
+power                            6.4           3.9
+bias wake-up                     0.1           .
+the rest: ramp, model, others   242.2         176.6
+===============================  ============  ============
+
+Every whole-converter testbench took 35 to 80 % more CPU time than in the
+run of 733b0b7. The logic's netlist grew from 900 to 1288 transistors in
+that run, and its two clock trees and the clock-gated output register
+switch every cycle. The powerdown testbench and its fault add about 43
+CPU-minutes. The budget of 200 CPU-minutes and the aim of 30 minutes of
+wall time are not met; signoff/pending lists both, with this run as the
+fourth attempt. No run here splits the growth between the logic's size and
+its clock trees, and the concurrency cap of section 6 was not tried.

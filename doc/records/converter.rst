@@ -251,7 +251,7 @@ bisected on the whole converter too while the core was being drawn (375 ps
 at tt_1v80_27, in a run whose commit is not recorded), but that took 26
 CPU-minutes over the three corners, and it left for the lighter testbench
 (note on CI's CPU with the drawn core). The following table gives the
-figures of run F of the README (commit afb3737), in which the logic is the
+figures of run F (commit afb3737), in which the logic is the
 flow's final netlist, and the leads of run D, with the Yosys netlist.
 
 ===========  ========  ==========  ========  ==========  ========  ========
@@ -274,6 +274,16 @@ corners, but only because the mux path is longer than the clock lag: a
 tester whose SEL leads its CK fall by more than 100 ps at ff_1v98_125 takes
 the next comparator's bit and rejects a good comparator. Changing SEL at CK
 rise leaves about 20 ns of slack on both sides.
+
+With power-down the output register runs on a clock gated by pd, which
+arrives later, and in the run of d3bb97f SEL changing at CK fall read 5 of
+9 at every corner (note on SEL at CK fall behind a gated clock). Since
+commit 85e64a3 the flow holds TM and SEL against ck fall from 0.45 ns
+before it. In run G (commit 85e64a3) SEL changing at CK fall read 9 of 9 at
+every corner, with a ckd lag of 295, 410 and 243 ps in the sellead
+testbench, and the largest SEL lead that still reads right is 1125 ps at
+ff_1v98_125, 1150 ps at ss_1v62_m40 and 1.6 ns or more at tt_1v80_27, the
+top of the bisection.
 
 6. Power
 ========
@@ -351,3 +361,47 @@ ff_1v98_125  15    -0.902      -0.371      -0.039
 Every hysteresis is one bisection step of 0.04 mV, so none is resolved,
 against the 0.2 mV of the one-slice row hysteresis. The six runs took
 2258 CPU-seconds, side by side.
+
+9. Power-down
+=============
+
+The powerdown testbench (``benches/powerdown.sp``) holds the whole converter
+with the drawn core and the flow's netlist of the logic. VIN sits at code
+11's centre. PD rises 10 ns into the high phase of CK that starts at 100 ns
+and falls at 275 ns, 5 ns before a CK fall, so that the truncated high phase
+is the ready count's first cycle and RDY offers the earliest decision that
+any phase of PD can give. The current from VDD is averaged over two cycles
+from 60 ns after PD rises, with IBIAS's 10 uA, which the bench draws from
+VDD, taken out. The tail current is read through six tail units on a copy of
+the core's vbn, 0.5 ns before every CK rise after PD falls, against its
+value before PD rises, with VIN held until three cycles after the first
+ready decision (note on the tail current following VIN). Then come tap 8
+plus and minus 1 mV and the 16 code centres. The following table gives run
+G of the README (commit 85e64a3).
+
+===========  ============  ===========  ============  ========  ========  ========
+Corner       VDD current   Tail within  First ready   Margin    Codes     Held
+             in PD (uA)    1 % (cycle)  decision                right     reads
+                                        (cycle)                 (of 22)   (of 13)
+===========  ============  ===========  ============  ========  ========  ========
+tt_1v80_27   0.84          7            9             2         22        13
+ss_1v62_m40  0.69          8            9             1         22        13
+ff_1v98_125  22.55         8            9             1         22        13
+===========  ============  ===========  ============  ========  ========  ========
+
+The held reads are D and RDY read once a cycle from 25 ns after PD rises
+until RDY rises: D at the code taken before power-down and RDY low in
+every one. Leakage is most of the current in power-down. The bias
+wake-up testbench of the periphery configuration (``benches/biaswake.sp``)
+drives the drawn bias and 15 preamp schematics with PD and wake as the logic
+does and reads the tail within 1 % from cycle 7 (tt_1v80_27, ff_1v98_125)
+and 8 (ss_1v62_m40) in the same run.
+
+With PD held high, IBIAS brings the filter capacitor within 0.5 mV of its
+final voltage in 0.42, 0.40 and 0.44 us at tt_1v80_27, ss_1v62_m40 and
+ff_1v98_125 from 0 V (the bias and 15 preamp schematics of commit a7d8a7f,
+unchanged since, plain ngspice outside CI), so the datasheet asks for PD high for at least
+1 us after IBIAS comes up. The first design of the bias and its switches
+was tried on schematics in plain ngspice, outside CI; the notes on the
+wake-up slewed from IBIAS, on the bias switches at ss and on the
+fast-charge kick give those runs.

@@ -120,8 +120,22 @@ The ckl rise and fall into 0.4 pF are 128 ps at worst (ss_1v62_m40, -40 C
 for the rise and 125 C for the fall) against the 150 ps of their own rows.
 The ladder was first drawn as one 101 um row with alternating segments. It
 is now drawn at the slice pitch for the core (section 5), and its size, LVS
-and wiring in the table are those of run D of the README.
-The bias and the clock driver are unchanged since the run of 9c14844.
+and wiring in the table are those of run D.
+
+For power-down the bias gained a row over its filter resistor, in the
+corner that the clock driver leaves free: the pd inverter, the pull-down,
+the hold switch, the fast-charge switch with its dummy and the wake
+inverter, the three lvt switches under one lvtn implant, with their own
+vdd and vss rails. The capacitor's top plate is now vcap, and vbn leaves
+the hold switch. The bias grew to 43.7 x 42.0 um. The clock driver's first
+inverter became a NAND of ck and pdb with its own pd inverter, 3 um wider,
+and the core moves it left by as much, so ckl and ckd stay where they were.
+``layout/lvs.tcl`` now drops shorted dummies from both netlists in
+``make extract``, as netgen could not match the bias's dummy switch
+otherwise; signoff's own LVS compares it. In run G of the README (commit
+85e64a3) ``signoff run signoff/periphery.toml`` matched the bias's 11
+devices and 6 ports and the clock driver's 16 devices and 6 ports, with
+no DRC violation in KLayout's deck or Magic's.
 
 5. Analog core
 ==============
@@ -163,30 +177,34 @@ ckl            from the clock driver at the array's left end down a 2 um
                slice and both dummies and lands by one via3 on both clock
                risers of each live slice, so that no slice carries more
                of ckl than its neighbours
-vbn            met4 from the bias capacitor's top plate into slice 1's vbn
-               line, then the abutted line
+vbn            met4 from the bias's vbn pin, round the capacitor's top
+               edge and under the dummy into slice 1's vbn line, then the
+               abutted line
+pd, wake       pd on met2 from the left edge to the clock driver with a met3
+               drop to the bias, wake on met3 down from the top edge, which
+               faces the logic, to the bias
 t1..t15, ckd   met3 straight up to the edge that faces the logic
 =============  ===============================================================
 
 The following table gives the checks of the core from ``signoff run
-signoff/core.toml`` in run F of the README (commit afb3737) and from
+signoff/core.toml`` in run G (commit 85e64a3, with power-down) and from
 ``make extract CELL=vaslo_core``.
 
 =========================================  ========================================
 Check                                      Result
 =========================================  ========================================
 KLayout sky130 deck and Magic full DRC     no violation
-signoff LVS (Magic extraction, netgen)     828 devices and 23 ports match
+signoff LVS (Magic extraction, netgen)     840 devices and 25 ports match
 ``make extract``, Magic full DRC           0 errors
 ``make extract``, netgen LVS               netlists match
-C-only extraction                          2608 fF of wiring
+C-only extraction                          2642 fF of wiring
 planted fault core_jumpers_one_short       caught by LVS
 =========================================  ========================================
 
 The following table gives the wiring capacitance of the core's own nets in
 the C-only extraction that the whole-converter testbenches simulated, from
 ``signoff sim signoff/vaslo.toml convert`` on commit 02214dc (the ckl spine)
-and from the extraction of run F of the README (commit afb3737, the ckl
+and from the extraction of run F (commit afb3737, the ckl
 strap), against the estimates that the top level carried before the core was
 drawn.
 
@@ -253,7 +271,7 @@ core's is printed, so that the testbenches that do not hold the core (the
 SEL-lead testbench, the one-slice fixture) and the layout script's estimate
 can load ckl with it. The same run reads the 15 comparators' first decision
 (row core_decisions, typical corner only). The following table gives the
-figures of run F of the README (commit afb3737).
+figures of run F (commit afb3737).
 
 =====================  ============  ============  ================  =============
 Corner                 Rise (ps)     Fall (ps)     Matching load     Decisions

@@ -5,7 +5,7 @@ VASLO logic records
 Each section names the whole sign-off run behind its figures,
 ``signoff run signoff/vaslo.toml`` in a clean clone through ``.ci/run``: the
 run of 7547bea, before the analog core was drawn and while the testbenches
-simulated the project's own Yosys netlist, or run F of the README (commit
+simulated the project's own Yosys netlist, or run F (commit
 afb3737), in which every testbench simulates the stock flow's final
 netlist. The logic testbench and the flow are command testbenches that no
 analog corner bears on, so each runs once.
@@ -132,3 +132,64 @@ tree. On the convert testbench at tt_1v80_27 the larger netlist costs
 about 15 % more CPU time. Two variants of the flow were tried and left: port
 buffers of ``buf_2`` cut the SEL lead before CK fall to 75 ps at
 tt_1v80_27, and an area-driven ABC script gave 111 cells.
+
+6. Power-down
+=============
+
+The logic gained the input pd and the outputs rdy and wake. A 4-bit count
+of ck falls is cleared while pd is high, and rdy, a register that pd clears
+and RST_N sets, rises on the READY_CYCLES-th (10th) fall after pd falls. d
+loads on that fall and on every fall while rdy is high, and holds on every
+other, and its register's clock is ck or pd, so the fall that a pd rise cuts
+short never loads it. wake, the fast-charge switch's gate, is high from pd
+falling until rdy rises. The flow's SystemVerilog front end takes one
+asynchronous control per register, so rdy's register is the kit's
+``sky130_fd_sc_hd__dfbbn_1`` placed by name for synthesis and written as a
+plain register for the simulators.
+
+The self-checking testbench emulates the clock driver, so the logic's ck is
+CK and not pd with no delay, the harsher case. It enters and leaves
+power-down at 2, 10 and 19.5 ns into the high phase of CK and 1, 10 and 19 ns
+into the low phase, all 36 pairs in normal and in test mode, with short
+pulses down to 0.5 ns, a second pd during the count, and RST_N pulsed in
+power-down, as pd falls and during the count. It checks at every fall that
+d holds and wake is high until the 10th, then rdy high, wake low and d at
+that cycle's decision, compares every output with the reference every
+0.5 ns, and flags an unknown output after reset. The reset test adds two
+copies of the logic, one with pd and RST_N from power-up and one with pd
+alone. In run G of the README (commit 85e64a3) the testbench read
+``failures = 0`` over 179138 checks on the RTL and on the flow's netlist,
+and the reset test ``unknown_outputs = 0`` over 239 samples of each.
+
+Left to itself the flow built the clock trees of ck and of the register's
+gated clock from ``clkbuf_16`` cells, 1634 transistors in all, which every
+whole-converter testbench simulates. ``CTS_BUF_LIST`` in
+``flow/config.mk`` limits the trees to ``clkbuf_2`` and ``clkbuf_4``. The
+following table gives the netlist of run G against run F's.
+
+==============================  =============  ==============
+Netlist                         Cells          Transistors
+==============================  =============  ==============
+run F, without power-down       84             900
+clock trees unlimited           122            1634
+clkbuf_2 and clkbuf_4 (d3bb97f) 121            1288
+run G, TM and SEL held at fall  130            1360
+==============================  =============  ==============
+
+``flow/constraint.sdc`` bounds pd as it does rst_n (10 ns at most, no hold
+check), gives rdy and wake the output delay and load of d, and bounds the
+paths from pd and rst_n to wake at 20 ns, because wake's output delay
+left them no time otherwise. The output register's gated clock arrives
+later than ck's, so TM and SEL are also held against ck fall from 0.45 ns
+before it, the most by which a SEL edge at CK fall leads the clock
+driver's ckd (note on SEL at CK fall behind a gated clock), and the flow
+adds delay cells on them. In run G the flow testbench read a setup slack of
+5.849 ns and a hold slack of 0.160 ns at the slow and fast corners
+with the 5 % derate, 6.056 ns on the paths from t[15:1], and no
+violation.
+
+The planted fault ``tests/faults/ready_count_one_short.patch`` raises rdy
+and loads d on the 9th fall. It is aimed at the converter's own row
+ready_cycle, which reads RDY on transistors at the typical corner alone
+(converter records, section 9); the logic testbench also counts failures
+with it.

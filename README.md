@@ -72,61 +72,72 @@ Comparator k trips when VIN > VREFL + k (VREFH - VREFL) / 16, so code k spans
 one LSB (25 mV) and the code centres lie at 0.9125 V + k 25 mV. TM and SEL must
 change at CK rise and stay stable through the following CK fall, because the
 test mux sits ahead of a register whose clock arrives late through the clock
-driver. A SEL edge at CK fall still reads right, but SEL may lead CK fall by
-only 100 ps at ff_1v98_125 and 175 ps at tt_1v80_27 (run F of section 3).
+driver. A SEL edge at CK fall still reads right, because the flow holds TM
+and SEL against the register's clock, and the register keeps the old
+comparator's bit while SEL leads CK fall by up to 1125 ps at ff_1v98_125,
+1150 ps at ss_1v62_m40 and at least 1.6 ns at tt_1v80_27 (run G of section
+3).
 VIN is meant to change at CK fall, 20 ns before the next decision.
 
 ## 3. Results
 
-Run F is the whole sign-off run of commit afb3737, `signoff run` on the four
+Run G is the whole sign-off run of commit 85e64a3, `signoff run` on the four
 configurations in `signoff/` in a clean clone through `.ci/run`. In it every
 whole-converter testbench holds the analog core as its C-only extracted
 layout, drawn whole with the wiring between its blocks, and the stock flow's
 final netlist of the logic, typed out to kit cells extracted from the kit's
 layouts; the one-slice testbenches hold the slice drawn alone. The 15
-comparator outputs and ckd between the core and the logic are estimated
-capacitances. The preamp rows alone come from the preamp's schematic, held
+comparator outputs, ckd and wake between the core and the logic are
+estimated capacitances. The preamp rows alone come from the preamp's schematic, held
 by its own testbench, and the model rows from the real-number model under
 Verilator. Run E is the convert testbench of commit 0403f6b (before the
 core's clock strap, reference wires and the flow's netlist) at the
 crossings of the specification's ranges (`benches/crossings.toml`,
-crossing records). The following table gives the worst figure of each row
-over the corners it names.
+crossing records). The records and the design review also cite run D
+(commit 0403f6b, the first run on the drawn core) and run F (commit
+afb3737, before power-down). The following table gives the worst figure of
+each row over the corners it names.
 
 | Row | Limit | Worst | Where | From | Run |
 |---|---|---|---|---|---|
-| Codes right at the 16 code centres, typical | at least 16 | 16 | tt_1v80_27 | extracted | F |
-| Codes right at the 16 code centres, every corner | at least 16 | 16 | every corner | extracted | F |
-| DNL, ramp in LSB/8 steps | at most 0.3 LSB | 0.000 LSB | every corner | extracted | F |
-| Endpoint INL, ramp in LSB/8 steps | at most 0.3 LSB | 0.0001 LSB | every corner | extracted | F |
-| DNL and endpoint INL from the 15 thresholds bisected to 0.1 mV (no row) | | 0.0073, 0.0096 LSB | ff_1v98_125 | extracted | F |
-| Largest distance of a comparator's threshold from the mean of its neighbours, comparators 2 to 14 (no row) | | 0.10 mV | ff_1v98_125 | extracted | F |
-| Offset sigma of one slice, 100 samples | at most 5 mV (stretch 3.5 mV) | 3.09 mV | ff_1v98_125 | extracted | F |
-| Systematic offset of one slice, typical | within 2 mV | -0.22 mV | tt_1v80_27 | extracted | F |
-| Systematic offset of one slice, every corner | within 3 mV | -0.46 mV | ff_1v98_125 | extracted | F |
-| Systematic offset in place, all 15 comparators through test mode, typical (own row) | within 2 mV | -0.25 mV | tt_1v80_27 | extracted | F |
-| Systematic offset in place, all 15 comparators through test mode, every corner (own row) | within 3 mV | -0.55 mV | ff_1v98_125 | extracted | F |
-| Tail spread with the drawn core's vss drops (own row) | at most 1 % | 0.48 % | ss_1v62_m40 | schematic preamps, extracted bias | F |
-| Hysteresis of one slice (own row) | within 0.2 mV | -0.02 mV | every corner | extracted | F |
-| q glitch, 0.1 mV below the trip (own row) | below 162 mV | 1.37 mV | ff_1v98_125, 125 C | extracted | F |
-| Regeneration time constant, hot and cold | at most 100 ps | 69.6 ps | ss_1v62_m40, 125 C | extracted | F |
-| Decision delay at 1 mV, hot and cold | at most 4 ns | 1.27 ns | ss_1v62_m40, -40 C | extracted | F |
-| Test mode on nominal devices, tap plus and minus 6.25 mV | 15 comparators | 15 | every corner | extracted | F |
-| Test mode, SEL changing at CK rise, whole converter (own row) | 9 reads of 9 | 9 | every corner | extracted | F |
-| Test mode, SEL changing at CK fall, clock driver and logic (own row) | 9 reads of 9 | 9 | every corner | extracted | F |
-| Power at 25 MS/s, alternating input | at most 3 mW | 1.85 mW | tt_1v80_27 | extracted | F |
-| Model's 15 thresholds against the transistors' | at most 0.15 LSB | 0.0072 LSB | ss_1v62_m40 | model, extracted | F |
-| Model SNDR, sine 0.91 to 1.29 V, 20 mismatch draws (stretch) | at least 24 dB | 25.64 dB | ff_1v98_125 | model | F |
-| Preamp gain gm*R (own row) | at least 6 | 6.73 | ff_1v98_125 | schematic | F |
-| Preamp pair headroom, VIN within 2 LSB of tap 1 and 15 (own row) | VDS - VDSAT above 0 | 72 mV | ss_1v62_m40, 125 C | schematic | F |
-| Preamp input-referred noise, an estimate from .noise (own row) | at most 1 mV | 252 uV | ff_1v98_125 | schematic | F |
-| ckl rise and fall on the drawn core's own ckl net, static inputs (core's own rows) | at most 150 ps | 121.5 ps, 111.5 ps | ss_1v62_m40, -40 and 125 C | extracted | F |
-| Drawn core's first decision with VIN at the centre of code 8 (core's own row) | 15 comparators | 15 | tt_1v80_27 | extracted | F |
-| Ladder taps with the references' wires and the bench's 10 Ohm (periphery's own row) | within 1 mV | -0.90 mV | ff_1v98_125 | extracted | F |
-| Logic testbench failures, reset test unknown outputs, RTL and the flow's netlist | 0, 0 | 0, 0 | | logic | F |
-| Routed logic setup and hold slack, slow and fast, 5 % derate | at least 0 | 7.277 ns, 19.927 ns | slow | routed layout | F |
-| Routed logic routing and DRC violations | 0 | 0 | | routed layout | F |
-| Core, slice and periphery DRC, LVS | no error, match | no error, match | | layout | F |
+| Codes right at the 16 code centres, typical | at least 16 | 16 | tt_1v80_27 | extracted | G |
+| Codes right at the 16 code centres, every corner | at least 16 | 16 | every corner | extracted | G |
+| DNL, ramp in LSB/8 steps | at most 0.3 LSB | 0.000 LSB | every corner | extracted | G |
+| Endpoint INL, ramp in LSB/8 steps | at most 0.3 LSB | 0.0001 LSB | every corner | extracted | G |
+| DNL and endpoint INL from the 15 thresholds bisected to 0.1 mV (no row) | | 0.0039, 0.0061 LSB | ff_1v98_125, ss_1v62_m40 | extracted | G |
+| Largest distance of a comparator's threshold from the mean of its neighbours, comparators 2 to 14 (no row) | | 0.05 mV | every corner | extracted | G |
+| Offset sigma of one slice, 100 samples | at most 5 mV (stretch 3.5 mV) | 2.96 mV | ff_1v98_125 | extracted | G |
+| Systematic offset of one slice, typical | within 2 mV | -0.22 mV | tt_1v80_27 | extracted | G |
+| Systematic offset of one slice, every corner | within 3 mV | -0.46 mV | ff_1v98_125 | extracted | G |
+| Systematic offset in place, all 15 comparators through test mode, typical (own row) | within 2 mV | -0.25 mV | tt_1v80_27 | extracted | G |
+| Systematic offset in place, all 15 comparators through test mode, every corner (own row) | within 3 mV | -0.45 mV | ff_1v98_125 | extracted | G |
+| Tail spread with the drawn core's vss drops (own row) | at most 1 % | 0.48 % | ss_1v62_m40 | schematic preamps, extracted bias | G |
+| Hysteresis of one slice (own row) | within 0.2 mV | -0.02 mV | every corner | extracted | G |
+| q glitch, 0.1 mV below the trip (own row) | below 162 mV | 1.37 mV | ff_1v98_125, 125 C | extracted | G |
+| Regeneration time constant, hot and cold | at most 100 ps | 69.7 ps | ss_1v62_m40, 125 C | extracted | G |
+| Decision delay at 1 mV, hot and cold | at most 4 ns | 1.27 ns | ss_1v62_m40, -40 C | extracted | G |
+| Test mode on nominal devices, tap plus and minus 6.25 mV | 15 comparators | 15 | every corner | extracted | G |
+| Test mode, SEL changing at CK rise, whole converter (own row) | 9 reads of 9 | 9 | every corner | extracted | G |
+| Test mode, SEL changing at CK fall, clock driver and logic (own row) | 9 reads of 9 | 9 | every corner | extracted | G |
+| Power at 25 MS/s, alternating input | at most 3 mW | 1.87 mW | tt_1v80_27 | extracted | G |
+| Model's 15 thresholds against the transistors' | at most 0.15 LSB | 0.0076 LSB | ss_1v62_m40 | model, extracted | G |
+| Model SNDR, sine 0.91 to 1.29 V, 20 mismatch draws (stretch) | at least 24 dB | 25.34 dB | ff_1v98_125 | model | G |
+| Preamp gain gm*R (own row) | at least 6 | 6.73 | ff_1v98_125 | schematic | G |
+| Preamp pair headroom, VIN within 2 LSB of tap 1 and 15 (own row) | VDS - VDSAT above 0 | 72 mV | ss_1v62_m40, 125 C | schematic | G |
+| Preamp input-referred noise, an estimate from .noise (own row) | at most 1 mV | 252 uV | ff_1v98_125 | schematic | G |
+| ckl rise and fall on the drawn core's own ckl net, static inputs (core's own rows) | at most 150 ps | 121.9 ps, 111.5 ps | ss_1v62_m40, -40 and 125 C | extracted | G |
+| Drawn core's first decision with VIN at the centre of code 8 (core's own row) | 15 comparators | 15 | tt_1v80_27 | extracted | G |
+| Ladder taps with the references' wires and the bench's 10 Ohm (periphery's own row) | within 1 mV | -0.90 mV | ff_1v98_125 | extracted | G |
+| Current from VDD in power-down, CK running (own row) | at most 50 uA | 22.5 uA | ff_1v98_125 | extracted | G |
+| CK cycles from PD falling until the tail current stays within 1 % (own row) | at most 8 | 8 | ss_1v62_m40, ff_1v98_125 | extracted | G |
+| First decision that RDY offers less that wake-up, PD 5 ns before a CK fall (own row) | at least 1 | 1 | ss_1v62_m40, ff_1v98_125 | extracted | G |
+| First decision that RDY offers, PD 5 ns before a CK fall (own row) | at least 9 | 9 | tt_1v80_27 | extracted | G |
+| Codes right with RDY high in the 22 cycles from the first ready one (own row) | 22 | 22 | every corner | extracted | G |
+| Wake-up of the drawn bias alone, 15 preamp schematics (periphery's own row) | at most 8 | 8 | ss_1v62_m40 | extracted bias | G |
+| Logic testbench failures, reset test unknown outputs, RTL and the flow's netlist | 0, 0 | 0, 0 | | logic | G |
+| Routed logic setup and hold slack, slow and fast, 5 % derate | at least 0 | 5.849 ns, 0.160 ns | slow, fast | routed layout | G |
+| Routed logic routing and DRC violations | 0 | 0 | | routed layout | G |
+| Core, slice and periphery DRC, LVS | no error, match | no error, match | | layout | G |
 | Codes right at the 16 code centres at the crossings | at least 16 | 16 | ss low RC, ff high RC, ff at 1.62 V | extracted | E |
 
 In `build/signoff/vaslo/spec/table.md` every row whose testbench holds only
