@@ -433,3 +433,10 @@ CPU-minutes. The budget of 200 CPU-minutes and the aim of 30 minutes of
 wall time are not met; signoff/pending lists both, with this run as the
 fourth attempt. No run here splits the growth between the logic's size and
 its clock trees, and the concurrency cap of section 6 was not tried.
+
+``make sim`` was run again as a new user would, from a clean clone of commit
+b416632 in a fresh folder with an empty HOME and a bare virtual environment
+holding only NumPy. It ran the flow, installed the packages of
+``requirements.txt``, drew the layouts and ran the ramp at tt_1v80_27 in
+four parts (DNL 0 LSB, INL 0.0001 LSB) in 10.4 minutes of wall time and 35.9
+CPU-minutes, against 8.2 and 25.7 for 164b09e before power-down.
