@@ -570,6 +570,13 @@ been made, and where its figures are recorded.
        records, section 6). The wall time fell by 15 %, the CPU time by
        4 %; the aim of 160 CPU-minutes and 25 minutes, set on a machine on
        which 00dcfca took 193.0 and 31.1, is not met
+   * - D1
+     - The stretch offset was claimed met, but only the extracted slice
+       meets it; the decision delay named no edge.
+     - overclaim
+     - README and datasheet name view and edge.
+     - README section 3, datasheet sections 4.3 and 7
+     - no run; documents only
 
 2. Review of the configuration
 ==============================

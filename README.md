@@ -106,7 +106,7 @@ each row over the corners it names.
 | Endpoint INL, ramp in LSB/8 steps | at most 0.3 LSB | 0.0001 LSB | every corner | extracted | G |
 | DNL and endpoint INL from the 15 thresholds bisected to 0.1 mV (no row) | | 0.0039, 0.0061 LSB | ff_1v98_125, ss_1v62_m40 | extracted | G |
 | Largest distance of a comparator's threshold from the mean of its neighbours, comparators 2 to 14 (no row) | | 0.05 mV | every corner | extracted | G |
-| Offset sigma of one slice, 100 samples | at most 5 mV (stretch 3.5 mV) | 2.96 mV | ff_1v98_125 | extracted | G |
+| Offset sigma of one slice, 100 samples (stretch met on the extracted slice only) | at most 5 mV (stretch 3.5 mV) | 2.96 mV | ff_1v98_125 | extracted | G |
 | Systematic offset of one slice, typical | within 2 mV | -0.22 mV | tt_1v80_27 | extracted | G |
 | Systematic offset of one slice, every corner | within 3 mV | -0.46 mV | ff_1v98_125 | extracted | G |
 | Systematic offset in place, all 15 comparators through test mode, typical (own row) | within 2 mV | -0.25 mV | tt_1v80_27 | extracted | G |
@@ -115,7 +115,7 @@ each row over the corners it names.
 | Hysteresis of one slice (own row) | within 0.2 mV | -0.02 mV | every corner | extracted | G |
 | q glitch, 0.1 mV below the trip (own row) | below 162 mV | 1.37 mV | ff_1v98_125, 125 C | extracted | G |
 | Regeneration time constant, hot and cold | at most 100 ps | 69.7 ps | ss_1v62_m40, 125 C | extracted | G |
-| Decision delay at 1 mV, hot and cold | at most 4 ns | 1.27 ns | ss_1v62_m40, -40 C | extracted | G |
+| Decision delay at 1 mV to q rising, hot and cold | at most 4 ns | 1.27 ns | ss_1v62_m40, -40 C | extracted | G |
 | Test mode on nominal devices, tap plus and minus 6.25 mV | 15 comparators | 15 | every corner | extracted | G |
 | Test mode, SEL changing at CK rise, whole converter (own row) | 9 reads of 9 | 9 | every corner | extracted | G |
 | Test mode, SEL changing at CK fall, clock driver and logic (own row) | 9 reads of 9 | 9 | every corner | extracted | G |
@@ -147,14 +147,16 @@ screen. At the measured sigma a go/no-go screen at each tap plus and minus
 6.25 mV would reject 16 % (tt) to 49 % (ff) of good dies, so a tester reads
 each threshold from two-level counts with vaslo.probe and sets its limits
 from the measured sigma (datasheet, section 5). The offset sigma meets the
-stretch limit, although the small StrongARM input pair that cuts the
-kickback carries more of its own offset: 18.7 mV at the fast corner, over
-the plan's 15 mV latch budget, which `make sizing` reports as its one
-failure and `signoff/pending` lists. The datasheet (`doc/datasheet.rst`,
-written by `make datasheet`) gives the same run's figures with their
-corners. The records of the runs, with every corner, are in `doc/records/`,
-the timing of every CI run in its CI records, and the design review's
-findings with the runs that cover them in `doc/design_review.rst`.
+stretch limit on the extracted slice, but the schematic, which the
+specification's row names, fails it at ff_1v98_125. The small StrongARM
+input pair that cuts the kickback carries more of its own offset: 18.7 mV at
+the fast corner, over the plan's 15 mV latch budget, which `make sizing`
+reports as its one failure and `signoff/pending` lists. The datasheet
+(`doc/datasheet.rst`, written by `make datasheet`) gives the same run's
+figures with their corners. The records of the runs, with every corner, are
+in `doc/records/`, the timing of every CI run in its CI records, and the
+design review's findings with the runs that cover them in
+`doc/design_review.rst`.
 
 ## 4. Use
 
