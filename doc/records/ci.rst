@@ -394,12 +394,20 @@ d3bb97f    424.6       75.8        2          core, slice PASS; periphery FAIL:
                                               PASS (vaslo 37 rows and 3
                                               faults, periphery's fault
                                               caught); run G
+187ee51    411.5       70.1        0          the same verdicts; changes in
+                                              documents only since 6f5baa9
 =========  ==========  ==========  =========  ===================================
 
 The CPU minutes are 25239 s of user and 240 s of system time for d3bb97f,
 and 26086 s and 186 s for 85e64a3. The run of 132bd6a was started
 while that of d3bb97f ran its last fault, and stopped; the last 16 minutes
 of d3bb97f's wall time shared the machine with it.
+
+The run of 187ee51 took 24405 s of user and 287 s of system time. It ran in
+the same way on an eight-core machine that may not be that of section 6, so
+its time is not set beside the others as a change. pytest passed 288 tests,
+and the datasheet that ``make datasheet`` wrote from that run differs from
+the committed one, written from run G, only in the commit that it names.
 
 A sampler read the CPU time of every ngspice process of the run of d3bb97f
 from ``/proc`` every 10 s, as in section 6. It could name the testbench of
