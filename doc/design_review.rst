@@ -572,11 +572,11 @@ been made, and where its figures are recorded.
        which 00dcfca took 193.0 and 31.1, is not met
    * - D1
      - The stretch offset was claimed met, but only the extracted slice
-       meets it; the decision delay named no edge.
+       meets it; decision delay named no edge.
      - overclaim
      - README and datasheet name view and edge.
-     - README section 3, datasheet sections 4.3 and 7
-     - no run; documents only
+     - README section 3; datasheet 4.3, 7
+     - yes, CI run of 187ee51 (CI records)
 
 2. Review of the configuration
 ==============================

@@ -447,4 +447,7 @@ b416632 in a fresh folder with an empty HOME and a bare virtual environment
 holding only NumPy. It ran the flow, installed the packages of
 ``requirements.txt``, drew the layouts and ran the ramp at tt_1v80_27 in
 four parts (DNL 0 LSB, INL 0.0001 LSB) in 10.4 minutes of wall time and 35.9
-CPU-minutes, against 8.2 and 25.7 for 164b09e before power-down.
+CPU-minutes, against 8.2 and 25.7 for 164b09e before power-down. From a
+clean clone of commit 8a2a4a7, in the same way, it read DNL 0 LSB and INL
+0.0001 LSB in 9.2 minutes of wall time and 31.0 CPU-minutes (1842 s of user
+and 19 s of system time).

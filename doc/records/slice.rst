@@ -95,7 +95,10 @@ StrongARM input pair (0.3 instead of 1.2 um2 of gate, note on the kickback
 offset in place) carries more of its own offset, which the preamp divides
 least at ff_1v98_125. The schematic of the same cells gave 3.26 mV there
 (``signoff sim signoff/vaslo.toml offset --schematic --corner ff_1v98_125
---samples 100``), so the stretch limit of 3.5 mV is met with little room.
+--samples 100``), within the stretch limit of 3.5 mV. The same command on
+commit 187ee51 read 3.61 mV, over the stretch limit, which
+``signoff/pending`` lists; the extracted slice, which the sign-off runs,
+read 2.96 mV in run G.
 
 4. Regen with a series offset
 =============================
